@@ -1,0 +1,42 @@
+PYTHON ?= python3
+include rtl/cosim.mk
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SHORT_BENCHES := gain offset hp noise power loop cmfb hd3
+CORNER ?= tt
+
+.PHONY: all build test check run sim pending clean
+
+all: build
+
+# BUILD
+build: $(PISVGA_TRIM_VVP)
+
+# MEASUREMENT TESTS
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# SIGN-OFF
+check: build test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# DESIGN RUNS
+run: build
+	@for bench in $(SHORT_BENCHES); do \
+	  signoff sim signoff/pisvga.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+sim: build
+	signoff sim signoff/pisvga.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

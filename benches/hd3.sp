@@ -1,0 +1,38 @@
+* pisvga third harmonic at 400 mVpp differential output, 35 dB gain
+.include netlist/pisvga.spice
+.include benches/supply.inc
+.include benches/fixture.inc
+.include benches/normal_mode.inc
+.param vctl=0
+vin vin_d 0 dc 0 ac 1 sin(0 0 40meg)
+
+.include benches/find_35db.ctl
+
+.control
+* TONE FOR 400 MVPP DIFFERENTIAL
+* The small-signal gain sets the first amplitude, and one rerun scales it by the swing
+* actually reached, because the chain compresses near 400 mVpp.
+op
+ac lin 1 40meg 40meg
+let gain = real(mag((v(voutp) - v(voutn)) / (v(vin_d))))
+let amplitude = 0.2 / gain
+set tone = "$&amplitude"
+destroy all
+alter @vin[sin] = [ 0 $tone 40e6 ]
+tran 0.02n 300n 0 0.02n
+meas tran swing_first pp v(voutp, voutn) from=200n to=300n
+let amplitude = $tone * 0.4 / swing_first
+set tone = "$&amplitude"
+destroy all
+alter @vin[sin] = [ 0 $tone 40e6 ]
+tran 0.02n 300n 0 0.02n
+meas tran swing_vpp pp v(voutp, voutn) from=200n to=300n
+let vout_diff = v(voutp) - v(voutn)
+let source = v(vin_d)
+set wr_singlescale
+set wr_vecnames
+wrdata hd3_wave.txt vout_diff source
+echo "frequency start stop" > hd3_window.txt
+echo "40e6 200e-9 300e-9" >> hd3_window.txt
+.endc
+.end

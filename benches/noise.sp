@@ -1,0 +1,17 @@
+* pisvga input-referred noise at 40 MHz, maximum gain
+.include netlist/pisvga.spice
+.include benches/supply.inc
+.include benches/fixture.inc
+.include benches/normal_mode.inc
+.param vctl=0
+vin vin_d 0 dc 0 ac 1
+
+.control
+op
+noise v(voutp, voutn) vin lin 1 40meg 40meg
+let in_nv = inoise_spectrum * 1e9
+let out_uv = onoise_spectrum * 1e6
+echo "in_nv = $&in_nv"
+echo "out_uv = $&out_uv"
+.endc
+.end

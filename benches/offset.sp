@@ -1,0 +1,48 @@
+* pisvga gain loss under a 30 mV input offset at 35 dB gain
+.include netlist/pisvga.spice
+.include benches/supply.inc
+.include benches/fixture.inc
+.include benches/normal_mode.inc
+.param vctl=0
+vin vin_d 0 dc 0 ac 1
+
+.include benches/find_35db.ctl
+
+.control
+* GAIN WITH AND WITHOUT OFFSET
+op
+ac lin 1 40meg 40meg
+let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
+set gain_clean = "$&gain"
+echo "gain_35_db = $gain_clean"
+destroy all
+
+alter vin dc = 0.03
+op
+let offset_out = v(voutp) - v(voutn)
+set out_plus = "$&offset_out"
+ac lin 1 40meg 40meg
+let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
+set gain_plus = "$&gain"
+destroy all
+
+alter vin dc = -0.03
+op
+let offset_out = v(voutp) - v(voutn)
+set out_minus = "$&offset_out"
+ac lin 1 40meg 40meg
+let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
+set gain_minus = "$&gain"
+
+setplot const
+let loss_plus = $gain_clean - $gain_plus
+let loss_minus = $gain_clean - $gain_minus
+let gain_loss = loss_plus
+if loss_minus > loss_plus
+  let gain_loss = loss_minus
+end
+echo "out_offset_plus_v = $out_plus"
+echo "out_offset_minus_v = $out_minus"
+echo "gain_loss_db = $&gain_loss"
+.endc
+.end

@@ -1,0 +1,3 @@
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref_source vdd iref dc 10u

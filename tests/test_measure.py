@@ -1,0 +1,215 @@
+import cmath
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+MEASURE = os.path.join(os.path.dirname(__file__), "..", "tools", "measure.py")
+
+
+def log_sweep(start, stop, points_per_decade=40):
+    decades = math.log10(stop / start)
+    count = int(decades * points_per_decade) + 1
+    return [start * 10 ** (index / points_per_decade) for index in range(count)]
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+# GAIN LAW
+
+class GainFigures(unittest.TestCase):
+    def test_linear_law_with_flat_end(self):
+        control = [index * 0.05 for index in range(25)]
+        gain = [max(60 - 100 * x, -10) for x in control]
+        figures = measure.gain_figures(control, gain)
+        self.assertAlmostEqual(figures["max_db"], 60)
+        self.assertAlmostEqual(figures["min_db"], -10)
+        self.assertAlmostEqual(figures["range_db"], 70)
+
+    def test_range_stops_where_gain_rises(self):
+        control = [0.0, 0.2, 0.4, 0.6, 0.8]
+        gain = [60, 40, 20, 35, -20]
+        figures = measure.gain_figures(control, gain)
+        self.assertAlmostEqual(figures["range_db"], 40)
+        self.assertAlmostEqual(figures["min_db"], -20)
+
+    def test_rise_at_start_gives_no_range(self):
+        figures = measure.gain_figures([0.0, 0.5, 1.0], [10, 30, -20])
+        self.assertAlmostEqual(figures["range_db"], 0)
+
+    def test_solver_noise_on_plateau_is_absorbed(self):
+        figures = measure.gain_figures([0, 1, 2, 3], [20, -10, -9.99, -10.01])
+        self.assertAlmostEqual(figures["range_db"], 30.01)
+
+    def test_falling_control_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.gain_figures([1.2, 0.6, 0.0], [-10, 20, 60])
+
+
+# HIGH-PASS CORNER
+
+def cancelled_response(freq, low_gain, corner, zero, sign=1):
+    # A(1 + s/wz)/(1 + T0 + s/wz) rewritten so the pole sits at the corner, with a far
+    # pole at 300 MHz for the cells.
+    values = []
+    for f in freq:
+        s = 2j * math.pi * f
+        pole = 2 * math.pi * corner * sign
+        wz = 2 * math.pi * zero
+        values.append(low_gain * (1 + s / wz) / (1 + s / pole) / (1 + s / (2 * math.pi * 300e6)))
+    return values
+
+
+class HighpassCorner(unittest.TestCase):
+    def test_known_corner(self):
+        freq = log_sweep(10, 1e9)
+        response = cancelled_response(freq, 1.0, 1.5e6, 1.5e6 / 600)
+        corner = measure.highpass_corner(freq, response)
+        self.assertAlmostEqual(corner / 1.5e6, 1.0, delta=0.02)
+
+    def test_twice_the_corner_is_seen(self):
+        freq = log_sweep(10, 1e9)
+        corner = measure.highpass_corner(freq, cancelled_response(freq, 1.0, 3e6, 5e3))
+        self.assertAlmostEqual(corner / 3e6, 1.0, delta=0.02)
+
+    def test_positive_feedback_gives_negative_corner(self):
+        freq = log_sweep(10, 1e9)
+        response = cancelled_response(freq, -1.0, 1.5e6, 2.5e3, sign=-1)
+        self.assertLess(measure.highpass_corner(freq, response), 0)
+
+    def test_no_fall_fails(self):
+        freq = log_sweep(1e3, 1e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.highpass_corner(freq, [complex(10, 0)] * len(freq))
+
+
+# LOOP GAIN
+
+def two_pole_loop(freq, gain_crossover, second_pole):
+    values = []
+    for f in freq:
+        s = 1j * f
+        values.append(gain_crossover / (s * (1 + s / second_pole)))
+    return values
+
+
+class LoopFigures(unittest.TestCase):
+    def test_integrator_has_90_degrees(self):
+        freq = log_sweep(1e-3, 1e3)
+        figures = measure.loop_figures(freq, [1 / (1j * f) for f in freq])
+        self.assertAlmostEqual(figures["pm_deg"], 90, delta=0.5)
+        self.assertLess(figures["peaking_db"], 0.05)
+
+    def test_second_pole_at_crossover_gives_45_degrees(self):
+        freq = log_sweep(1e-3, 1e3)
+        loop = two_pole_loop(freq, math.sqrt(2), 1.0)
+        figures = measure.loop_figures(freq, loop)
+        self.assertAlmostEqual(figures["pm_deg"], 45, delta=0.5)
+        dense = [1 / abs(1 + value) for value in loop]
+        self.assertAlmostEqual(figures["peaking_db"], 20 * math.log10(max(dense)), places=6)
+        self.assertGreater(figures["peaking_db"], 1)
+
+    def test_worst_crossing_in_either_order(self):
+        freq = [1, 2, 3, 4, 5, 6]
+        magnitude = [2, 0.5, 2, 0.5, 0.2, 0.1]
+        for first, second in ((-100, -150), (-150, -100)):
+            phase = [first, first, second, second, second, second]
+            loop = [cmath.rect(m, math.radians(p)) for m, p in zip(magnitude, phase)]
+            self.assertAlmostEqual(measure.loop_figures(freq, loop)["pm_deg"], 30, places=6)
+
+    def test_no_crossing_fails(self):
+        freq = log_sweep(1, 10)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(freq, [complex(0.5, 0)] * len(freq))
+
+
+# WAVEFORMS
+
+class Waveforms(unittest.TestCase):
+    def setUp(self):
+        self.frequency = 40e6
+        self.time = [index * 0.1e-9 for index in range(4001)]
+        self.wave = [0.3 * math.sin(2 * math.pi * self.frequency * t)
+                     + 0.01 * math.sin(2 * math.pi * 3 * self.frequency * t + 0.4) for t in self.time]
+
+    def test_fundamental_and_third(self):
+        first = measure.tone_amplitude(self.time, self.wave, self.frequency, 0, 400e-9)
+        third = measure.tone_amplitude(self.time, self.wave, 3 * self.frequency, 0, 400e-9)
+        self.assertAlmostEqual(first, 0.3, delta=0.003)
+        self.assertAlmostEqual(third, 0.01, delta=0.0005)
+
+    def test_short_window_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.tone_amplitude(self.time, self.wave, self.frequency, 0, 10e-9)
+
+    def test_settle_time_of_exponential(self):
+        time = [index * 1e-7 for index in range(2001)]
+        wave = [0.5 + 0.1 * math.exp(-t / 10e-6) for t in time]
+        settle = measure.settle_time(time, wave, 1e-3, 150e-6)
+        self.assertAlmostEqual(settle / (10e-6 * math.log(100)), 1.0, delta=0.02)
+
+    def test_settle_time_sees_a_falling_start(self):
+        time = [index * 1e-7 for index in range(2001)]
+        wave = [0.5 - 0.1 * math.exp(-t / 20e-6) for t in time]
+        settle = measure.settle_time(time, wave, 1e-3, 180e-6)
+        self.assertAlmostEqual(settle / (20e-6 * math.log(100)), 1.0, delta=0.02)
+
+    def test_moving_end_fails(self):
+        time = [index * 1e-7 for index in range(101)]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, [t * 1e3 for t in time], 1e-3, 5e-6)
+
+
+# FILES AND COMMAND LINE
+
+class Files(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain(folder)
+
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 60\n0.1 nan\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain(folder)
+            write(folder, "gain_sweep.txt", "vctl gain\n0 60\n0.1 4o\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain(folder)
+            write(folder, "gain_sweep.txt", "vctl gain\n0 60 1\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain(folder)
+
+    def test_command_prints_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("max_db = 61", result.stdout)
+            self.assertIn("range_db = 70", result.stdout)
+
+    def test_command_fails_on_garbled_input(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "hp_response.txt", "f re im\n1e3 oops 0\n")
+            result = subprocess.run([sys.executable, MEASURE, "hp"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 1)
+            self.assertEqual(result.stdout, "")
+
+    def test_command_fails_without_run_folder(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        result = subprocess.run([sys.executable, MEASURE, "loop"], capture_output=True, text=True, env=environment)
+        self.assertEqual(result.returncode, 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

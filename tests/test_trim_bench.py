@@ -1,0 +1,138 @@
+import math
+import os
+import random
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import trim_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STEP = 2e-3
+WEIGHTS = [STEP * (1 << bit) for bit in range(5)]
+
+
+# SEARCH ARITHMETIC
+
+class IdealSearch(unittest.TestCase):
+    def test_ends_below_the_threshold(self):
+        self.assertEqual(trim_bench.ideal_search(-31e-3, WEIGHTS, 0.0), 15)
+
+    def test_comparator_offset_moves_the_end(self):
+        self.assertEqual(trim_bench.ideal_search(-31e-3, WEIGHTS, 1.5e-3), 16)
+        self.assertEqual(trim_bench.ideal_search(-31e-3, WEIGHTS, -0.5e-3), 15)
+        self.assertEqual(trim_bench.ideal_search(-31e-3, WEIGHTS, -1.5e-3), 14)
+        self.assertEqual(trim_bench.ideal_search(-31e-3, WEIGHTS, -3.5e-3), 13)
+
+    def test_range_ends_need_no_sixth_trial(self):
+        self.assertEqual(trim_bench.ideal_search(5e-3, WEIGHTS, 0.0), 0)
+        self.assertEqual(trim_bench.ideal_search(-80e-3, WEIGHTS, 0.0), 31)
+
+    def test_doubled_weights_are_seen(self):
+        doubled = [2 * weight for weight in WEIGHTS]
+        self.assertEqual(trim_bench.ideal_search(-31e-3, doubled, 0.0), 7)
+
+    def test_within_one_step_of_best_everywhere_in_reach(self):
+        for offset_tenths in range(-310, 311, 7):
+            zero = offset_tenths * 1e-4 - 31e-3
+            found = trim_bench.ideal_search(zero, WEIGHTS, 0.0)
+            best = trim_bench.best_code(zero, WEIGHTS)
+            self.assertLessEqual(abs(found - best), 1, offset_tenths)
+
+    def test_weights_from_points(self):
+        points = {0: -31e-3, 1: -29e-3, 2: -27e-3, 4: -23e-3, 8: -15e-3, 16: 1e-3}
+        zero, weights = trim_bench.points_to_weights(points)
+        self.assertAlmostEqual(zero, -31e-3)
+        for got, expected in zip(weights, WEIGHTS):
+            self.assertAlmostEqual(got, expected)
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.points_to_weights({0: 0.0, 1: 1.0, 2: 2.0, 4: 4.0, 8: 8.0})
+
+
+# COMPARATOR THRESHOLD
+
+def bisection(threshold, steps=12, span=30e-3):
+    low, high = -span, span
+    inputs, decisions = [], []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        decision = middle > threshold
+        inputs.append(middle)
+        decisions.append(decision)
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return inputs, decisions
+
+
+class ComparatorThreshold(unittest.TestCase):
+    def test_positive_threshold(self):
+        inputs, decisions = bisection(1.3e-3)
+        self.assertAlmostEqual(trim_bench.comparator_threshold(inputs, decisions), 1.3e-3, delta=0.02e-3)
+
+    def test_negative_threshold(self):
+        inputs, decisions = bisection(-2.1e-3)
+        self.assertAlmostEqual(trim_bench.comparator_threshold(inputs, decisions), -2.1e-3, delta=0.02e-3)
+
+    def test_order_of_decisions_does_not_matter(self):
+        inputs, decisions = bisection(0.7e-3)
+        forward = trim_bench.comparator_threshold(inputs, decisions)
+        backward = trim_bench.comparator_threshold(inputs[::-1], decisions[::-1])
+        self.assertEqual(forward, backward)
+
+    def test_one_sided_decisions_fail(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.comparator_threshold([1e-3, 2e-3, 3e-3], [True, True, True])
+
+    def test_overlapping_decisions_fail(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.comparator_threshold([1e-3, 2e-3], [True, False])
+
+
+# NOISE SIZING
+
+class InjectedNoise(unittest.TestCase):
+    def test_held_samples_give_the_density(self):
+        density = 0.6e-6
+        impedance = 270.0
+        hold = 10e-9
+        sigma = trim_bench.injected_sigma(density, impedance, hold)
+
+        # Averaged periodogram of held samples, two sources, at low frequency.
+        generator = random.Random(7)
+        blocks = 64
+        length = 256
+        power = 0.0
+        for _ in range(blocks):
+            voltages = [impedance * (generator.gauss(0, sigma) - generator.gauss(0, sigma)) for _ in range(length)]
+            for harmonic in (1, 2, 3):
+                real = sum(v * math.cos(2 * math.pi * harmonic * k / length) for k, v in enumerate(voltages))
+                imag = sum(v * math.sin(2 * math.pi * harmonic * k / length) for k, v in enumerate(voltages))
+                power += 2 * (real ** 2 + imag ** 2) * hold / length
+        measured = math.sqrt(power / (3 * blocks))
+        self.assertAlmostEqual(measured / density, 1.0, delta=0.15)
+
+    def test_bad_inputs_fail(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.injected_sigma(0.0, 270.0, 1e-8)
+        with self.assertRaises(MeasureError):
+            trim_bench.injected_sigma(1e-6, -1.0, 1e-8)
+
+
+# DAC PINS
+
+class DecodeBits(unittest.TestCase):
+    def test_msb_first(self):
+        self.assertEqual(trim_bench.decode_bits([1.2, 0, 1.2, 0, 0], 1.2), 20)
+        self.assertEqual(trim_bench.decode_bits([0, 0, 0, 0, 1.2], 1.2), 1)
+
+    def test_level_off_the_rails_fails(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.decode_bits([1.2, 0, 2.0, 0, 0], 1.2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path, columns):
+    """Rows of floats from a whitespace table whose first line is a header of `columns` names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    if len(lines[0]) != columns:
+        raise MeasureError(f"{path}: header has {len(lines[0])} columns, expected {columns}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: not finite: {' '.join(fields)}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return rows
+
+
+def strictly_rising(values, what):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise MeasureError(f"{what} is not strictly rising")
+
+
+# GAIN LAW
+
+def gain_figures(control, gain_db, tolerance_db=0.05):
+    """Maximum, minimum and monotonic range of gain against a rising control voltage.
+
+    The range is the fall from the first point to the lowest point reached before the
+    gain first rises by more than tolerance_db, which only absorbs solver noise on the
+    flat end of the law.
+    """
+    if len(control) < 2 or len(control) != len(gain_db):
+        raise MeasureError("gain sweep needs two or more points")
+    strictly_rising(control, "control voltage")
+    end = len(gain_db)
+    for index in range(1, len(gain_db)):
+        if gain_db[index] > gain_db[index - 1] + tolerance_db:
+            end = index
+            break
+    monotonic_low = min(gain_db[:end])
+    return {
+        "max_db": max(gain_db),
+        "min_db": min(gain_db),
+        "range_db": gain_db[0] - monotonic_low,
+    }
+
+
+# FREQUENCY RESPONSES
+
+def log_interpolate(f1, y1, f2, y2, target):
+    """Frequency where y crosses target between two points, linear in log f."""
+    if y1 == y2:
+        return f1
+    share = (target - y1) / (y2 - y1)
+    return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+
+
+def highpass_corner(freq, response):
+    """Signed -3 dB corner below the passband peak, in Hz.
+
+    The sign is that of the real part of the response at the lowest frequency. A
+    cancellation loop with negative feedback leaves a small in-phase gain there, and a
+    loop wired for positive feedback leaves it inverted: a pole in the right half-plane,
+    which is reported as a negative corner.
+    """
+    strictly_rising(freq, "frequency")
+    magnitude = [20 * math.log10(abs(value)) for value in response]
+    peak_index = max(range(len(magnitude)), key=lambda index: magnitude[index])
+    target = magnitude[peak_index] - 3.0
+    for index in range(peak_index, 0, -1):
+        if magnitude[index - 1] < target <= magnitude[index]:
+            corner = log_interpolate(freq[index - 1], magnitude[index - 1],
+                                     freq[index], magnitude[index], target)
+            break
+    else:
+        raise MeasureError("no -3 dB point below the passband peak")
+    if response[0].real == 0:
+        raise MeasureError("low-frequency response has no in-phase part")
+    return math.copysign(corner, response[0].real)
+
+
+def unwrapped_phase_deg(values):
+    phases = []
+    offset = 0.0
+    previous = None
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if previous is not None:
+            while phase + offset - previous > 180:
+                offset -= 360
+            while phase + offset - previous < -180:
+                offset += 360
+        previous = phase + offset
+        phases.append(previous)
+    return phases
+
+
+def loop_figures(freq, loop_gain):
+    """Phase margin (worst over every unity crossing) and peaking of 1/(1 + T), from one T."""
+    strictly_rising(freq, "frequency")
+    magnitude = [abs(value) for value in loop_gain]
+    phase = unwrapped_phase_deg(loop_gain)
+    margins = []
+    for index in range(1, len(freq)):
+        if magnitude[index - 1] >= 1 > magnitude[index]:
+            a = 20 * math.log10(magnitude[index - 1])
+            b = 20 * math.log10(magnitude[index])
+            crossing = log_interpolate(freq[index - 1], a, freq[index], b, 0.0)
+            share = (math.log(crossing) - math.log(freq[index - 1])) / (
+                math.log(freq[index]) - math.log(freq[index - 1]))
+            crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            margins.append(180.0 + crossing_phase)
+    if not margins:
+        raise MeasureError("loop gain never falls through unity")
+    if magnitude[-1] >= 1:
+        raise MeasureError("loop gain ends above unity")
+    peaking = max(20 * math.log10(1 / abs(1 + value)) for value in loop_gain)
+    return {"pm_deg": min(margins), "peaking_db": peaking}
+
+
+# WAVEFORMS
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of one tone over whole cycles in [start, stop], by trapezoidal Fourier sums."""
+    cycles = math.floor((stop - start) * frequency + 1e-9)
+    if cycles < 1:
+        raise MeasureError("window holds no whole cycle")
+    stop = start + cycles / frequency
+    points = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(points) < 8 * cycles:
+        raise MeasureError("too few samples in the window for the tone")
+    in_phase = 0.0
+    quadrature = 0.0
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        w1 = 2 * math.pi * frequency * t1
+        w2 = 2 * math.pi * frequency * t2
+        in_phase += 0.5 * (v1 * math.cos(w1) + v2 * math.cos(w2)) * (t2 - t1)
+        quadrature += 0.5 * (v1 * math.sin(w1) + v2 * math.sin(w2)) * (t2 - t1)
+    span = points[-1][0] - points[0][0]
+    return 2 * math.hypot(in_phase, quadrature) / span
+
+
+def settle_time(time, values, tolerance, final_start):
+    """Last time the waveform lies outside tolerance of its mean after final_start."""
+    tail = [v for t, v in zip(time, values) if t >= final_start]
+    if len(tail) < 2:
+        raise MeasureError("no samples after the settling window starts")
+    final = sum(tail) / len(tail)
+    if max(abs(v - final) for v in tail) > tolerance:
+        raise MeasureError("waveform is still moving at the end of the run")
+    last_outside = time[0]
+    for t, v in zip(time, values):
+        if abs(v - final) > tolerance:
+            last_outside = t
+    return last_outside
+
+
+# BENCHES
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def bench_gain(folder):
+    rows = read_table(os.path.join(folder, "gain_sweep.txt"), 2)
+    return gain_figures([row[0] for row in rows], [row[1] for row in rows])
+
+
+def bench_hp(folder):
+    rows = read_table(os.path.join(folder, "hp_response.txt"), 3)
+    corner = highpass_corner([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+    return {"corner_mhz": corner / 1e6}
+
+
+def bench_loop(folder):
+    rows = read_table(os.path.join(folder, "loop_gain.txt"), 3)
+    return loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+
+
+def bench_cmfb(folder):
+    margins = []
+    index = 0
+    while os.path.isfile(os.path.join(folder, f"cmfb_gain_{index}.txt")):
+        rows = read_table(os.path.join(folder, f"cmfb_gain_{index}.txt"), 3)
+        figures = loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+        margins.append(figures["pm_deg"])
+        index += 1
+    if not margins:
+        raise MeasureError("no cmfb_gain_N.txt files")
+    return {"pm_deg": min(margins)}
+
+
+def bench_hd3(folder):
+    rows = read_table(os.path.join(folder, "hd3_wave.txt"), 3)
+    settings = read_table(os.path.join(folder, "hd3_window.txt"), 3)[0]
+    frequency, start, stop = settings
+    time = [row[0] for row in rows]
+    output = [row[1] for row in rows]
+    first = tone_amplitude(time, output, frequency, start, stop)
+    third = tone_amplitude(time, output, 3 * frequency, start, stop)
+    return {"hd3_dbc": 20 * math.log10(third / first)}
+
+
+def bench_main(folder):
+    settings = read_table(os.path.join(folder, "main_window.txt"), 6)[0]
+    frequency, final_start, tone_start, tone_stop, cm_tolerance, differential_tolerance = settings
+    rows = read_table(os.path.join(folder, "main_wave.txt"), 4)
+    time = [row[0] for row in rows]
+    common = [row[1] for row in rows]
+    differential = [row[2] for row in rows]
+    source = [row[3] for row in rows]
+    before_tone = [index for index, t in enumerate(time) if t < tone_start]
+    if not before_tone:
+        raise MeasureError("no samples before the tone")
+    quiet = slice(0, before_tone[-1] + 1)
+    settle = max(settle_time(time[quiet], common[quiet], cm_tolerance, final_start),
+                 settle_time(time[quiet], differential[quiet], differential_tolerance, final_start))
+    window_start = tone_start + 0.5 * (tone_stop - tone_start)
+    out_amplitude = tone_amplitude(time, differential, frequency, window_start, tone_stop)
+    in_amplitude = tone_amplitude(time, source, frequency, window_start, tone_stop)
+    return {"settle_us": settle * 1e6, "gain_db": 20 * math.log10(out_amplitude / in_amplitude)}
+
+
+BENCHES = {
+    "gain": bench_gain,
+    "hp": bench_hp,
+    "loop": bench_loop,
+    "cmfb": bench_cmfb,
+    "hd3": bench_hd3,
+    "main": bench_main,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(sorted(BENCHES))}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

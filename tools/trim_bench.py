@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, read_table  # noqa: E402
+
+BITS = 5
+MID_CODE = 16
+POINT_CODES = (16, 0, 1, 2, 4, 8)
+NOISE_FREQUENCY = 300e3     # inside the comparator prefilter's band
+BISECTION_CURRENT = 60e-6   # about +-30 mV at the outputs
+BISECTION_STEPS = 12
+NOISE_STEP = 50e-9          # hold time of the injected noise samples, 10x above the prefilter corner
+
+
+# OFFSET ARITHMETIC
+
+def output_at(code, zero_code_out, weights):
+    return zero_code_out + sum(weights[bit] for bit in range(BITS) if code >> bit & 1)
+
+
+def ideal_search(zero_code_out, weights, comparator_offset):
+    """Code an ideal majority search reaches with a comparator of this offset.
+
+    A trial bit is kept when its output lies below the comparator's threshold, so the
+    search ends on the highest code below it and never tries a sixth step.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if output_at(trial, zero_code_out, weights) < comparator_offset:
+            code = trial
+    return code
+
+
+def best_code(zero_code_out, weights):
+    return min(range(1 << BITS), key=lambda code: abs(output_at(code, zero_code_out, weights)))
+
+
+def points_to_weights(points):
+    """Output at code 0 and the five bit weights from the six test-mode operating points."""
+    if sorted(points) != sorted(POINT_CODES):
+        raise MeasureError(f"operating points for codes {sorted(points)}, expected {sorted(POINT_CODES)}")
+    zero = points[0]
+    return zero, [points[1 << bit] - zero for bit in range(BITS)]
+
+
+def comparator_threshold(differential, decisions):
+    """Comparator offset from settled decisions: midway between the highest input decided low
+    and the lowest input decided high, which must lie above it."""
+    if len(differential) != len(decisions) or len(differential) < 2:
+        raise MeasureError("threshold needs matching inputs and decisions")
+    highs = [value for value, decision in zip(differential, decisions) if decision]
+    lows = [value for value, decision in zip(differential, decisions) if not decision]
+    if not highs or not lows:
+        raise MeasureError("the comparator never decided both ways")
+    if max(lows) >= min(highs):
+        raise MeasureError("decisions overlap: an input decided low lies above one decided high")
+    return 0.5 * (max(lows) + min(highs))
+
+
+def injected_sigma(output_density, output_impedance, hold_time):
+    """Standard deviation of each held current sample that gives the differential density.
+
+    Two independent sources, one at each output, add their voltages in power, and a sample
+    held for hold_time has a one-sided low-frequency density of 2 sigma^2 hold_time.
+    """
+    if output_density <= 0 or output_impedance <= 0 or hold_time <= 0:
+        raise MeasureError("noise sizing needs a positive density, impedance and hold time")
+    current_density = output_density / (math.sqrt(2) * output_impedance)
+    return current_density / math.sqrt(2 * hold_time)
+
+
+# DECKS
+
+def bit_lines(code, vdd_expression="{vdd}"):
+    return "\n".join(f"vd{bit} d{bit} 0 {vdd_expression if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
+
+
+def alter_code_lines(code, vdd):
+    return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
+
+
+def deck_head(title, root, header, netlist, supply=True):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f".include {root}/netlist/pisvga.spice"]
+    if supply:
+        lines.append(f".include {root}/benches/supply.inc")
+    lines.append(f".include {root}/benches/fixture.inc")
+    return "\n".join(lines) + "\n"
+
+
+def points_deck(root, header, netlist, vdd):
+    measurements = []
+    for code in POINT_CODES:
+        measurements.append(alter_code_lines(code, vdd))
+        measurements.append("op\nlet out = v(voutp) - v(voutn)")
+        measurements.append(f'echo "{code} $&out" >> trim_points.txt\ndestroy all')
+    return deck_head("pisvga trim operating points", root, header, netlist) + f"""
+.param vctl=0
+vin vin_d 0 dc 0 ac 1
+vshort short 0 0
+vfast fast 0 0
+vclkc clkc 0 0
+{bit_lines(MID_CODE)}
+iprobe 0 voutp dc 0
+
+{open(os.path.join(root, "benches", "find_35db.ctl")).read()}
+.control
+echo "vctl_35db" > trim_vctl.txt
+echo "$&const.middle" >> trim_vctl.txt
+
+* TEST MODE
+alter vshort dc = {vdd}
+alter vfast dc = {vdd}
+echo "code out_v" > trim_points.txt
+{chr(10).join(measurements)}
+
+* OUTPUT NOISE AND IMPEDANCE AT MID CODE
+{alter_code_lines(MID_CODE, vdd)}
+noise v(voutp, voutn) vin lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
+let density = onoise_spectrum
+set output_density = "$&density"
+destroy all
+alter vin ac = 0
+alter iprobe ac = 1
+ac lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
+let impedance = mag(v(voutp))
+echo "density impedance" > trim_noise.txt
+echo "$output_density $&impedance" >> trim_noise.txt
+.endc
+.end
+"""
+
+
+def threshold_deck(root, header, netlist, vdd, vctl):
+    return deck_head("pisvga comparator threshold by bisection", root, header, netlist) + f"""
+.param vctl={vctl}
+vin vin_d 0 dc 0
+vshort short 0 {vdd}
+vfast fast 0 {vdd}
+{bit_lines(MID_CODE)}
+
+* DRIVE AND CLOCK
+* Current at the outputs moves their difference while the loop, which senses x3, holds
+* still. Each step starts settled, so the prefilter adds no lag, and one clock decides.
+idrive_p 0 voutp dc 0
+idrive_n voutn 0 dc 0
+vclkc clkc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+.save v(voutp) v(voutn) v(cmpo)
+.control
+let low = -{BISECTION_CURRENT}
+let high = {BISECTION_CURRENT}
+let step = 0
+echo "current differential decision" > trim_threshold.txt
+while step < {BISECTION_STEPS}
+  setplot const
+  let middle = (low + high) / 2
+  alter idrive_p dc = $&middle
+  alter idrive_n dc = $&middle
+  tran 1n 150n
+  let differential = v(voutp) - v(voutn)
+  meas tran input find differential at=45n
+  meas tran decision find v(cmpo) at=140n
+  set decided = "$&decision"
+  echo "$&const.middle $&input $&decision" >> trim_threshold.txt
+  destroy all
+  setplot const
+  if $decided > {vdd / 2}
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+.endc
+.end
+"""
+
+
+def search_deck(root, header, netlist, vdd, vctl, sigma):
+    return deck_head("pisvga trim search from a cold start", root, header, netlist, supply=False) + f"""
+.include {root}/benches/logic.inc
+.param vctl={vctl} sigma={sigma}
+vin vin_d 0 dc 0
+
+* SUPPLY RAMP AND TEST MODE FROM POWER-UP
+vdd vdd 0 pwl(0 0 2u {vdd})
+iref_source vdd iref pwl(0 0 2u 10u)
+vrst rst_a 0 pwl(0 0 3u 0 3.001u {vdd})
+vtest test_a 0 {vdd}
+vfuse fuse_a 0 0
+
+* OUTPUT NOISE
+* Transient devices are silent, so seeded current noise at the outputs stands in for the
+* chain's noise, sized to its density from .noise below the comparator's prefilter corner.
+inoise_p 0 voutp dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
+inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
+
+.save v(voutp) v(voutn) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
+.control
+tran 5n 31u
+let differential = v(voutp) - v(voutn)
+meas tran done_at when v(done)={vdd / 2} rise=1
+meas tran search_out avg differential from=29u to=31u
+meas tran search_rms rms differential from=29u to=31u
+meas tran d4_end find v(d4) at=30.9u
+meas tran d3_end find v(d3) at=30.9u
+meas tran d2_end find v(d2) at=30.9u
+meas tran d1_end find v(d1) at=30.9u
+meas tran d0_end find v(d0) at=30.9u
+echo "done_at search_out search_rms d4 d3 d2 d1 d0" > trim_search.txt
+echo "$&done_at $&search_out $&search_rms $&d4_end $&d3_end $&d2_end $&d1_end $&d0_end" >> trim_search.txt
+.endc
+.end
+"""
+
+
+def maxgain_deck(root, header, netlist, vdd, vctl, code):
+    return deck_head("pisvga trimmed offset at maximum gain and at the temperature ends", root, header, netlist) + f"""
+.param vctl=0
+vin vin_d 0 dc 0
+vshort short 0 {vdd}
+vfast fast 0 0
+vclkc clkc 0 0
+{bit_lines(code)}
+
+.control
+op
+let out = v(voutp) - v(voutn)
+echo "case out_v" > trim_trimmed.txt
+echo "1 $&out" >> trim_trimmed.txt
+alter vctl_source dc = {vctl}
+option temp = -40
+op
+let out = v(voutp) - v(voutn)
+echo "2 $&out" >> trim_trimmed.txt
+option temp = 85
+op
+let out = v(voutp) - v(voutn)
+echo "3 $&out" >> trim_trimmed.txt
+.endc
+.end
+"""
+
+
+# RUNS
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with open(log_path) as log:
+        errors = [line.strip() for line in log
+                  if line.lower().startswith(("error", "fatal")) or "unable to open" in line.lower()
+                  or "mismatched xspice" in line.lower() or line.rstrip().endswith("failed!")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or 'exit ' + str(result.returncode)}")
+
+
+def decode_bits(levels, vdd):
+    if any(not (-0.1 * vdd < level < 1.1 * vdd) for level in levels):
+        raise MeasureError("DAC pins are not at logic levels after the search")
+    return sum(1 << (BITS - 1 - index) for index, level in enumerate(levels) if level > vdd / 2)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+
+    try:
+        # OPERATING POINTS
+        run_deck(folder, "trim_points", points_deck(root, header, netlist, vdd))
+        vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
+        points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
+        zero, weights = points_to_weights(points)
+        density, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
+
+        # COMPARATOR THRESHOLD
+        run_deck(folder, "trim_threshold", threshold_deck(root, header, netlist, vdd, vctl))
+        decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
+        threshold = comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
+
+        # IDEAL SEARCH
+        ideal = ideal_search(zero, weights, threshold)
+        residual = output_at(ideal, zero, weights)
+
+        # LOGIC SEARCH ON THE MACRO
+        sigma = injected_sigma(density, impedance, NOISE_STEP)
+        run_deck(folder, "trim_search", search_deck(root, header, netlist, vdd, vctl, sigma))
+        done_at, search_out, search_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
+        searched = decode_bits(levels, vdd)
+        noise_rms = math.sqrt(max(search_rms ** 2 - search_out ** 2, 0.0))
+
+        # TRIMMED OFFSET ELSEWHERE
+        run_deck(folder, "trim_trimmed", maxgain_deck(root, header, netlist, vdd, vctl, searched))
+        trimmed = {int(case): out for case, out in read_table(os.path.join(folder, "trim_trimmed.txt"), 2)}
+    except MeasureError as error:
+        print(f"trim_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "before_mv": abs(points[MID_CODE]) * 1e3,
+        "step_mv": sum(weights) / 31 * 1e3,
+        "reach_mv": sum(weights) / 2 * 1e3,
+        "cmp_offset_mv": threshold * 1e3,
+        "residual_mv": abs(residual) * 1e3,
+        "search_mv": abs(search_out) * 1e3,
+        "maxgain_mv": abs(trimmed[1]) * 1e3,
+        "cold_mv": abs(trimmed[2]) * 1e3,
+        "hot_mv": abs(trimmed[3]) * 1e3,
+        "ideal_code": ideal,
+        "best_code": best_code(zero, weights),
+        "search_code": searched,
+        "done_us": done_at * 1e6,
+        "noise_density_nv": density * 1e9,
+        "noise_rms_mv": noise_rms * 1e3,
+        "vctl_35db": vctl,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
