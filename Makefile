@@ -2,7 +2,7 @@ PYTHON ?= python3
 include rtl/cosim.mk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SHORT_BENCHES := gain offset hp noise power loop cmfb hd3
+SHORT_BENCHES := gain offset hp noise power loop cmfb hd3 main
 CORNER ?= tt
 
 .PHONY: all build test check run sim pending clean
@@ -31,9 +31,13 @@ pending:
 
 # DESIGN RUNS
 run: build
+	@mkdir -p build
 	@for bench in $(SHORT_BENCHES); do \
-	  signoff sim signoff/pisvga.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
+	  signoff sim signoff/pisvga.toml $$bench --corner $(CORNER) > build/run_$$bench.log 2>&1 \
+	    || { cat build/run_$$bench.log; exit 1; }; \
 	done
+	@head -n 2 build/signoff/pisvga.sim.gain/spec/table.md
+	@for bench in $(SHORT_BENCHES); do tail -n +3 build/signoff/pisvga.sim.$$bench/spec/table.md; done
 
 sim: build
 	signoff sim signoff/pisvga.toml $(BENCH) --corner $(CORNER)

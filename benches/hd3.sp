@@ -10,24 +10,27 @@ vin vin_d 0 dc 0 ac 1 sin(0 0 40meg)
 
 .control
 * TONE FOR 400 MVPP DIFFERENTIAL
-* The small-signal gain sets the first amplitude, and one rerun scales it by the swing
-* actually reached, because the chain compresses near 400 mVpp.
+* The small-signal gain sets the first amplitude. The chain compresses near 400 mVpp, so
+* each rerun scales the amplitude by the swing it reached, four times in all.
 op
 ac lin 1 40meg 40meg
 let gain = real(mag((v(voutp) - v(voutn)) / (v(vin_d))))
 let amplitude = 0.2 / gain
 set tone = "$&amplitude"
 destroy all
-alter @vin[sin] = [ 0 $tone 40e6 ]
-tran 0.02n 300n 0 0.02n
-meas tran swing_first pp v(voutp, voutn) from=200n to=300n
-let amplitude = $tone * 0.4 / swing_first
-set tone = "$&amplitude"
-destroy all
-alter @vin[sin] = [ 0 $tone 40e6 ]
-tran 0.02n 300n 0 0.02n
-meas tran swing_vpp pp v(voutp, voutn) from=200n to=300n
-let vout_diff = v(voutp) - v(voutn)
+let pass = 0
+while pass < 4
+  alter @vin[sin] = [ 0 $tone 40e6 ]
+  tran 0.02n 300n 0 0.02n
+  let vout_diff = v(voutp) - v(voutn)
+  meas tran swing_vpp pp vout_diff from=200n to=300n
+  set tran_plot = $curplot
+  let amplitude = $tone * 0.4 / swing_vpp
+  set tone = "$&amplitude"
+  setplot const
+  let pass = pass + 1
+end
+setplot $tran_plot
 let source = v(vin_d)
 set wr_singlescale
 set wr_vecnames

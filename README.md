@@ -39,6 +39,69 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 | pisvga | `netlist/pisvga.spice` | the macro |
 | pisvga_trim | `rtl/pisvga_trim.sv` | the trim search and fuse decode |
 
+## Results
+
+All figures below come from schematic netlists (no block is drawn yet), with the kit's
+junction areas and estimated wire loads, in the whole `signoff run signoff/pisvga.toml` that
+`make check` made on commit 3c2d1a6. The hd3 figure comes from `make sim BENCH=hd3` at tt,
+after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C), ss_cold
+(1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C).
+
+| row | limit | tt | other corners | status |
+|---|---|---|---|---|
+| gain_max (dB) | ≥ 55 | 55.7 | 43.8 (ss_hot) to 60.8 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
+| gain_min (dB) | ≤ −5 | −31.4 | −64.0 to −24.1 | met |
+| gain_range (dB) | ≥ 60 | 87.2 | 67.9 to 113.1 | met |
+| offset_tolerance (dB) | ≤ 1 | 0.20 | −0.01 to 0.45 | met |
+| hp_corner (MHz) | ≤ 2 | 0.87 | 0.30 to 1.83 (ff_cold) | met |
+| noise (nV/√Hz) | ≤ 15 | 8.6 | 6.2 to 15.9 (ss_hot) | met at tt, pending at ss_hot |
+| power (mW) | ≤ 3.6 | 1.94 | tt only | met |
+| loop_phase_margin (deg) | ≥ 60 | 84.5 | 65.3 (ss_cold) to 88.1 | met |
+| loop_peaking (dB) | ≤ 1 | 0.71 | 0.28 to 5.2 (ss_cold) | met at tt, pending at ss_cold, ff_cold |
+| cmfb_phase_margin (deg) | ≥ 60 | 91.6 | no margin at ss_cold | met at tt, pending at ss_cold |
+| startup (us) | ≤ 300 | 9.9 | 9.9 at every corner | met |
+| main_gain (dB) | ≥ 55 | 55.6 | 43.7 (ss_hot) to 60.7 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
+| hd3 (dBc, stretch) | ≤ −40 | −24.1 at 396 mVpp | not run | missed, gates nothing |
+
+The trim rows run at tt on the 30 fixed mismatch seeds.
+
+| figure | limit | worst seed | over the seeds |
+|---|---|---|---|
+| trim_before, offset before trim (mV, stretch) | ≤ 32 | 7.7 (seed 24) | mean 2.4, sigma 2.1 |
+| trim_residual, computed after trim (mV) | ≤ 15 | 6.1 (seed 10) | met |
+| trim_search, left by the RTL search on the macro (mV) | ≤ 15 | 6.4 (seed 10) | met |
+| trim_residual_cold, the 27 °C code at −40 °C (mV, own row) | ≤ 15 | 5.1 | met |
+| trim_residual_hot, the 27 °C code at 85 °C (mV, own row) | ≤ 15 | 7.2 | met |
+| trimmed offset at maximum gain (mV, no row) | | 6.4 | mean 2.2 |
+| comparator offset (mV) | | −4.4 | mean 0.46, sigma 1.71 |
+| DAC step at VOUT (mV) | | 2.09 to 2.39 | mean 2.26 |
+| DAC reach at VOUT (mV) | | 32.4 | mean 35.0 |
+| injected output noise in test mode (mV rms) | | 1.75 to 2.75 | an estimate, sized from .noise |
+
+The logic's search ends 27.7 us after the supply ramp starts. The search transient's noise
+is an estimate: ngspice's devices are silent in transient, so seeded current noise at the
+outputs is sized to the output density that .noise gives in test mode at 300 kHz, inside
+the comparator's 1 MHz prefilter.
+
+What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
+The third harmonic at 400 mVpp misses the stretch row by 16 dB because the chain compresses
+there (the first tone, sized from the small-signal gain, reached only 336 mVpp).
+
+## Use
+
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3, the IHP SG13G2
+kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a last
+line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, each with its reason.
+
+    make check      # build, run the measurement tests, then signoff run on every configuration
+    make run        # the short benches at tt, with their figures
+
+`make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
+one bench at one corner while designing.
+
+CI_TIME
+
 ## Pins
 
 | pin | direction | function |
@@ -62,25 +125,6 @@ per step from the MSB, each after SETTLE (48) cycles, by 16 comparator decisions
 kept on 9 or more decisions that the output lies below zero, so a tie clears it. When the
 search is done it raises `done`, holds the code on the DAC, and drives `code` with the
 value to fuse (`dac XOR 10000`), so that normal mode returns exactly the searched code.
-
-## Results
-
-RESULTS_TABLE
-
-## Use
-
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3, the IHP SG13G2
-kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a last
-line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, each with its reason.
-
-    make check      # build, run the measurement tests, then signoff run on every configuration
-    make run        # the short benches at tt, with their figures
-
-`make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
-one bench at one corner while designing.
-
-CI_TIME
 
 ## Layout of the repository
 
