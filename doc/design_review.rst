@@ -92,6 +92,30 @@ First review
        cover both ends of the range). The logic bench and the search bench are not built
        yet (pending).
 
+Found while building the first cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The plan had the hp bench catch the feedback pair with its gates swapped. For a loop
+       gain of about 440, |1 + T| and |1 − T| differ by well under 1 %, so the magnitude
+       response of the wrong-sign loop at its (unstable) balance shows the same 0.8 MHz
+       corner, and Newton's method finds that balance at every corner.
+     - hides a broken loop
+     - The loop bench's return ratio keeps its sign. A wrong-sign loop starts at 180 degrees
+       and its margin comes out near −96 degrees. The hp script refuses a response that is
+       inverted at low frequency instead of giving it a corner.
+     - the planted fault, caught by loop_phase_margin, and the tests of the hp and loop
+       measurements
+
 Second review
 -------------
 

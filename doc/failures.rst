@@ -121,3 +121,15 @@ The first threshold measurement swept the outputs with a 16 us triangle and took
 the rising and falling switch points to cancel the prefilter's lag. It took over two minutes
 a seed. It is now a bisection of twelve settled decisions on a DC drive, with no lag and
 0.015 mV resolution, in about 30 seconds.
+
+Planted loop fault invisible to the high-pass bench
+---------------------------------------------------
+
+With the feedback pair's gates swapped, the hp bench still read a 0.8 MHz corner at tt,
+because Newton's method settles on the wrong-sign loop's unstable balance and the magnitude
+response there matches a working loop's to well under 1 %. Only at ss_cold, where the
+operating point fell back to a transient and the loop latched, did the corner move. A
+nodeset, a DC continuation and ngspice's transient operating point were tried and none gave
+a latched point for the AC run (the last fails on this macro with a timestep too small).
+The fault is now caught by the loop bench's phase margin, whose return ratio keeps the
+loop's sign, and the hp measurement refuses a response inverted at low frequency.

@@ -80,10 +80,11 @@ class HighpassCorner(unittest.TestCase):
         corner = measure.highpass_corner(freq, cancelled_response(freq, 1.0, 3e6, 5e3))
         self.assertAlmostEqual(corner / 3e6, 1.0, delta=0.02)
 
-    def test_positive_feedback_gives_negative_corner(self):
+    def test_positive_feedback_has_no_corner(self):
         freq = log_sweep(10, 1e9)
         response = cancelled_response(freq, -1.0, 1.5e6, 2.5e3, sign=-1)
-        self.assertLess(measure.highpass_corner(freq, response), 0)
+        with self.assertRaises(measure.MeasureError):
+            measure.highpass_corner(freq, response)
 
     def test_no_fall_fails(self):
         freq = log_sweep(1e3, 1e6)
@@ -116,6 +117,17 @@ class LoopFigures(unittest.TestCase):
         dense = [1 / abs(1 + value) for value in loop]
         self.assertAlmostEqual(figures["peaking_db"], 20 * math.log10(max(dense)), places=6)
         self.assertGreater(figures["peaking_db"], 1)
+
+    def test_wrong_sign_loop_has_negative_margin(self):
+        freq = log_sweep(1e-3, 1e3)
+        loop = [-439 / (1 + 1j * f / 1e-2) for f in freq]
+        self.assertAlmostEqual(measure.loop_figures(freq, loop)["pm_deg"], -90, delta=1)
+
+    def test_small_phase_lead_at_dc_is_kept(self):
+        freq = log_sweep(1e-3, 1e5)
+        loop = [400 * (1 + 1j * f / 0.02) / (1 + 1j * f / 0.05) / (1 + 1j * f) for f in freq]
+        self.assertGreater(math.degrees(cmath.phase(loop[0])), 0)
+        self.assertAlmostEqual(measure.loop_figures(freq, loop)["pm_deg"], 90, delta=2)
 
     def test_worst_crossing_in_either_order(self):
         freq = [1, 2, 3, 4, 5, 6]

@@ -78,35 +78,39 @@ def log_interpolate(f1, y1, f2, y2, target):
 
 
 def highpass_corner(freq, response):
-    """Signed -3 dB corner below the passband peak, in Hz.
+    """-3 dB corner below the passband peak, in Hz.
 
-    The sign is that of the real part of the response at the lowest frequency. A
-    cancellation loop with negative feedback leaves a small in-phase gain there, and a
-    loop wired for positive feedback leaves it inverted: a pole in the right half-plane,
-    which is reported as a negative corner.
+    A cancellation loop of the right sign leaves a small in-phase gain at the lowest
+    frequency. An inverted one means a pole in the right half-plane, a loop of the wrong
+    sign, and no high-pass corner at all, so it fails.
     """
     strictly_rising(freq, "frequency")
+    if response[0].real <= 0:
+        raise MeasureError("the response is inverted at the lowest frequency: the loop has a "
+                           "right-half-plane pole and no high-pass corner")
     magnitude = [20 * math.log10(abs(value)) for value in response]
     peak_index = max(range(len(magnitude)), key=lambda index: magnitude[index])
     target = magnitude[peak_index] - 3.0
     for index in range(peak_index, 0, -1):
         if magnitude[index - 1] < target <= magnitude[index]:
-            corner = log_interpolate(freq[index - 1], magnitude[index - 1],
-                                     freq[index], magnitude[index], target)
-            break
-    else:
-        raise MeasureError("no -3 dB point below the passband peak")
-    if response[0].real == 0:
-        raise MeasureError("low-frequency response has no in-phase part")
-    return math.copysign(corner, response[0].real)
+            return log_interpolate(freq[index - 1], magnitude[index - 1],
+                                   freq[index], magnitude[index], target)
+    raise MeasureError("no -3 dB point below the passband peak")
 
 
 def unwrapped_phase_deg(values):
+    """Continuous phase, starting in (-270, 90] degrees.
+
+    A loop of the right sign starts near 0 degrees. One of the wrong sign starts near -180
+    degrees rather than +180, so that its margin comes out negative.
+    """
     phases = []
     offset = 0.0
     previous = None
     for value in values:
         phase = math.degrees(cmath.phase(value))
+        if previous is None and phase > 90:
+            offset = -360.0
         if previous is not None:
             while phase + offset - previous > 180:
                 offset -= 360

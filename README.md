@@ -43,7 +43,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 All figures below come from schematic netlists (no block is drawn yet), with the kit's
 junction areas and estimated wire loads, in the whole `signoff run signoff/pisvga.toml` that
-`make check` made on commit 3c2d1a6. The hd3 figure comes from `make sim BENCH=hd3` at tt,
+`make check` made on commit 3c2d1a6. The hd3 figures come from the CI run of commit 7887c73,
 after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C), ss_cold
 (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C).
 
@@ -61,7 +61,7 @@ after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C),
 | cmfb_phase_margin (deg) | ≥ 60 | 91.6 | no margin at ss_cold | met at tt, pending at ss_cold |
 | startup (us) | ≤ 300 | 9.9 | 9.9 at every corner | met |
 | main_gain (dB) | ≥ 55 | 55.6 | 43.7 (ss_hot) to 60.7 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
-| hd3 (dBc, stretch) | ≤ −40 | −24.1 at 396 mVpp | not run | missed, gates nothing |
+| hd3 (dBc, stretch) | ≤ −40 | −24.1 at 396 mVpp | −29.6 to −22.7 (ff_hot) | missed, gates nothing |
 
 The trim rows run at tt on the 30 fixed mismatch seeds.
 
@@ -100,7 +100,9 @@ that failed stands in `signoff/pending`, each with its reason.
 `make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
 one bench at one corner while designing.
 
-CI_TIME
+`.ci/run` took 26 minutes (1561 s) on a clean clone of commit 7887c73 with an empty HOME,
+on 8 cores that other simulations were sharing. The 30 trim seeds take most of it, at about
+4 minutes a seed.
 
 ## Pins
 
