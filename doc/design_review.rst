@@ -108,13 +108,16 @@ Found while building the first cut
      - The plan had the hp bench catch the feedback pair with its gates swapped. For a loop
        gain of about 440, |1 + T| and |1 − T| differ by well under 1 %, so the magnitude
        response of the wrong-sign loop at its (unstable) balance shows the same 0.8 MHz
-       corner, and Newton's method finds that balance at every corner.
+       corner, and Newton's method finds that balance at four of the five corners.
      - hides a broken loop
-     - The loop bench's return ratio keeps its sign. A wrong-sign loop starts at 180 degrees
-       and its margin comes out near −96 degrees. The hp script refuses a response that is
-       inverted at low frequency instead of giving it a corner.
-     - the planted fault, caught by loop_phase_margin, and the tests of the hp and loop
-       measurements
+     - The loop bench's return ratio keeps its sign, and a row of the project's own holds its
+       low-frequency real part to at least 100 (loop_gain_dc). A wrong-sign loop reads about
+       −440 there, and its margin about −96 degrees. The hp script refuses a response that
+       is inverted at low frequency instead of giving it a corner.
+     - the planted fault, caught by loop_gain_dc, and the tests of the hp and loop
+       measurements. At ss_cold, where Newton's method fails and ngspice's transient
+       fallback lets the wrong-sign loop latch, the open and closed responses no longer give
+       a valid T, so the catch rests on the other four corners.
 
 Second review
 -------------

@@ -131,5 +131,20 @@ response there matches a working loop's to well under 1 %. Only at ss_cold, wher
 operating point fell back to a transient and the loop latched, did the corner move. A
 nodeset, a DC continuation and ngspice's transient operating point were tried and none gave
 a latched point for the AC run (the last fails on this macro with a timestep too small).
-The fault is now caught by the loop bench's phase margin, whose return ratio keeps the
-loop's sign, and the hp measurement refuses a response inverted at low frequency.
+The loop bench's phase margin did see the sign (about −96 degrees), but at ss_cold the
+latched loop has no unity crossing, and that run's missing figure made the whole row an
+error rather than a catch. The fault is now caught by a row of the project's own on the
+same bench, the low-frequency loop gain (at least 100, positive for negative feedback),
+which the wrong-sign loop misses at four corners with about −440. The hp measurement refuses
+a response inverted at low frequency.
+
+Newton's method at ss_cold
+--------------------------
+
+At ss_cold the operating point of every short bench fails dynamic and true gmin stepping
+and source stepping, and comes from ngspice's transient fallback, which signoff notes as
+possibly unsettled. With nodesets at the balanced levels the loop bench at ss_cold gave 0.47
+dB of peaking instead of 5.2 dB, so part of the ss_cold misses may come from the fallback
+rather than the circuit. VQC is undriven near 0 V at maximum gain (the cross replica carries
+no current there), which is a likely cause. This is left for the corners work, and the
+benches are unchanged.

@@ -137,10 +137,30 @@ class LoopFigures(unittest.TestCase):
             loop = [cmath.rect(m, math.radians(p)) for m, p in zip(magnitude, phase)]
             self.assertAlmostEqual(measure.loop_figures(freq, loop)["pm_deg"], 30, places=6)
 
-    def test_no_crossing_fails(self):
+    def test_no_crossing_leaves_out_the_margin(self):
         freq = log_sweep(1, 10)
-        with self.assertRaises(measure.MeasureError):
-            measure.loop_figures(freq, [complex(0.5, 0)] * len(freq))
+        figures = measure.loop_figures(freq, [complex(0.5, 0)] * len(freq))
+        self.assertNotIn("pm_deg", figures)
+        self.assertAlmostEqual(figures["gain_dc"], 0.5)
+
+    def test_loop_gain_keeps_its_sign(self):
+        freq = log_sweep(1e-3, 1e3)
+        right = measure.loop_figures(freq, [439 / (1 + 1j * f) for f in freq])
+        wrong = measure.loop_figures(freq, [-439 / (1 + 1j * f) for f in freq])
+        self.assertAlmostEqual(right["gain_dc"], 439, delta=1)
+        self.assertAlmostEqual(wrong["gain_dc"], -439, delta=1)
+
+    def test_gain_ending_above_unity_leaves_out_the_margin(self):
+        freq = [1, 2, 3, 4]
+        figures = measure.loop_figures(freq, [complex(3, 0), complex(0.5, -0.5), complex(2, 0), complex(2, 0)])
+        self.assertNotIn("pm_deg", figures)
+        self.assertAlmostEqual(figures["gain_dc"], 3)
+
+    def test_cmfb_without_crossing_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "cmfb_gain_0.txt", "f re im\n1e3 0.5 0\n1e4 0.4 0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
 
 
 # WAVEFORMS

@@ -122,7 +122,13 @@ def unwrapped_phase_deg(values):
 
 
 def loop_figures(freq, loop_gain):
-    """Phase margin (worst over every unity crossing) and peaking of 1/(1 + T), from one T."""
+    """Low-frequency loop gain, phase margin (worst over every unity crossing) and peaking
+    of 1/(1 + T), from one T.
+
+    The loop gain is the real part of T at the lowest frequency, positive for negative
+    feedback. Where the gain never falls through unity for good within the sweep there is
+    no phase margin to give, and the margin is left out.
+    """
     strictly_rising(freq, "frequency")
     magnitude = [abs(value) for value in loop_gain]
     phase = unwrapped_phase_deg(loop_gain)
@@ -136,12 +142,11 @@ def loop_figures(freq, loop_gain):
                 math.log(freq[index]) - math.log(freq[index - 1]))
             crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
             margins.append(180.0 + crossing_phase)
-    if not margins:
-        raise MeasureError("loop gain never falls through unity")
-    if magnitude[-1] >= 1:
-        raise MeasureError("loop gain ends above unity")
-    peaking = max(20 * math.log10(1 / abs(1 + value)) for value in loop_gain)
-    return {"pm_deg": min(margins), "peaking_db": peaking}
+    figures = {"gain_dc": loop_gain[0].real}
+    if margins and magnitude[-1] < 1:
+        figures["pm_deg"] = min(margins)
+    figures["peaking_db"] = max(20 * math.log10(1 / abs(1 + value)) for value in loop_gain)
+    return figures
 
 
 # WAVEFORMS
@@ -203,7 +208,11 @@ def bench_hp(folder):
 
 def bench_loop(folder):
     rows = read_table(os.path.join(folder, "loop_gain.txt"), 3)
-    return loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+    figures = loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+    if "pm_deg" not in figures:
+        print("measure.py loop: loop gain does not fall through unity for good, so there is no phase margin",
+              file=sys.stderr)
+    return figures
 
 
 def bench_cmfb(folder):
@@ -212,6 +221,8 @@ def bench_cmfb(folder):
     while os.path.isfile(os.path.join(folder, f"cmfb_gain_{index}.txt")):
         rows = read_table(os.path.join(folder, f"cmfb_gain_{index}.txt"), 3)
         figures = loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+        if "pm_deg" not in figures:
+            raise MeasureError(f"cmfb_gain_{index}.txt: loop gain does not fall through unity for good")
         margins.append(figures["pm_deg"])
         index += 1
     if not margins:

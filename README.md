@@ -58,6 +58,7 @@ after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C),
 | power (mW) | ≤ 3.6 | 1.94 | tt only | met |
 | loop_phase_margin (deg) | ≥ 60 | 84.5 | 65.3 (ss_cold) to 88.1 | met |
 | loop_peaking (dB) | ≤ 1 | 0.71 | 0.28 to 5.2 (ss_cold) | met at tt, pending at ss_cold, ff_cold |
+| loop_gain_dc (own row) | ≥ 100 | 438 | 189 (ss_hot) to 712 (ff_cold) | met, computed from the same run's loop data |
 | cmfb_phase_margin (deg) | ≥ 60 | 91.6 | no margin at ss_cold | met at tt, pending at ss_cold |
 | startup (us) | ≤ 300 | 9.9 | 9.9 at every corner | met |
 | main_gain (dB) | ≥ 55 | 55.6 | 43.7 (ss_hot) to 60.7 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
