@@ -31,7 +31,6 @@ pending:
 
 # DESIGN RUNS
 run: build
-	@mkdir -p build
 	@for bench in $(SHORT_BENCHES); do \
 	  signoff sim signoff/pisvga.toml $$bench --corner $(CORNER) > build/run_$$bench.log 2>&1 \
 	    || { cat build/run_$$bench.log; exit 1; }; \

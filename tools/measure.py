@@ -37,6 +37,12 @@ def read_table(path, columns):
     return rows
 
 
+def read_response(path):
+    """Frequencies and complex values from a table of frequency, real and imaginary parts."""
+    rows = read_table(path, 3)
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
+
+
 def strictly_rising(values, what):
     if any(b <= a for a, b in zip(values, values[1:])):
         raise MeasureError(f"{what} is not strictly rising")
@@ -109,9 +115,10 @@ def unwrapped_phase_deg(values):
     previous = None
     for value in values:
         phase = math.degrees(cmath.phase(value))
-        if previous is None and phase > 90:
-            offset = -360.0
-        if previous is not None:
+        if previous is None:
+            if phase > 90:
+                offset = -360.0
+        else:
             while phase + offset - previous > 180:
                 offset -= 360
             while phase + offset - previous < -180:
@@ -201,14 +208,12 @@ def bench_gain(folder):
 
 
 def bench_hp(folder):
-    rows = read_table(os.path.join(folder, "hp_response.txt"), 3)
-    corner = highpass_corner([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+    corner = highpass_corner(*read_response(os.path.join(folder, "hp_response.txt")))
     return {"corner_mhz": corner / 1e6}
 
 
 def bench_loop(folder):
-    rows = read_table(os.path.join(folder, "loop_gain.txt"), 3)
-    figures = loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+    figures = loop_figures(*read_response(os.path.join(folder, "loop_gain.txt")))
     if "pm_deg" not in figures:
         print("measure.py loop: loop gain does not fall through unity for good, so there is no phase margin",
               file=sys.stderr)
@@ -219,8 +224,7 @@ def bench_cmfb(folder):
     margins = []
     index = 0
     while os.path.isfile(os.path.join(folder, f"cmfb_gain_{index}.txt")):
-        rows = read_table(os.path.join(folder, f"cmfb_gain_{index}.txt"), 3)
-        figures = loop_figures([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+        figures = loop_figures(*read_response(os.path.join(folder, f"cmfb_gain_{index}.txt")))
         if "pm_deg" not in figures:
             raise MeasureError(f"cmfb_gain_{index}.txt: loop gain does not fall through unity for good")
         margins.append(figures["pm_deg"])
