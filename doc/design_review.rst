@@ -7,6 +7,10 @@ on paper, how much it mattered, what the design does about it, and the bench or 
 the fix holds. Where that bench is not built yet, or the fix does not hold yet at every corner,
 the row says so and the item stands in ``signoff/pending``.
 
+Figures quoted here are from schematic netlists, in the whole ``signoff run`` of commit
+3c2d1a6, except those of finding 11, which come from ``signoff sim`` runs of the hp and loop
+benches on a copy with the planted fault applied.
+
 First review
 ------------
 

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Entries that are
-still open say so, and their rows stand in ``signoff/pending``.
+still open say so, and their rows stand in ``signoff/pending``. Every figure is from a
+schematic simulation. Where an entry names no bench, it comes from the plain ngspice decks
+that the block was designed with, which are not kept in the repository. Where it names one,
+it comes from ``signoff sim`` of that bench.
 
 Offset loop peaking with a 16 Mohm rhigh arm
 --------------------------------------------
