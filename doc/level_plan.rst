@@ -1,0 +1,154 @@
+Level plan at 1.08 V
+====================
+
+The cascade is DC coupled, so each cell's output common mode is the next cell's input,
+VCM. The input pair's and the quad's drain-to-source voltages then share the pair's own
+gate-source voltage::
+
+    VDS_pair + VDS_quad = VGS_pair        (cell at rest, output at VCM)
+
+Every margin below is VDS − VDSAT at rest, with VDSAT taken as PSP's ``vdss``. The
+device figures come from DC sweeps of a single sg13_lv device (10 um, two fingers, VDS
+0.25 V, source-bulk voltage as noted) at each corner, run by hand in a scratch folder
+and not kept in the project. The cell figures that hold the plan are printed by the gain
+bench.
+
+Why the input pair is short
+---------------------------
+
+The first cut used L = 0.5 um for the pair, where the kit's threshold is lowest. At the
+fast and hot corner that leaves no room for the quad:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair device at 4 to 5 uA/um, VSB 0.25 V
+     - corner
+     - VGS (V)
+     - VDSAT (V)
+     - VGS − VDSAT (V)
+   * - L = 0.5 um
+     - ss_hot
+     - 0.43 to 0.45
+     - 0.18 to 0.19
+     - 0.25
+   * - L = 0.5 um
+     - ff_hot
+     - 0.33 to 0.35
+     - 0.18 to 0.19
+     - 0.15 to 0.16
+   * - L = 0.13 um
+     - ff_hot
+     - 0.415 to 0.43
+     - 0.163 to 0.167
+     - 0.25 to 0.26
+   * - L = 0.13 um
+     - ss_hot
+     - 0.53 to 0.545
+     - 0.152 to 0.156
+     - 0.38 to 0.39
+
+The quad's VDSAT never falls below about 0.15 V at 85 °C, even in weak inversion, so an
+L = 0.5 um pair cannot keep 50 mV on both the pair and the quad at ff_hot, whatever its
+width. The kit's halo implant raises the threshold at short length by about 170 mV at
+ff_hot (0.38 V at 0.13 um against 0.21 V at 0.5 um), and the extra VGS goes straight to
+the quad. The pair is therefore drawn at L = 0.13 um. Its smaller gate area costs matching,
+so it is made wider and runs at lower density (near 5 uA/um, gm/ID 14.7 at ff_hot and 17.8
+at ss_cold).
+
+The followers, the feedback pair and the tails keep their long channels, because there a
+low threshold or a low VDSAT is what counts.
+
+Stack at the worst corners
+--------------------------
+
+Planned values at rest, per cell (230 uA tail, 115 uA a side at maximum gain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - pair VGS at 5 uA/um, L = 0.13 um (V)
+     - 0.61
+     - 0.545
+     - 0.43
+   * - pair VDSAT (V)
+     - 0.12
+     - 0.156
+     - 0.167
+   * - pair VDS, set by the quad-gate replica at VDSAT + 50 mV (V)
+     - 0.17
+     - 0.21
+     - 0.22
+   * - quad VDS = VGS_pair − VDS_pair (V)
+     - 0.44
+     - 0.34
+     - 0.21
+   * - quad VDSAT at about 2 uA/um, L = 0.3 um, gm/ID ≥ 16 (V)
+     - 0.10
+     - 0.15
+     - 0.15
+   * - tail VDS, VDSAT + 60 mV (V)
+     - 0.20
+     - 0.26
+     - 0.26
+   * - VCM = tail VDS + pair VGS (V)
+     - 0.81
+     - 0.81
+     - 0.69
+   * - PMOS load VSD at VDD (V)
+     - 0.27
+     - 0.27
+     - 0.63
+   * - PMOS load VDSAT at about 2 uA/um (V)
+     - 0.15
+     - 0.20
+     - 0.20
+
+The quad keeps 60 mV at ff_hot and far more elsewhere, and the pair exactly its 50 mV
+everywhere, because the replica tracks it. The PMOS loads are the limit at ss_hot: 70 mV at
+rest, so they run at low density, and only x3 sees the ±120 mV swing of the hd3 test, which
+the hd3 bench judges.
+
+Levels and their generators
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - target
+     - how it is held
+   * - tail node
+     - tail VDSAT + 60 mV at every corner
+     - VCM comes from a replica of pair and tail: a diode-connected pair device at the
+       pair's density over a tail replica held just in saturation by an NBG-gated device,
+       so VCM − VGS_pair follows the tail's VDSAT over process, temperature and passives
+   * - pair drain
+     - pair VDSAT + 50 mV
+     - the replica quad in gain_ctrl sits on a pair replica whose drain is held at its
+       VDSAT + 50 mV, so VQS and VQC carry that level to every quad
+   * - output common mode
+     - within ±15 mV of VCM for every cell, corner and VCTL
+     - PMOS loads copied at the same VSD as the outputs, and a CMFB with range for the
+       remaining error. The trim DAC's constant sum current (about 19 µA) is returned at
+       x3 by an IREF-fed PMOS pair, so x3's CMFB does not carry it
+   * - follower output
+     - at least 0.25 V at ss_cold, sink VDSAT at most 0.10 V
+     - about 120 uA a follower with a wide sink
+   * - every node
+     - a defined current at every VCTL
+     - the cross replica in gain_ctrl keeps a floor current at maximum gain, so VQC
+       never floats and Newton's method converges at every corner
+
+Gain and high-pass window
+-------------------------
+
+The maximum gain must stay at 57 to 62 dB over the corners and crossings. The top is set
+by the high-pass row, f_HP = (1 + T)/(2π·2R_LP·C_F), with R_LP kept at 1.8 Mohm and C_F
+raised to about 32 pF (115 us at tt, 68 us at ff_hot), so T ≤ 850 holds 2 MHz. The
+minimum gain targets 1 − 2α near 0.047 a cell, so the worst of the 30 seeds sits near
+−8 dB and every cell keeps 3σ from its null.
