@@ -33,10 +33,4 @@ xct ctail NBG VSS VSS sg13_lv_nmos w=4u l=1u $ NBG unit, 20 uA
 xpd pd pd VDD VDD sg13_lv_pmos w=2u l=0.35u $ dummy diode for drain symmetry
 xpb pb pb VDD VDD sg13_lv_pmos w=2u l=0.35u $ 10 uA diode
 
-* WIRE LOADS
-cw_outp OUTP VSS 5f
-cw_outn OUTN VSS 5f
-cw_dp dp VSS 3f
-cw_dn dn VSS 3f
-cw_pb pb VSS 3f
 .ends gain_cell
