@@ -1,16 +1,25 @@
 PYTHON ?= python3
+KLAYOUT ?= klayout
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 include rtl/cosim.mk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHORT_BENCHES := gain offset hp noise power loop cmfb hd3 main
 CORNER ?= tt
 
-.PHONY: all build test check run sim pending clean
+.PHONY: all build layout layout-png test check run sim pending clean
 
 all: build
 
 # BUILD
-build: $(PISVGA_TRIM_VVP)
+build: $(PISVGA_TRIM_VVP) layout
+
+# LAYOUT
+layout:
+	$(KLAYOUT) -zz -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/png.py
 
 # MEASUREMENT TESTS
 test:

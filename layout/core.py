@@ -1,0 +1,274 @@
+import os
+import pya
+
+# DEVICE SIZES
+# name: (device, total width um, length um, fingers, drain, gate, source), as in the netlists.
+# A resistor's drain is its top end and its source its bottom end.
+SIZES = {
+    "ofc_pair": {
+        "mp": ("nmos", 48, 0.5, 8, "SP", "FP", "tail"),
+        "mn": ("nmos", 48, 0.5, 8, "SN", "FN", "tail"),
+        "tail": ("nmos", 12, 1, 3, "tail", "NBG", "VSS"),
+        "br": ("nmos", 2, 1, 1, "pr", "NBG", "VSS"),
+        "pr": ("pmos", 2, 0.35, 1, "pr", "pr", "VDD"),
+        "pp": ("pmos", 6, 0.35, 2, "SP", "pr", "VDD"),
+        "pn": ("pmos", 6, 0.35, 2, "SN", "pr", "VDD"),
+    },
+    "gain_cell": {
+        "m1p": ("nmos", 25, 0.5, 5, "dp", "INP", "tail"),
+        "m1n": ("nmos", 25, 0.5, 5, "dn", "INN", "tail"),
+        "tail": ("nmos", 52, 1, 13, "tail", "NBG", "VSS"),
+        "qs1": ("nmos", 10, 0.5, 2, "OUTN", "VQS", "dp"),
+        "qc1": ("nmos", 10, 0.5, 2, "OUTP", "VQC", "dp"),
+        "qs2": ("nmos", 10, 0.5, 2, "OUTP", "VQS", "dn"),
+        "qc2": ("nmos", 10, 0.5, 2, "OUTN", "VQC", "dn"),
+        "bf": ("nmos", 2, 1, 1, "pf", "NBG", "VSS"),
+        "pf": ("pmos", 2, 0.35, 1, "pf", "pf", "VDD"),
+        "lfp": ("pmos", 18, 0.35, 3, "OUTP", "pf", "VDD"),
+        "lfn": ("pmos", 18, 0.35, 3, "OUTN", "pf", "VDD"),
+        "lcp": ("pmos", 7, 0.35, 2, "OUTP", "pb", "VDD"),
+        "lcn": ("pmos", 7, 0.35, 2, "OUTN", "pb", "VDD"),
+        "rsp": ("rppd", 1, 38, 1, "OUTP", None, "sense"),
+        "rsn": ("rppd", 1, 38, 1, "OUTN", None, "sense"),
+        "cs": ("nmos", 4, 0.5, 1, "pd", "sense", "ctail"),
+        "cr": ("nmos", 4, 0.5, 1, "pb", "VCM", "ctail"),
+        "ct": ("nmos", 4, 1, 1, "ctail", "NBG", "VSS"),
+        "pd": ("pmos", 2, 0.35, 1, "pd", "pd", "VDD"),
+        "pb": ("pmos", 2, 0.35, 1, "pb", "pb", "VDD"),
+    },
+}
+
+PORTS = {
+    "ofc_pair": "FP FN SP SN NBG VDD VSS",
+    "gain_cell": "INP INN OUTP OUTN VQS VQC VCM NBG VDD VSS",
+}
+
+
+# FLOORPLAN
+# A unit is one PCell: (device, fingers), with "~" before the name for a dummy of one finger.
+def whole(*names):
+    return [(name, None) for name in names]
+
+
+def dummy(name):
+    return [("~" + name, 1)]
+
+
+def centroid(a, b, fingers):
+    # An odd finger count leaves the two centroids 1/fingers of a pitch apart.
+    units = []
+    for index in range(fingers):
+        pair = [(a, 1), (b, 1)]
+        units += pair if index % 2 == 0 else pair[::-1]
+    return dummy(a) + units + dummy(a)
+
+
+def ring(names, fingers):
+    order = names + names[::-1]
+    return dummy(names[0]) + [(name, 1) for name in order * (fingers // 2)] + dummy(names[0])
+
+
+def floorplan(cell):
+    table = SIZES[cell]
+    if cell == "ofc_pair":
+        return [
+            ("nmos", centroid("mp", "mn", table["mp"][3]) + whole("tail", "br")),
+            ("pmos", whole("pp", "pr", "pn")),
+        ], None
+    return [
+        ("nmos", centroid("m1p", "m1n", table["m1p"][3]) + whole("tail")),
+        ("nmos", ring(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])),
+        ("nmos", dummy("cs") + [("cs", None), ("cr", None)] + dummy("cs") + whole("ct", "bf")),
+        ("pmos", centroid("lfp", "lfn", table["lfp"][3]) + centroid("lcp", "lcn", table["lcp"][3])),
+        ("pmos", dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
+    ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp"))
+
+
+# DRAWING RULES (nm)
+PITCH = 800        # track pitch
+TRACK = 300        # Metal2 track width, Metal3 trunk width
+PAD = 340          # Metal1 and poly pad under a contact or via
+CUT = 160          # contact
+VIA = 190          # via1 and via2
+CLEAR = 700        # device edge to its first track
+GAP = {"nmos": 300, "pmos": 300, "rppd": 800}
+ROW_GAP = 1500
+TIE = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
+TAP = {"nmos": "ptap1", "pmos": "ntap1", "rppd": "ptap1"}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2), "nwell": (31, 0),
+}
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def square(layout, top, layer, x, y, size):
+    half = size // 2
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.Box(x - half, y - half, x + half, y + half))
+
+
+def rect(layout, top, layer, box):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def boxes(layout, cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return sorted(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+
+
+def pcell(layout, device, params):
+    cell = layout.create_cell(device, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"no PCell {device}")
+    return cell
+
+
+def unit_cell(layout, table, unit):
+    name, fingers = unit
+    device, width, length, total, drain, gate, source = table[name.lstrip("~")]
+    fingers = fingers or total
+    finger = round(width * 1000 / total)
+    if finger % 10 or finger < 300:
+        raise SystemExit(f"{name}: finger width {finger} nm")
+    if device == "rppd":
+        return pcell(layout, "rppd", {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
+    params = {"w": um(finger * fingers / 1000), "l": um(length), "ng": str(fingers)}
+    return pcell(layout, device, params), device, (drain, gate, source)
+
+
+# ROW
+# Gates and resistor tops reach tracks above the row, sources, drains and resistor bottoms
+# reach tracks below it, and the substrate or well tap is the lowest track.
+def draw_row(layout, top, table, kind, units, origin, top_floor=None):
+    x0, y0 = origin
+    pins = []
+    x = x0
+    for unit in units:
+        cell, device, (drain, gate, source) = unit_cell(layout, table, unit)
+        if unit[0].startswith("~"):
+            drain = gate = source = TIE[kind]
+        bbox = cell.bbox()
+        offset = pya.Point(x - bbox.left, y0)
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(offset)))
+        metal = [polygon.bbox().moved(offset) for polygon in boxes(layout, cell, "metal1")]
+        if device == "rppd":
+            metal.sort(key=lambda box: box.bottom)
+            pins.append(("bottom", "metal1", metal[0], source))
+            pins.append(("top", "metal1", metal[-1], drain))
+        else:
+            for index, box in enumerate(metal):
+                pins.append(("bottom", "metal1", box, source if index % 2 == 0 else drain))
+            for polygon in boxes(layout, cell, "poly"):
+                pins.append(("top", "poly", polygon.bbox().moved(offset), gate))
+        x += bbox.width() + GAP[kind]
+    x1 = x - GAP[kind]
+
+    # TRACK POSITIONS
+    tie = TIE[kind]
+    below = list(dict.fromkeys(net for side, _, _, net in pins if side == "bottom" and net != tie)) + [tie]
+    above = list(dict.fromkeys(net for side, _, _, net in pins if side == "top"))
+    low = min(box.bottom for side, _, box, _ in pins if side == "bottom") - CLEAR
+    high = max(box.top for side, _, box, _ in pins if side == "top") + CLEAR
+    if top_floor is not None:
+        high = max(high, top_floor + CLEAR)
+    tracks = {("bottom", net): low - PITCH * index for index, net in enumerate(below)}
+    tracks[("bottom", tie)] -= PITCH // 2
+    tracks.update({("top", net): high + PITCH * index for index, net in enumerate(above)})
+
+    # TAP
+    tap_y = tracks[("bottom", tie)]
+    tap = pcell(layout, TAP[kind], {"w": um((x1 - x0) / 1000), "l": "1u"})
+    top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(x0, tap_y - 500))))
+    strapped = [box.center().x for side, _, box, net in pins if (side, net) == ("bottom", tie)]
+    for x in range(x0 + 500, x1 - 300, 2000):
+        if all(abs(x - other) > 600 for other in strapped):
+            square(layout, top, "via1", x, tap_y, VIA)
+    if kind == "pmos":
+        well_top = max(box.top for side, layer, box, _ in pins if layer == "poly") + 400
+        rect(layout, top, "nwell", pya.Box(x0 - 600, tap_y - 800, x1 + 600, well_top))
+
+    # PIN STRAPS
+    for side, layer, box, net in pins:
+        y = tracks[(side, net)]
+        center = box.center().x
+        if layer == "poly":
+            rect(layout, top, "poly", pya.Box(box.left, box.top, box.right, y + PAD // 2))
+            square(layout, top, "poly", center, y, PAD)
+            square(layout, top, "cont", center, y, CUT)
+        elif side == "bottom":
+            rect(layout, top, "metal1", pya.Box(box.left, y, box.right, box.bottom))
+        else:
+            rect(layout, top, "metal1", pya.Box(box.left, box.top, box.right, y))
+        square(layout, top, "metal1", center, y, PAD)
+        square(layout, top, "via1", center, y, VIA)
+
+    starts = {}
+    for side, _, box, net in pins:
+        starts[(side, net)] = min(starts.get((side, net), box.center().x), box.center().x)
+    starts[("bottom", tie)] = x0
+    extent = pya.Box(x0, tap_y - 1000, x1, high + PITCH * max(len(above) - 1, 0) + 500)
+    return [(net, tracks[(side, net)], starts[(side, net)]) for side, net in tracks], extent
+
+
+def draw(cell_name):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(cell_name)
+    table = SIZES[cell_name]
+    rows, side = floorplan(cell_name)
+
+    # STACKED ROWS
+    tracks = []
+    y = 0
+    extent = pya.Box()
+    for kind, units in rows:
+        scratch = layout.create_cell("scratch")
+        box = draw_row(layout, scratch, table, kind, units, (0, 0))[1]
+        layout.delete_cell(scratch.cell_index())
+        row_tracks, box = draw_row(layout, top, table, kind, units, (0, y - box.bottom))
+        tracks += row_tracks
+        extent += box
+        y = box.top + ROW_GAP
+
+    # RESISTOR COLUMN
+    # The resistors stand to the left of the rows, so their tracks pass under and over the rows.
+    if side:
+        kind, units = side
+        width = sum(unit_cell(layout, table, unit)[0].bbox().width() + GAP[kind] for unit in units)
+        left = extent.left - width - 2000
+        column, box = draw_row(layout, top, table, kind, units, (left, extent.bottom + 500),
+                               top_floor=extent.top)
+        tracks += column
+        extent += box
+
+    # TRUNKS
+    nets = list(dict.fromkeys(net for net, _, _ in tracks))
+    ports = PORTS[cell_name].split()
+    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+    channel = extent.right + 1500
+    trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
+    for net, y, start in tracks:
+        rect(layout, top, "metal2", pya.Box(start - 300, y - TRACK // 2, trunk_x[net] + 300, y + TRACK // 2))
+        square(layout, top, "via2", trunk_x[net], y, VIA)
+    for net in nets:
+        ys = [y for name, y, _ in tracks if name == net]
+        trunk = pya.Box(trunk_x[net] - TRACK // 2 - 50, min(ys) - 300, trunk_x[net] + TRACK // 2 + 50, max(ys) + 300)
+        rect(layout, top, "metal3", trunk)
+        if net in ports:
+            pin = pya.Box(trunk.left, max(trunk.bottom, trunk.top - 1000), trunk.right, trunk.top)
+            rect(layout, top, "metal3_pin", pin)
+            top.shapes(layout.layer(*LAYERS["metal3_pin"])).insert(pya.Text(net, pya.Trans(pin.center())))
+
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{cell_name}.gds")
+    area = top.bbox().width() * top.bbox().height() / 1e6
+    print(f"{cell_name}: {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um, {area:.0f} um2")
+
+
+for name in SIZES:
+    draw(name)
