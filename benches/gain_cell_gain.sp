@@ -1,0 +1,25 @@
+* gain_cell differential gain at 40 MHz at maximum gain
+.include benches/supply.inc
+
+* BIAS AND MAXIMUM GAIN SETTING
+* The bias and gain control blocks are not drawn yet, so their schematics feed the drawn cells.
+.include netlist/bias.spice
+.include netlist/gain_ctrl.spice
+xbias iref vcm nbg nbi nci vdd 0 bias
+xctl 0 vqs vqc vcm nbg nbi vdd 0 gain_ctrl
+
+* INPUT AT VCM
+vdrive vd 0 dc 0 ac 1
+binp inp 0 v = v(vcm) + 0.5 * v(vd)
+binn inn 0 v = v(vcm) - 0.5 * v(vd)
+
+xdut inp inn outp outn vqs vqc vcm nbg vdd 0 gain_cell
+xnext outp outn nextp nextn vqs vqc vcm nbg vdd 0 gain_cell
+
+.control
+op
+ac lin 1 40meg 40meg
+let gain = real(db(v(outp) - v(outn)))
+echo "gain_db = $&gain"
+.endc
+.end
