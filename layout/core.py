@@ -77,10 +77,10 @@ def floorplan(cell):
         ], None
     return [
         ("nmos", centroid("m1p", "m1n", table["m1p"][3]) + whole("tail")),
-        ("nmos", ring(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])),
-        ("nmos", dummy("cs") + [("cs", None), ("cr", None)] + dummy("cs") + whole("ct", "bf")),
-        ("pmos", centroid("lfp", "lfn", table["lfp"][3]) + centroid("lcp", "lcn", table["lcp"][3])),
-        ("pmos", dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
+        ("nmos", ring(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])
+         + dummy("cs") + whole("cs", "cr") + dummy("cs") + whole("ct", "bf")),
+        ("pmos", centroid("lfp", "lfn", table["lfp"][3]) + centroid("lcp", "lcn", table["lcp"][3])
+         + dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
     ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp"))
 
 
