@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-All figures below come from schematic netlists (no block is drawn yet), with the kit's
+All figures below come from schematic netlists, with the kit's
 junction areas and estimated wire loads, in the whole `signoff run signoff/pisvga.toml` that
 `make check` made on commit 3c2d1a6. The hd3 figures come from the CI run of commit 7887c73,
 after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C), ss_cold
@@ -87,6 +87,31 @@ the comparator's 1 MHz prefilter.
 What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
 The third harmonic at 400 mVpp misses the stretch row by 16 dB because the chain compresses
 there (the first tone, sized from the small-signal gain, reached only 336 mVpp).
+
+## Layout
+
+gain_cell and ofc_pair are drawn by `layout/core.py`, a KLayout script that places the kit's
+PCells (SG13_dev) in rows and wires them on Metal2 tracks that run to one Metal3 trunk a net.
+The device sizes stand in a table at the top of the script, so a resized cell is a table edit.
+`make layout` writes `build/gds/`, and `make layout-png` redraws `doc/core_layout.png`.
+
+- Both input pairs are interleaved finger by finger in ABBA order, with a dummy at each end.
+  With five fingers a side, the centroids of the gain cell's pair lie a fifth of a pitch apart.
+- The quad is drawn as qs1 qc1 qs2 qc2 qc2 qs2 qc1 qs1, so all four devices share one centroid.
+- The CMFB pair and the two sense resistors stand side by side with a dummy at each end.
+  The resistors sit left of the rows.
+- Dummies have gate, source and drain on the rail, so LVS drops them.
+- Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
+- Ports are labelled on the Metal3 trunks.
+
+Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
+all five corners. The benches take bias and the quad gate voltages from the schematics of
+bias and gain_ctrl, which are not drawn yet.
+
+| cell | size (um) | DRC | LVS | wiring (fF) | row | tt | worst corner |
+|---|---|---|---|---|---|---|---|
+| gain_cell | 66.7 × 56.0 | clean | 20 devices match | 256 | gain at 40 MHz ≥ 12 dB | 19.2 | 13.2 (ss_hot) |
+| ofc_pair | 43.5 × 24.8 | clean | 7 devices match | 83 | gm at 1 kHz ≥ 500 uS | 710 | 572 (ss_cold) |
 
 ## Use
 
@@ -134,6 +159,7 @@ value to fuse (`dac XOR 10000`), so that normal mode returns exactly the searche
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a block, and the macro |
+| `layout/` | the script that draws the gain cell and the offset pair, and the picture generator |
 | `rtl/` | the trim logic and its build for d_cosim |
 | `benches/` | ngspice decks, one a bench, and their shared fixture |
 | `tools/` | measurement scripts that turn a bench's data into figures, and the trim command |
