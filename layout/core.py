@@ -54,32 +54,28 @@ def dummy(name):
     return [("~" + name, 1)]
 
 
-def centroid(a, b, fingers):
-    # An odd finger count leaves the two centroids 1/fingers of a pitch apart.
+def interleave(names, fingers):
+    # The order reverses at every finger (ABBA), and an odd finger count leaves the
+    # centroids a fraction of a pitch apart.
     units = []
     for index in range(fingers):
-        pair = [(a, 1), (b, 1)]
-        units += pair if index % 2 == 0 else pair[::-1]
-    return dummy(a) + units + dummy(a)
-
-
-def ring(names, fingers):
-    order = names + names[::-1]
-    return dummy(names[0]) + [(name, 1) for name in order * (fingers // 2)] + dummy(names[0])
+        step = names if index % 2 == 0 else names[::-1]
+        units += [(name, 1) for name in step]
+    return dummy(names[0]) + units + dummy(names[0])
 
 
 def floorplan(cell):
     table = SIZES[cell]
     if cell == "ofc_pair":
         return [
-            ("nmos", centroid("mp", "mn", table["mp"][3]) + whole("tail", "br")),
+            ("nmos", interleave(["mp", "mn"], table["mp"][3]) + whole("tail", "br")),
             ("pmos", whole("pp", "pr", "pn")),
         ], None
     return [
-        ("nmos", centroid("m1p", "m1n", table["m1p"][3]) + whole("tail")),
-        ("nmos", ring(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])
+        ("nmos", interleave(["m1p", "m1n"], table["m1p"][3]) + whole("tail")),
+        ("nmos", interleave(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])
          + dummy("cs") + whole("cs", "cr") + dummy("cs") + whole("ct", "bf")),
-        ("pmos", centroid("lfp", "lfn", table["lfp"][3]) + centroid("lcp", "lcn", table["lcp"][3])
+        ("pmos", interleave(["lfp", "lfn"], table["lfp"][3]) + interleave(["lcp", "lcn"], table["lcp"][3])
          + dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
     ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp"))
 
