@@ -232,12 +232,11 @@ def draw(cell_name):
         y = box.top + ROW_GAP
 
     # RESISTOR COLUMN
-    # The resistors stand to the left of the rows, so their tracks pass under and over the rows.
+    # The resistors stand between the rows and the trunks, with their tracks under and over
+    # the rows, which keeps the output tracks short.
     if side:
         kind, units = side
-        width = sum(unit_cell(layout, table, unit)[0].bbox().width() + GAP[kind] for unit in units)
-        left = extent.left - width - 2000
-        column, box = draw_row(layout, top, table, kind, units, (left, extent.bottom + 500),
+        column, box = draw_row(layout, top, table, kind, units, (extent.right + 2000, extent.bottom + 500),
                                top_floor=extent.top)
         tracks += column
         extent += box

@@ -99,7 +99,7 @@ The device sizes stand in a table at the top of the script, so a resized cell is
   With five fingers a side, the centroids of the gain cell's pair lie a fifth of a pitch apart.
 - The quad is drawn as qs1 qc1 qs2 qc2 qc2 qs2 qc1 qs1, so all four devices share one centroid.
 - The CMFB pair and the two sense resistors stand side by side with a dummy at each end.
-  The resistors sit left of the rows.
+  The resistors stand between the rows and the trunks.
 - Dummies have gate, source and drain on the rail, so LVS drops them.
 - Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
 - Ports are labelled on the Metal3 trunks.
@@ -110,7 +110,7 @@ bias and gain_ctrl, which are not drawn yet.
 
 | cell | size (um) | DRC | LVS | wiring (fF) | row | tt | worst corner |
 |---|---|---|---|---|---|---|---|
-| gain_cell | 66.7 × 56.0 | clean | 20 devices match | 256 | gain at 40 MHz ≥ 12 dB | 19.2 | 13.2 (ss_hot) |
+| gain_cell | 66.2 × 56.0 | clean | 20 devices match | 275 | gain at 40 MHz ≥ 12 dB | 19.2 | 13.2 (ss_hot) |
 | ofc_pair | 43.5 × 24.8 | clean | 7 devices match | 83 | gm at 1 kHz ≥ 500 uS | 710 | 572 (ss_cold) |
 
 ## Use
