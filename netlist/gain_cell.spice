@@ -1,37 +1,45 @@
 .subckt gain_cell INP INN OUTP OUTN VQS VQC VCM NBG VDD VSS
 
 * INPUT PAIR
-xm1p dp INP tail VSS sg13_lv_nmos w=25u l=0.5u ng=5 $ 4.8 uA/um, gm/ID 14, 120 uA
-xm1n dn INN tail VSS sg13_lv_nmos w=25u l=0.5u ng=5 $ matched to xm1p
+* Four separate units a side, because the kit draws its length error once an instance.
+xm1p_a dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u $ 6.7 uA/um, gm/ID 14, short for a high threshold
+xm1p_b dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
+xm1p_c dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
+xm1p_d dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
+xm1n_a dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u $ matched to xm1p_a
+xm1n_b dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
+xm1n_c dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
+xm1n_d dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
 xtail tail NBG VSS VSS sg13_lv_nmos w=52u l=1u ng=13 $ 13 NBG fingers, 240 uA at low VDS
 
 * QUAD
 * The straight device of the INP side drives OUTN so that the cell is non-inverting.
-xqs1 OUTN VQS dp VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ 11.5 uA/um at max gain, 5 um2
-xqc1 OUTP VQC dp VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ same as straight
-xqs2 OUTP VQS dn VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ same as straight
-xqc2 OUTN VQC dn VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ same as straight
+xqs1 OUTN VQS dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ 1.9 uA/um at max gain, gm/ID 16 hot, 32 um2
+xqc1 OUTP VQC dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
+xqs2 OUTP VQS dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
+xqc2 OUTN VQC dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
 
 * FIXED LOADS
-xbf pf NBG VSS VSS sg13_lv_nmos w=2u l=1u $ half NBG unit, 10 uA
-xpf pf pf VDD VDD sg13_lv_pmos w=2u l=0.35u $ 5 uA/um diode
-xlfp OUTP pf VDD VDD sg13_lv_pmos w=18u l=0.35u ng=3 $ 9x diode, 86 uA
-xlfn OUTN pf VDD VDD sg13_lv_pmos w=18u l=0.35u ng=3 $ 9x diode, 86 uA
+xbf pf NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger, 1/13 of the tail
+xpf pf pf VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ 0.8 uA/um diode
+xlfp OUTP pf VDD VDD sg13_lv_pmos w=92u l=0.8u ng=12 $ 3.8x diode, about 0.3 of the tail
+xlfn OUTN pf VDD VDD sg13_lv_pmos w=92u l=0.8u ng=12 $ 3.8x diode, about 0.3 of the tail
 
 * CONTROLLED LOADS
-xlcp OUTP pb VDD VDD sg13_lv_pmos w=7u l=0.35u ng=2 $ 3.5x CMFB diode, 35 uA
-xlcn OUTN pb VDD VDD sg13_lv_pmos w=7u l=0.35u ng=2 $ 3.5x CMFB diode, 35 uA
+xlcp OUTP pb VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 4x CMFB diode, 40 uA
+xlcn OUTN pb VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 4x CMFB diode, 40 uA
 
 * COMMON-MODE SENSE
-xrsp OUTP sense VSS rppd w=1u l=38u $ 10 kohm, sets Ro
-xrsn OUTN sense VSS rppd w=1u l=38u $ matched to xrsp
+xrsp OUTP sense VSS rppd w=1u l=42u $ 11 kohm, sets Ro with the loads
+xrsn OUTN sense VSS rppd w=1u l=42u $ matched to xrsp
 
 * CMFB AMPLIFIER
-xcs pd sense ctail VSS sg13_lv_nmos w=4u l=0.5u $ 2.5 uA/um, 10 uA
-xcr pb VCM ctail VSS sg13_lv_nmos w=4u l=0.5u $ matched to xcs
+xcs pd sense ctail VSS sg13_lv_nmos w=12u l=0.5u $ 0.8 uA/um for gm, 10 uA
+xcr pb VCM ctail VSS sg13_lv_nmos w=12u l=0.5u $ matched to xcs
 xct ctail NBG VSS VSS sg13_lv_nmos w=4u l=1u $ NBG unit, 20 uA
-xpd pd pd VDD VDD sg13_lv_pmos w=2u l=0.35u $ dummy diode for drain symmetry
-xpb pb pb VDD VDD sg13_lv_pmos w=2u l=0.35u $ 10 uA diode
+xpd pd pd VDD VDD sg13_lv_pmos w=12u l=0.8u $ dummy diode for drain symmetry
+xcpb pb VDD cap_cmim w=8u l=8u $ 0.1 pF, common-mode loop compensation
+xpb pb pb VDD VDD sg13_lv_pmos w=12u l=0.8u $ 10 uA diode
 
 * WIRE LOADS
 cw_outp OUTP VSS 5f

@@ -42,5 +42,5 @@ xbnn XN fastd an9 VSS sg13_lv_nmos w=1u l=0.13u
 xbnp XN fastb an9 VDD sg13_lv_pmos w=2u l=0.13u
 
 * LOOP CAPACITOR
-xcf FP FN cap_cmim w=126u l=126u $ 24 pF, 2 R_LP C_F of 86 us
+xcf FP FN cap_cmim w=145u l=145u $ 32 pF, 2 R_LP C_F of 115 us
 .ends ofc_lpf
