@@ -20,3 +20,8 @@ cadc_n voutn 0 1p
 
 * MACRO
 xdut vdd 0 iref vinp vinn vctl voutp voutn vcm short fast clkc cmpo d4 d3 d2 d1 d0 pisvga
+
+* LATCH START VALUE
+* The comparator's SR latch is bistable by design. Newton's method is given its resting
+* state as a start value, because at ss_cold it otherwise wanders between the two states.
+.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}

@@ -21,6 +21,24 @@ echo "vcm_v = $&vcm_v"
 echo "load_vsd_v = $&load_vsd_v"
 echo "follower_cm_v = $&follower_cm_v"
 
+* STACK AND COMMON MODE OF EACH CELL
+echo "cell tail_v pair_v quad_v cm_v" > levels.txt
+let tail_1 = v(xdut.xg1.tail)
+let pair_1 = (v(xdut.xg1.dp) + v(xdut.xg1.dn)) / 2 - tail_1
+let quad_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - (v(xdut.xg1.dp) + v(xdut.xg1.dn)) / 2
+let cm_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(vcm)
+echo "1 $&tail_1 $&pair_1 $&quad_1 $&cm_1" >> levels.txt
+let tail_2 = v(xdut.xg2.tail)
+let pair_2 = (v(xdut.xg2.dp) + v(xdut.xg2.dn)) / 2 - tail_2
+let quad_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2 - (v(xdut.xg2.dp) + v(xdut.xg2.dn)) / 2
+let cm_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2 - v(vcm)
+echo "2 $&tail_2 $&pair_2 $&quad_2 $&cm_2" >> levels.txt
+let tail_3 = v(xdut.xg3.tail)
+let pair_3 = (v(xdut.xg3.dp) + v(xdut.xg3.dn)) / 2 - tail_3
+let quad_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2 - (v(xdut.xg3.dp) + v(xdut.xg3.dn)) / 2
+let cm_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2 - v(vcm)
+echo "3 $&tail_3 $&pair_3 $&quad_3 $&cm_3" >> levels.txt
+
 * SWEEP VCTL
 setplot const
 let supply = op1.supply

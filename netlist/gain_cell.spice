@@ -22,23 +22,23 @@ xqc2 OUTN VQC dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
 * FIXED LOADS
 xbf pf NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger, 1/13 of the tail
 xpf pf pf VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ 0.8 uA/um diode
-xlfp OUTP pf VDD VDD sg13_lv_pmos w=92u l=0.8u ng=12 $ 3.8x diode, about 0.3 of the tail
-xlfn OUTN pf VDD VDD sg13_lv_pmos w=92u l=0.8u ng=12 $ 3.8x diode, about 0.3 of the tail
+xlfp OUTP pf VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 2x diode, 2/13 of the tail
+xlfn OUTN pf VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 2x diode, 2/13 of the tail
 
 * CONTROLLED LOADS
-xlcp OUTP pb VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 4x CMFB diode, 40 uA
-xlcn OUTN pb VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 4x CMFB diode, 40 uA
+xlcp OUTP pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, most of the load
+xlcn OUTN pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, most of the load
 
 * COMMON-MODE SENSE
-xrsp OUTP sense VSS rppd w=1u l=42u $ 11 kohm, sets Ro with the loads
-xrsn OUTN sense VSS rppd w=1u l=42u $ matched to xrsp
+xrsp OUTP sense VSS rppd w=1u l=56u $ 14.5 kohm, sets Ro with the loads
+xrsn OUTN sense VSS rppd w=1u l=56u $ matched to xrsp
 
 * CMFB AMPLIFIER
-xcs pd sense ctail VSS sg13_lv_nmos w=12u l=0.5u $ 0.8 uA/um for gm, 10 uA
+xcs pd sense ctail VSS sg13_lv_nmos w=12u l=0.5u $ 1.7 uA/um, 20 uA
 xcr pb VCM ctail VSS sg13_lv_nmos w=12u l=0.5u $ matched to xcs
-xct ctail NBG VSS VSS sg13_lv_nmos w=4u l=1u $ NBG unit, 20 uA
-xpd pd pd VDD VDD sg13_lv_pmos w=12u l=0.8u $ dummy diode for drain symmetry
-xcpb pb VDD cap_cmim w=8u l=8u $ 0.1 pF, common-mode loop compensation
-xpb pb pb VDD VDD sg13_lv_pmos w=12u l=0.8u $ 10 uA diode
+xct ctail NBG VSS VSS sg13_lv_nmos w=8u l=1u ng=2 $ two NBG units, 40 uA
+xpd pd pd VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ dummy diode for drain symmetry
+xcpb pb VDD cap_cmim w=11u l=11u $ 0.2 pF, common-mode loop compensation
+xpb pb pb VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ 20 uA diode
 
 .ends gain_cell

@@ -25,6 +25,9 @@ def write(folder, name, text):
 
 # GAIN LAW
 
+# tt saturation voltages are 0.185, 0.155 and 0.131 V; cell 2's pair has the least room
+LEVELS = "cell tail pair quad cm\n1 0.285 0.255 0.331 0.005\n2 0.285 0.200 0.331 -0.020\n3 0.285 0.255 0.331 0.010\n"
+
 class GainFigures(unittest.TestCase):
     def test_linear_law_with_flat_end(self):
         control = [index * 0.05 for index in range(25)]
@@ -66,6 +69,29 @@ def cancelled_response(freq, low_gain, corner, zero, sign=1):
         wz = 2 * math.pi * zero
         values.append(low_gain * (1 + s / wz) / (1 + s / pole) / (1 + s / (2 * math.pi * 300e6)))
     return values
+
+
+class StackFigures(unittest.TestCase):
+    def test_known_margins(self):
+        levels = [[1, 0.30, 0.25, 0.20, 0.004], [2, 0.28, 0.26, 0.21, -0.012]]
+        figures = measure.stack_figures(levels, (0.2, 0.15, 0.13))
+        self.assertAlmostEqual(figures["tail_margin_mv"], 80)
+        self.assertAlmostEqual(figures["pair_margin_mv"], 100)
+        self.assertAlmostEqual(figures["quad_margin_mv"], 70)
+        self.assertAlmostEqual(figures["stack_margin_mv"], 70)
+        self.assertAlmostEqual(figures["cm_error_mv"], 12)
+
+    def test_worst_cell_in_either_order(self):
+        low = [1, 0.20, 0.25, 0.25, 0.03]
+        high = [2, 0.30, 0.25, 0.25, -0.01]
+        for levels in ([low, high], [high, low]):
+            figures = measure.stack_figures(levels, (0.15, 0.15, 0.15))
+            self.assertAlmostEqual(figures["tail_margin_mv"], 50)
+            self.assertAlmostEqual(figures["cm_error_mv"], 30)
+
+    def test_no_cells_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.stack_figures([], (0.15, 0.15, 0.15))
 
 
 class HighpassCorner(unittest.TestCase):
@@ -223,11 +249,32 @@ class Files(unittest.TestCase):
     def test_command_prints_figures(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
-            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+            result = subprocess.run([sys.executable, MEASURE, "gain_law"], capture_output=True, text=True,
                                     env=dict(os.environ, SIGNOFF_DIR=folder))
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("max_db = 61", result.stdout)
             self.assertIn("range_db = 70", result.stdout)
+
+    def test_gain_command_adds_stack_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            write(folder, "levels.txt", LEVELS)
+            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt"))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("stack_margin_mv = 45", result.stdout)
+            self.assertIn("cm_error_mv = 20", result.stdout)
+
+    def test_gain_command_fails_without_levels_or_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt"))
+            self.assertEqual(result.returncode, 1)
+            write(folder, "levels.txt", LEVELS)
+            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="nocorner"))
+            self.assertEqual(result.returncode, 1)
 
     def test_command_fails_on_garbled_input(self):
         with tempfile.TemporaryDirectory() as folder:

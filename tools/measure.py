@@ -202,9 +202,44 @@ def run_folder():
     return folder
 
 
-def bench_gain(folder):
+# Saturation voltages at rest and maximum gain, PSP's vdss on the schematic at each corner
+# (tail, input pair, straight quad device), from a --schematic run of the gain cell's
+# operating point. An extracted cell shows only node voltages, so its margins are taken
+# against these.
+STACK_VDSAT = {
+    "tt": (0.185, 0.155, 0.131),
+    "ss_cold": (0.131, 0.119, 0.097),
+    "ss_hot": (0.215, 0.164, 0.151),
+    "ff_cold": (0.150, 0.139, 0.108),
+    "ff_hot": (0.245, 0.186, 0.167),
+}
+
+
+def stack_figures(levels, vdsat):
+    """Smallest VDS - VDSAT of tail, pair and quad over the cells, and the worst output
+    common-mode error, from rows of cell, tail, pair and quad VDS and common-mode error."""
+    if not levels:
+        raise MeasureError("no cell levels")
+    figures = {}
+    for column, name in enumerate(("tail", "pair", "quad"), start=1):
+        figures[f"{name}_margin_mv"] = 1e3 * min(row[column] - vdsat[column - 1] for row in levels)
+    figures["stack_margin_mv"] = min(figures[f"{name}_margin_mv"] for name in ("tail", "pair", "quad"))
+    figures["cm_error_mv"] = 1e3 * max(abs(row[4]) for row in levels)
+    return figures
+
+
+def bench_gain_law(folder):
     rows = read_table(os.path.join(folder, "gain_sweep.txt"), 2)
     return gain_figures([row[0] for row in rows], [row[1] for row in rows])
+
+
+def bench_gain(folder):
+    figures = bench_gain_law(folder)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in STACK_VDSAT:
+        raise MeasureError(f"no saturation voltages for corner '{corner}'")
+    figures.update(stack_figures(read_table(os.path.join(folder, "levels.txt"), 5), STACK_VDSAT[corner]))
+    return figures
 
 
 def bench_hp(folder):
@@ -267,6 +302,7 @@ def bench_main(folder):
 
 BENCHES = {
     "gain": bench_gain,
+    "gain_law": bench_gain_law,
     "hp": bench_hp,
     "loop": bench_loop,
     "cmfb": bench_cmfb,

@@ -1,0 +1,29 @@
+* pisvga gain law at 40 MHz on one mismatch sample, coarse VCTL steps
+.include netlist/pisvga.spice
+.include benches/supply.inc
+.include benches/fixture.inc
+.include benches/normal_mode.inc
+.param vctl=0
+vin vin_d 0 dc 0 ac 1
+
+.control
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let points = 25
+let k = 0
+echo "vctl gain_db" > gain_sweep.txt
+while k < points
+  setplot const
+  let control = supply * k / (points - 1)
+  alter vctl_source dc = $&control
+  ac lin 1 40meg 40meg
+  let gain = db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn)))
+  echo "$&const.control $&gain" >> gain_sweep.txt
+  destroy
+  setplot const
+  let k = k + 1
+end
+.endc
+.end
