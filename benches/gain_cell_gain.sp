@@ -16,6 +16,10 @@ binn inn 0 v = v(vcm) - 0.5 * v(vd)
 xdut inp inn outp outn vqs vqc vcm nbg vdd 0 gain_cell
 xnext outp outn nextp nextn vqs vqc vcm nbg vdd 0 gain_cell
 
+* Shunt every node with 1 Tohm. Without it Newton fails at ss_cold, and ngspice's transient
+* operating point leaves VQC, a weakly driven node at maximum gain, far from settled.
+.options rshunt=1e12
+
 .control
 op
 ac lin 1 40meg 40meg
