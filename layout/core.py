@@ -3,38 +3,40 @@ import pya
 
 # DEVICE SIZES
 # name: (device, total width um, length um, fingers, drain, gate, source), as in the netlists.
-# A resistor's drain is its top end and its source its bottom end.
+# A resistor's drain is its top end and its source its bottom end. A capacitor's drain is its
+# top plate and its source its bottom plate.
 SIZES = {
     "ofc_pair": {
-        "mp": ("nmos", 48, 0.5, 8, "SP", "FP", "tail"),
-        "mn": ("nmos", 48, 0.5, 8, "SN", "FN", "tail"),
-        "tail": ("nmos", 12, 1, 3, "tail", "NBG", "VSS"),
-        "br": ("nmos", 2, 1, 1, "pr", "NBG", "VSS"),
-        "pr": ("pmos", 2, 0.35, 1, "pr", "pr", "VDD"),
-        "pp": ("pmos", 6, 0.35, 2, "SP", "pr", "VDD"),
-        "pn": ("pmos", 6, 0.35, 2, "SN", "pr", "VDD"),
+        "mp": ("nmos", 12, 1, 3, "SP", "FP", "tail"),
+        "mn": ("nmos", 12, 1, 3, "SN", "FN", "tail"),
+        "tail": ("nmos", 20, 1, 5, "tail", "NBG", "VSS"),
+        "br": ("nmos", 4, 1, 1, "pr", "NBG", "VSS"),
+        "pr": ("pmos", 8, 0.8, 2, "pr", "pr", "VDD"),
+        "pp": ("pmos", 20, 0.8, 5, "SP", "pr", "VDD"),
+        "pn": ("pmos", 20, 0.8, 5, "SN", "pr", "VDD"),
     },
     "gain_cell": {
-        "m1p": ("nmos", 25, 0.5, 5, "dp", "INP", "tail"),
-        "m1n": ("nmos", 25, 0.5, 5, "dn", "INN", "tail"),
+        **{f"m1p_{unit}": ("nmos", 4.5, 0.13, 1, "dp", "INP", "tail") for unit in "abcd"},
+        **{f"m1n_{unit}": ("nmos", 4.5, 0.13, 1, "dn", "INN", "tail") for unit in "abcd"},
         "tail": ("nmos", 52, 1, 13, "tail", "NBG", "VSS"),
-        "qs1": ("nmos", 10, 0.5, 2, "OUTN", "VQS", "dp"),
-        "qc1": ("nmos", 10, 0.5, 2, "OUTP", "VQC", "dp"),
-        "qs2": ("nmos", 10, 0.5, 2, "OUTP", "VQS", "dn"),
-        "qc2": ("nmos", 10, 0.5, 2, "OUTN", "VQC", "dn"),
-        "bf": ("nmos", 2, 1, 1, "pf", "NBG", "VSS"),
-        "pf": ("pmos", 2, 0.35, 1, "pf", "pf", "VDD"),
-        "lfp": ("pmos", 18, 0.35, 3, "OUTP", "pf", "VDD"),
-        "lfn": ("pmos", 18, 0.35, 3, "OUTN", "pf", "VDD"),
-        "lcp": ("pmos", 7, 0.35, 2, "OUTP", "pb", "VDD"),
-        "lcn": ("pmos", 7, 0.35, 2, "OUTN", "pb", "VDD"),
-        "rsp": ("rppd", 1, 38, 1, "OUTP", None, "sense"),
-        "rsn": ("rppd", 1, 38, 1, "OUTN", None, "sense"),
-        "cs": ("nmos", 4, 0.5, 1, "pd", "sense", "ctail"),
-        "cr": ("nmos", 4, 0.5, 1, "pb", "VCM", "ctail"),
+        "qs1": ("nmos", 64, 0.5, 8, "OUTN", "VQS", "dp"),
+        "qc1": ("nmos", 64, 0.5, 8, "OUTP", "VQC", "dp"),
+        "qs2": ("nmos", 64, 0.5, 8, "OUTP", "VQS", "dn"),
+        "qc2": ("nmos", 64, 0.5, 8, "OUTN", "VQC", "dn"),
+        "bf": ("nmos", 4, 1, 1, "pf", "NBG", "VSS"),
+        "pf": ("pmos", 24, 0.8, 3, "pf", "pf", "VDD"),
+        "lfp": ("pmos", 92, 0.8, 12, "OUTP", "pf", "VDD"),
+        "lfn": ("pmos", 92, 0.8, 12, "OUTN", "pf", "VDD"),
+        "lcp": ("pmos", 48, 0.8, 6, "OUTP", "pb", "VDD"),
+        "lcn": ("pmos", 48, 0.8, 6, "OUTN", "pb", "VDD"),
+        "rsp": ("rppd", 1, 42, 1, "OUTP", None, "sense"),
+        "rsn": ("rppd", 1, 42, 1, "OUTN", None, "sense"),
+        "cs": ("nmos", 12, 0.5, 1, "pd", "sense", "ctail"),
+        "cr": ("nmos", 12, 0.5, 1, "pb", "VCM", "ctail"),
         "ct": ("nmos", 4, 1, 1, "ctail", "NBG", "VSS"),
-        "pd": ("pmos", 2, 0.35, 1, "pd", "pd", "VDD"),
-        "pb": ("pmos", 2, 0.35, 1, "pb", "pb", "VDD"),
+        "pd": ("pmos", 12, 0.8, 1, "pd", "pd", "VDD"),
+        "pb": ("pmos", 12, 0.8, 1, "pb", "pb", "VDD"),
+        "cpb": ("cmim", 8, 8, 1, "pb", None, "VDD"),
     },
 }
 
@@ -54,30 +56,35 @@ def dummy(name):
     return [("~" + name, 1)]
 
 
-def interleave(names, fingers):
-    # The order reverses at every finger (ABBA), and an odd finger count leaves the
-    # centroids a fraction of a pitch apart.
+def fingers(table, name):
+    return [name] * table[name][3]
+
+
+def interleave(devices):
+    # Each device is a list of one-finger units. The order reverses at every finger (ABBA),
+    # and an odd finger count leaves the centroids a fraction of a pitch apart.
     units = []
-    for index in range(fingers):
-        step = names if index % 2 == 0 else names[::-1]
-        units += [(name, 1) for name in step]
-    return dummy(names[0]) + units + dummy(names[0])
+    for index, step in enumerate(zip(*devices)):
+        units += [(name, 1) for name in (step if index % 2 == 0 else step[::-1])]
+    return dummy(devices[0][0]) + units + dummy(devices[0][0])
 
 
 def floorplan(cell):
     table = SIZES[cell]
     if cell == "ofc_pair":
         return [
-            ("nmos", interleave(["mp", "mn"], table["mp"][3]) + whole("tail", "br")),
+            ("nmos", interleave([fingers(table, "mp"), fingers(table, "mn")]) + whole("tail", "br")),
             ("pmos", whole("pp", "pr", "pn")),
-        ], None
+        ], None, None
+    pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
+    quad = [fingers(table, name) for name in ("qs1", "qc1", "qs2", "qc2")]
     return [
-        ("nmos", interleave(["m1p", "m1n"], table["m1p"][3]) + whole("tail")),
-        ("nmos", interleave(["qs1", "qc1", "qs2", "qc2"], table["qs1"][3])
-         + dummy("cs") + whole("cs", "cr") + dummy("cs") + whole("ct", "bf")),
-        ("pmos", interleave(["lfp", "lfn"], table["lfp"][3]) + interleave(["lcp", "lcn"], table["lcp"][3])
+        ("nmos", interleave(pair) + whole("tail", "ct", "bf")),
+        ("nmos", interleave(quad) + dummy("cs") + whole("cs", "cr") + dummy("cs")),
+        ("pmos", interleave([fingers(table, "lfp"), fingers(table, "lfn")])),
+        ("pmos", interleave([fingers(table, "lcp"), fingers(table, "lcn")])
          + dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
-    ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp"))
+    ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp")), "cpb"
 
 
 # DRAWING RULES (nm)
@@ -95,6 +102,7 @@ TAP = {"nmos": "ptap1", "pmos": "ntap1", "rppd": "ptap1"}
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
     "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2), "nwell": (31, 0),
+    "metal5": (67, 0), "topmetal1": (126, 0),
 }
 
 
@@ -124,15 +132,18 @@ def pcell(layout, device, params):
 
 
 def unit_cell(layout, table, unit):
-    name, fingers = unit
+    name, count = unit
     device, width, length, total, drain, gate, source = table[name.lstrip("~")]
-    fingers = fingers or total
-    finger = round(width * 1000 / total)
-    if finger % 10 or finger < 300:
+    count = count or total
+
+    # Round the finger to 10 nm, since 92 um in 12 fingers is off the grid. LVS takes widths
+    # within 1 %, which covers the rounding.
+    finger = round(width * 100 / total) * 10
+    if finger < 300 or abs(finger * total - width * 1000) > width * 5:
         raise SystemExit(f"{name}: finger width {finger} nm")
     if device == "rppd":
         return pcell(layout, "rppd", {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
-    params = {"w": um(finger * fingers / 1000), "l": um(length), "ng": str(fingers)}
+    params = {"w": um(finger * count / 1000), "l": um(length), "ng": str(count)}
     return pcell(layout, device, params), device, (drain, gate, source)
 
 
@@ -210,13 +221,41 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
     return [(net, tracks[(side, net)], starts[(side, net)]) for side, net in tracks], extent
 
 
+# CAPACITOR
+# The capacitor lies over the trunk channel, just left of the top plate's trunk. Both plates
+# come down to their trunks through via stacks, the bottom plate's along a Metal5 strap under it.
+def draw_cap(layout, top, table, name, trunk_x, y):
+    _, width, length, _, drain, _, source = table[name]
+    cap = pcell(layout, "cmim", {"w": um(width), "l": um(length)})
+    plate = cap.bbox()
+    stacks = {}
+    for layer in ("TopMetal1", "Metal5"):
+        stacks[layer] = pcell(layout, "via_stack", {"b_layer": "Metal3", "t_layer": layer,
+                                                     "vn_columns": 2, "vn_rows": 2})
+    origin = pya.Point(trunk_x[drain] - 850 - plate.right, y - plate.center().y)
+    plate = plate.moved(origin)
+    top.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(origin)))
+
+    # TOP PLATE
+    top.insert(pya.CellInstArray(stacks["TopMetal1"].cell_index(), pya.Trans(pya.Point(trunk_x[drain], y))))
+    rect(layout, top, "topmetal1", pya.Box(plate.right - 1600, y - 820, trunk_x[drain], y + 820))
+
+    # BOTTOM PLATE
+    stack = pya.Point(trunk_x[source], plate.bottom - 700)
+    reach = min(max(stack.x, plate.left + 1000), plate.right - 1000)
+    top.insert(pya.CellInstArray(stacks["Metal5"].cell_index(), pya.Trans(stack)))
+    rect(layout, top, "metal5", pya.Box(min(stack.x, reach) - 350, stack.y - 305, max(stack.x, reach) + 350, stack.y + 305))
+    rect(layout, top, "metal5", pya.Box(reach - 350, stack.y, reach + 350, plate.bottom + 300))
+    return [(drain, y), (source, stack.y)]
+
+
 def draw(cell_name):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(cell_name)
     table = SIZES[cell_name]
-    rows, side = floorplan(cell_name)
+    rows, side, capacitor = floorplan(cell_name)
 
     # STACKED ROWS
     tracks = []
@@ -230,6 +269,7 @@ def draw(cell_name):
         tracks += row_tracks
         extent += box
         y = box.top + ROW_GAP
+    top_row = box
 
     # RESISTOR COLUMN
     # The resistors stand between the rows and the trunks, with their tracks under and over
@@ -247,11 +287,16 @@ def draw(cell_name):
     nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
     channel = extent.right + 1500
     trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
+
+    stubs = []
+    if capacitor:
+        stubs = draw_cap(layout, top, table, capacitor, trunk_x, top_row.center().y)
+
     for net, y, start in tracks:
         rect(layout, top, "metal2", pya.Box(start - 300, y - TRACK // 2, trunk_x[net] + 300, y + TRACK // 2))
         square(layout, top, "via2", trunk_x[net], y, VIA)
     for net in nets:
-        ys = [y for name, y, _ in tracks if name == net]
+        ys = [y for name, y, _ in tracks if name == net] + [y for name, y in stubs if name == net]
         trunk = pya.Box(trunk_x[net] - TRACK // 2 - 50, min(ys) - 300, trunk_x[net] + TRACK // 2 + 50, max(ys) + 300)
         rect(layout, top, "metal3", trunk)
         if net in ports:
