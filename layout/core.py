@@ -40,10 +40,14 @@ SIZES = {
     },
 }
 
+# Ports in trunk order. The gain cell's rails run between its inputs and between its outputs.
 PORTS = {
     "ofc_pair": "FP FN SP SN NBG VDD VSS",
-    "gain_cell": "INP INN OUTP OUTN VQS VQC VCM NBG VDD VSS",
+    "gain_cell": "INP VSS INN OUTP VDD OUTN VQS VQC VCM NBG",
 }
+
+# A track of the row's rail runs between these tracks wherever they would be neighbours.
+SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}]
 
 
 # FLOORPLAN
@@ -147,6 +151,15 @@ def unit_cell(layout, table, unit):
     return pcell(layout, device, params), device, (drain, gate, source)
 
 
+def shield(nets):
+    spaced = []
+    for net in nets:
+        if spaced and {spaced[-1], net} in SHIELDED:
+            spaced.append(None)
+        spaced.append(net)
+    return spaced
+
+
 # ROW
 # Gates and resistor tops reach tracks above the row, sources, drains and resistor bottoms
 # reach tracks below it, and the substrate or well tap is the lowest track.
@@ -182,9 +195,16 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
     high = max(box.top for side, _, box, _ in pins if side == "top") + CLEAR
     if top_floor is not None:
         high = max(high, top_floor + CLEAR)
-    tracks = {("bottom", net): low - PITCH * index for index, net in enumerate(below)}
+    below, above = shield(below), shield(above)
+    tracks = {}
+    shields = []
+    for side, nets, base, step in (("bottom", below, low, -PITCH), ("top", above, high, PITCH)):
+        for index, net in enumerate(nets):
+            if net is None:
+                shields.append(base + step * index)
+            else:
+                tracks[(side, net)] = base + step * index
     tracks[("bottom", tie)] -= PITCH // 2
-    tracks.update({("top", net): high + PITCH * index for index, net in enumerate(above)})
 
     # TAP
     tap_y = tracks[("bottom", tie)]
@@ -218,7 +238,8 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
         starts[(side, net)] = min(starts.get((side, net), box.center().x), box.center().x)
     starts[("bottom", tie)] = x0
     extent = pya.Box(x0, tap_y - 1000, x1, high + PITCH * max(len(above) - 1, 0) + 500)
-    return [(net, tracks[(side, net)], starts[(side, net)]) for side, net in tracks], extent
+    routed = [(net, tracks[(side, net)], starts[(side, net)]) for side, net in tracks]
+    return routed + [(tie, y, x0) for y in shields], extent
 
 
 # CAPACITOR
