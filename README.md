@@ -95,23 +95,34 @@ PCells (SG13_dev) in rows and wires them on Metal2 tracks that run to one Metal3
 The device sizes stand in a table at the top of the script, so a resized cell is a table edit.
 `make layout` writes `build/gds/`, and `make layout-png` redraws `doc/core_layout.png`.
 
-- Both input pairs are interleaved finger by finger in ABBA order, with a dummy at each end.
-  With five fingers a side, the centroids of the gain cell's pair lie a fifth of a pitch apart.
+- The gain cell's input pair is four separate units a side (m1p_a to m1p_d and m1n_a to
+  m1n_d), drawn as A B B A A B B A between two dummies, so both sides share one centroid.
+  LVS merges each side's parallel units, in the layout and in the schematic alike.
+- The offset pair is interleaved finger by finger in the same ABBA order. With three fingers a
+  side, its centroids lie a third of a pitch apart.
 - The quad is drawn as qs1 qc1 qs2 qc2 qc2 qs2 qc1 qs1, so all four devices share one centroid.
+- The fixed loads fill one PMOS row, finger by finger, and the controlled loads share the other
+  with the diodes. Their 92 um in 12 fingers is drawn as 7.67 um fingers, which LVS accepts.
 - The CMFB pair and the two sense resistors stand side by side with a dummy at each end.
   The resistors stand between the rows and the trunks.
+- The CMFB capacitor (cap_cmim, 8 × 8 um) lies over the trunk channel, and via stacks take its
+  top plate to the pb trunk and its bottom plate to the VDD trunk.
+- A rail track runs between the input tracks and between the output tracks, and the rail trunks
+  stand between the input trunks and between the output trunks. Without them the outputs
+  coupled by 26 fF in the extracted cell, a load that counts twice for the differential signal.
 - Dummies have gate, source and drain on the rail, so LVS drops them.
 - Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
 - Ports are labelled on the Metal3 trunks.
 
 Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
 all five corners. The benches take bias and the quad gate voltages from the schematics of
-bias and gain_ctrl, which are not drawn yet.
+bias and gain_ctrl, which are not drawn yet. The table below comes from `signoff run` on the
+two configurations, with the rows simulated on the extracted cells.
 
 | cell | size (um) | DRC | LVS | wiring (fF) | row | tt | worst corner |
 |---|---|---|---|---|---|---|---|
-| gain_cell | 66.2 × 56.0 | clean | 20 devices match | 275 | gain at 40 MHz ≥ 12 dB | 19.2 | 13.2 (ss_hot) |
-| ofc_pair | 43.5 × 24.8 | clean | 7 devices match | 83 | gm at 1 kHz ≥ 500 uS | 710 | 572 (ss_cold) |
+| gain_cell | 91.5 × 87.6 | clean | 27 devices match | 566 | gain at 40 MHz ≥ 18.8 dB | 20.8 | 19.1 (ss_cold) |
+| ofc_pair | 35.4 × 23.8 | clean | 7 devices match | 63 | gm at 1 kHz ≥ 395 uS | 551 | 450 (ss_hot) |
 
 ## Use
 
