@@ -1,12 +1,19 @@
 .subckt buffer INP INN OUTP OUTN NBI NCI VDD VSS
 
 * FOLLOWERS
-xm_follow_p VDD INP OUTP VSS sg13_lv_nmos w=40u l=0.5u ng=8 $ gm 3.1 mS at 270 uA, wide for a low VGS
-xm_follow_n VDD INN OUTN VSS sg13_lv_nmos w=40u l=0.5u ng=8 $ gm 3.1 mS at 270 uA, wide for a low VGS
+xm_follow_p VDD INP OUTP VSS sg13_lv_nmos w=160u l=0.5u ng=8 $ 1 uA/um for 400 MHz into 1 pF at ss_hot, 20 um fingers for a low threshold
+xm_follow_n VDD INN OUTN VSS sg13_lv_nmos w=160u l=0.5u ng=8 $ matched to xm_follow_p
+
+* SINK BIAS
+* The sinks run at a tenth of the NBI density for a low VDSAT, so their gate comes from a
+* diode of their own. NCI is left unused, because a cascode does not fit under the output level.
+xm_copy PD NBI VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ NBI unit, 10 uA
+xm_turn PD PD VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ long for mirror accuracy
+xm_feed NS PD VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ 10 uA into the sink diode
+xm_diode NS NS VSS VSS sg13_lv_nmos w=20u l=1u ng=4 $ 0.5 uA/um, the sinks' density and finger width
 
 * SINKS
-* NCI is left unused. A cascode does not fit under the 0.2 V output level at ss_cold.
-xm_sink_p OUTP NBI VSS VSS sg13_lv_nmos w=50u l=1u ng=10 $ 25 NBI units, 250 uA
-xm_sink_n OUTN NBI VSS VSS sg13_lv_nmos w=50u l=1u ng=10 $ 25 NBI units, 250 uA
+xm_sink_p OUTP NS VSS VSS sg13_lv_nmos w=320u l=1u ng=64 $ 16 diodes, 160 uA, vdss 0.095 V at ss_cold
+xm_sink_n OUTN NS VSS VSS sg13_lv_nmos w=320u l=1u ng=64 $ matched to xm_sink_p
 
 .ends buffer
