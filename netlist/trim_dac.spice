@@ -34,6 +34,12 @@ xturn PTURN PTURN VDD VDD sg13_lv_pmos w=2u l=2u $ long for mirror accuracy
 xtref NBL PTURN VDD VDD sg13_lv_pmos w=2.15u l=2u $ 2.5 uA, ratio trims the stack back to IREF/4
 xtcas NCL PTURN VDD VDD sg13_lv_pmos w=0.54u l=2u $ 0.625 uA for the cascode bias
 
+* SUM-CURRENT RETURN
+* The units sink a fixed 31 units from XP and XN together at every code. Each side gets half
+* of it back here, so no common-mode current flows in R_T and x3's CMFB does not carry it.
+xret_p XP PTURN VDD VDD sg13_lv_pmos w=8.33u l=2u ng=4 $ 15.5 units, 3.875 times the reference branch
+xret_n XN PTURN VDD VDD sg13_lv_pmos w=8.33u l=2u ng=4 $ matched to xret_p
+
 * UNIT BIAS
 xcasd NCL NCL VSS VSS sg13_lv_nmos w=0.5u l=16u $ long diode, leaves 0.2 V across each unit source
 xrefb0 NREF NBL VSS VSS sg13_lv_nmos w=0.5u l=8u $ replica of a unit source
