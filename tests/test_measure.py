@@ -156,9 +156,82 @@ class LoopFigures(unittest.TestCase):
         self.assertNotIn("pm_deg", figures)
         self.assertAlmostEqual(figures["gain_dc"], 3)
 
-    def test_cmfb_without_crossing_fails(self):
+
+
+# COMMON-MODE LOOPS OF THE THREE CELLS
+
+def loop_table(freq, loop):
+    lines = ["frequency loop_re loop_im"]
+    lines += [f"{f:.9g} {value.real:.12g} {value.imag:.12g}" for f, value in zip(freq, loop)]
+    return "\n".join(lines) + "\n"
+
+
+class CmfbBench(unittest.TestCase):
+    def setUp(self):
+        self.freq = log_sweep(1e-3, 1e3)
+
+    def write_cells(self, folder, margins):
+        # An integrator has 90 degrees, and a second pole at its crossover leaves 45.
+        for (cell, index), margin in margins.items():
+            if margin == 90:
+                loop = [1 / (1j * f) for f in self.freq]
+            else:
+                loop = two_pole_loop(self.freq, math.sqrt(2), 1.0)
+            write(folder, f"cmfb_x{cell}_{index}.txt", loop_table(self.freq, loop))
+
+    def test_known_margins_and_worst(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "cmfb_gain_0.txt", "f re im\n1e3 0.5 0\n1e4 0.4 0\n")
+            self.write_cells(folder, {(1, 0): 90, (1, 1): 90, (2, 0): 90, (2, 1): 45,
+                                      (3, 0): 90, (3, 1): 90})
+            figures = measure.bench_cmfb(folder)
+            self.assertAlmostEqual(figures["pm_deg"], 45, delta=0.5)
+            self.assertAlmostEqual(figures["pm_x1_deg"], 90, delta=0.5)
+            self.assertAlmostEqual(figures["pm_x2_deg"], 45, delta=0.5)
+            self.assertEqual((figures["worst_cell"], figures["worst_vctl_index"]), (2, 1))
+
+    def test_worst_found_in_either_order(self):
+        for worst in ((1, 0), (3, 1)):
+            with tempfile.TemporaryDirectory() as folder:
+                margins = {(cell, index): 90 for cell in (1, 2, 3) for index in (0, 1)}
+                margins[worst] = 45
+                self.write_cells(folder, margins)
+                figures = measure.bench_cmfb(folder)
+                self.assertAlmostEqual(figures["pm_deg"], 45, delta=0.5)
+                self.assertEqual((figures["worst_cell"], figures["worst_vctl_index"]), worst)
+
+    def test_missing_cell_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (2, 0): 90})
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_uneven_settings_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (1, 1): 90, (2, 0): 90, (2, 1): 90, (3, 0): 90})
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (1, 2): 90, (2, 0): 90, (2, 2): 90,
+                                      (3, 0): 90, (3, 2): 90})
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_no_files_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(cell, 0): 90 for cell in (1, 2, 3)})
+            write(folder, "cmfb_x2_0.txt", "f re im\n1e3 0.5 x\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_loop_below_unity_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(cell, 0): 90 for cell in (1, 2, 3)})
+            write(folder, "cmfb_x1_0.txt", "f re im\n1e3 0.88 0\n1e4 0.4 0\n")
             with self.assertRaises(measure.MeasureError):
                 measure.bench_cmfb(folder)
 

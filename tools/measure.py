@@ -2,7 +2,11 @@
 import cmath
 import math
 import os
+import re
 import sys
+
+
+CMFB_CELLS = (1, 2, 3)
 
 
 class MeasureError(Exception):
@@ -220,18 +224,45 @@ def bench_loop(folder):
     return figures
 
 
-def bench_cmfb(folder):
-    margins = []
-    index = 0
-    while os.path.isfile(os.path.join(folder, f"cmfb_gain_{index}.txt")):
-        figures = loop_figures(*read_response(os.path.join(folder, f"cmfb_gain_{index}.txt")))
+def cmfb_margins(folder):
+    """Phase margin of every cmfb_xC_N.txt, keyed by (cell, index).
+
+    Each of x1, x2 and x3 must have the same unbroken run of VCTL settings from 0.
+    """
+    found = {}
+    for name in os.listdir(folder):
+        match = re.fullmatch(r"cmfb_x(\d+)_(\d+)\.txt", name)
+        if match:
+            found[(int(match.group(1)), int(match.group(2)))] = name
+    settings = {cell: sorted(index for found_cell, index in found if found_cell == cell) for cell in CMFB_CELLS}
+    for cell in CMFB_CELLS:
+        if not settings[cell]:
+            raise MeasureError(f"no cmfb_x{cell}_N.txt files")
+        if settings[cell] != list(range(len(settings[cell]))) or settings[cell] != settings[CMFB_CELLS[0]]:
+            raise MeasureError(f"cmfb_x{cell}: VCTL settings {settings[cell]} do not match 0 to N-1 for every cell")
+    extra = sorted({cell for cell, _ in found} - set(CMFB_CELLS))
+    if extra:
+        raise MeasureError(f"cmfb files for unknown cells {extra}")
+    margins = {}
+    for key, name in sorted(found.items()):
+        freq, loop = read_response(os.path.join(folder, name))
+        figures = loop_figures(freq, loop)
         if "pm_deg" not in figures:
-            raise MeasureError(f"cmfb_gain_{index}.txt: loop gain does not fall through unity for good")
-        margins.append(figures["pm_deg"])
-        index += 1
-    if not margins:
-        raise MeasureError("no cmfb_gain_N.txt files")
-    return {"pm_deg": min(margins)}
+            raise MeasureError(f"{name}: loop gain ({abs(loop[0]):.3g} at {freq[0]:.3g} Hz) does not fall "
+                               "through unity for good")
+        margins[key] = figures["pm_deg"]
+    return margins
+
+
+def bench_cmfb(folder):
+    margins = cmfb_margins(folder)
+    worst = min(margins, key=margins.get)
+    figures = {"pm_deg": margins[worst]}
+    for cell in CMFB_CELLS:
+        figures[f"pm_x{cell}_deg"] = min(value for (found_cell, _), value in margins.items() if found_cell == cell)
+    figures["worst_cell"] = worst[0]
+    figures["worst_vctl_index"] = worst[1]
+    return figures
 
 
 def bench_hd3(folder):
