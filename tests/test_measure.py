@@ -236,6 +236,65 @@ class CmfbBench(unittest.TestCase):
                 measure.bench_cmfb(folder)
 
 
+# BIAS START-UP
+
+def rising(time, final, start, tau):
+    return [final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0 for t in time]
+
+
+class Startup(unittest.TestCase):
+    def setUp(self):
+        self.fast_time = [index * 10e-9 for index in range(2001)]
+        self.slow_time = [index * 1e-6 for index in range(1051)]
+
+    def write_run(self, folder, nbg_tau, vcm_tau, nbg_final=0.41, vcm_final=0.70, end_nbg=None):
+        write(folder, "startup_final.txt", f"nbg vcm\n{nbg_final} {vcm_final}\n")
+        write(folder, "startup_ramps.txt", "fast slow\n100e-9 1e-3\n")
+        for name, time, start in (("fast", self.fast_time, 100e-9), ("slow", self.slow_time, 900e-6)):
+            nbg = rising(time, nbg_final, start, nbg_tau)
+            vcm = rising(time, vcm_final, start, vcm_tau)
+            if end_nbg is not None:
+                nbg = [end_nbg] * len(time)
+            rows = ["time nbg vcm"] + [f"{t:.9g} {a:.9g} {b:.9g}" for t, a, b in zip(time, nbg, vcm)]
+            write(folder, f"startup_{name}.txt", "\n".join(rows) + "\n")
+
+    def test_settle_to_known_answer(self):
+        time = [index * 1e-8 for index in range(5001)]
+        settled = measure.settle_to(time, rising(time, 0.5, 0.0, 2e-6), 0.5, 0.01)
+        self.assertAlmostEqual(settled / (2e-6 * math.log(100)), 1.0, delta=0.01)
+
+    def test_later_node_sets_the_time_in_either_order(self):
+        for nbg_tau, vcm_tau in ((2e-6, 1e-6), (1e-6, 2e-6)):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_run(folder, nbg_tau, vcm_tau)
+                figures = measure.bench_startup(folder)
+                self.assertAlmostEqual(figures["fast_us"], 2 * math.log(100), delta=0.02)
+                self.assertAlmostEqual(figures["slow_us"], 900 + 2 * math.log(100), delta=1.0)
+
+    def test_core_that_never_starts_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6, end_nbg=0.0)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
+
+    def test_non_positive_final_fails(self):
+        time = [0.0, 1e-6, 2e-6]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_to(time, [0.0, 0.0, 0.0], 0.0, 0.01)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6)
+            os.remove(os.path.join(folder, "startup_slow.txt"))
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6)
+            write(folder, "startup_final.txt", "nbg vcm\n0.41 zero\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
+
+
 # WAVEFORMS
 
 class Waveforms(unittest.TestCase):

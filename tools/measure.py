@@ -7,6 +7,7 @@ import sys
 
 
 CMFB_CELLS = (1, 2, 3)
+STARTUP_SHARE = 0.01
 
 
 class MeasureError(Exception):
@@ -197,6 +198,23 @@ def settle_time(time, values, tolerance, final_start):
     return last_outside
 
 
+def settle_to(time, values, final, share):
+    """Last time the waveform lies more than share of final away from final, which must be
+    positive. The run must end inside the band."""
+    if final <= 0:
+        raise MeasureError(f"final level {final:g} is not positive")
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("settling needs two or more samples")
+    band = share * final
+    if abs(values[-1] - final) > band:
+        raise MeasureError(f"waveform ends at {values[-1]:.4g}, outside {share:.0%} of {final:.4g}")
+    last_outside = time[0]
+    for t, v in zip(time, values):
+        if abs(v - final) > band:
+            last_outside = t
+    return last_outside
+
+
 # BENCHES
 
 def run_folder():
@@ -296,6 +314,25 @@ def bench_main(folder):
     return {"settle_us": settle * 1e6, "gain_db": 20 * math.log10(out_amplitude / in_amplitude)}
 
 
+def bench_startup(folder):
+    """Settling of NBG and VCM to 1 % of their operating point, after the fast ramp's end and
+    from the slow ramp's start."""
+    nbg_final, vcm_final = read_table(os.path.join(folder, "startup_final.txt"), 2)[0]
+    fast_ramp, slow_ramp = read_table(os.path.join(folder, "startup_ramps.txt"), 2)[0]
+    settled = {}
+    for name in ("fast", "slow"):
+        rows = read_table(os.path.join(folder, f"startup_{name}.txt"), 3)
+        time = [row[0] for row in rows]
+        try:
+            settled[name] = max(settle_to(time, [row[1] for row in rows], nbg_final, STARTUP_SHARE),
+                                settle_to(time, [row[2] for row in rows], vcm_final, STARTUP_SHARE))
+        except MeasureError as error:
+            raise MeasureError(f"startup_{name}.txt: {error}")
+    if not 0 < fast_ramp < slow_ramp:
+        raise MeasureError(f"ramps of {fast_ramp:g} s and {slow_ramp:g} s are not a fast and a slow one")
+    return {"fast_us": (settled["fast"] - fast_ramp) * 1e6, "slow_us": settled["slow"] * 1e6}
+
+
 BENCHES = {
     "gain": bench_gain,
     "hp": bench_hp,
@@ -303,6 +340,7 @@ BENCHES = {
     "cmfb": bench_cmfb,
     "hd3": bench_hd3,
     "main": bench_main,
+    "startup": bench_startup,
 }
 
 
