@@ -38,10 +38,12 @@ cw_nci NCI VSS 15f
 .ends cmfb_chain
 
 * FIXTURE
+* As benches/fixture.inc, with the chain in place of the macro.
 riref_out vdd iref 10meg
 vin vin_d 0 dc 0
-bsource_p vsp 0 v = v(vcm) + 0.5 * v(vin_d)
-bsource_n vsn 0 v = v(vcm) - 0.5 * v(vin_d)
+vin_common vin_c 0 dc 0
+bsource_p vsp 0 v = v(vcm) + v(vin_c) + 0.5 * v(vin_d)
+bsource_n vsn 0 v = v(vcm) + v(vin_c) - 0.5 * v(vin_d)
 rsrc_p vsp vinp 100 noisy=0
 rsrc_n vsn vinn 100 noisy=0
 vctl_source vctl_s 0 dc {vctl}
@@ -70,10 +72,11 @@ set wr_singlescale
 set wr_vecnames
 
 * EACH CELL AND VCTL SETTING
-* The loop is broken at pb, the gate net of the controlled loads. A drive at the cell's VCM pin
-* reaches the outputs only through pb, which gives pb to output. A common-mode current into the
-* outputs leaves the VCM pin quiet, which gives output to pb. Their product is T, with no
-* assumption about the CMFB pair's symmetry.
+* The loop is broken at pb, the gate net of the controlled loads, which the drawn cell must keep
+* as a labelled net. A drive at the cell's VCM pin reaches the outputs only through pb, which
+* gives pb to output, and a common-mode current into the outputs gives output to pb. Their
+* product is T with no assumption about the CMFB pair's symmetry. It is exact at low frequency,
+* and at tt it reads 2 to 4 degrees above a break at the sense device's gate.
 foreach index 0 1 2 3 4
   foreach cell 1 2 3
     setplot const

@@ -34,6 +34,15 @@ class CmfbChain(unittest.TestCase):
             self.assertEqual(len(instance), 1)
             self.assertIn(f" VCM{cell} ", instance[0])
 
+    def test_fixture_is_the_shared_one(self):
+        with open(os.path.join(ROOT, "benches", "fixture.inc")) as handle:
+            fixture = [" ".join(line.split()) for line in handle if line.strip() and not line.startswith("*")]
+        with open(os.path.join(ROOT, "benches", "cmfb.sp")) as handle:
+            bench = {" ".join(line.split()) for line in handle}
+        for line in fixture:
+            if not line.startswith("xdut "):
+                self.assertIn(line, bench)
+
 
 if __name__ == "__main__":
     unittest.main()
