@@ -151,3 +151,62 @@ dB of peaking instead of 5.2 dB, so part of the ss_cold misses may come from the
 rather than the circuit. VQC is undriven near 0 V at maximum gain (the cross replica carries
 no current there), which is a likely cause. This is left for the corners work, and the
 benches are unchanged.
+
+Buffer sinks out of saturation
+------------------------------
+
+The first followers ran 268 uA a side over sinks gated from NBI at the NBI density. The
+output level was 0.22 V at tt against a sink VDSAT of 0.19 V, and in the hd3 run at tt the
+sinks fell 68 mV below VDSAT at the negative peak. The sinks now run at a tenth of the NBI
+density from a diode of their own, and the followers at 1 uA/um in 20 um fingers, where
+the threshold is lower than in narrow fingers. The buffer bench gives an output level of
+0.30 V at ss_cold with a sink vdss of 0.095 V there. PSP's vdss does not fall below about
+0.12 V at 27 °C and 0.14 V at 85 °C even in weak inversion, so a sink VDSAT of 0.10 V can
+only be met cold. At 120 uA a side the output pole into 1 pF was 330 MHz at ss_hot, because
+the followers' gm/ID falls when hot, so each side now runs about 160 uA (147 to 224 uA over
+the corners, since the sinks' drain voltage differs from their diode's).
+
+Trim DAC sum current in R_T
+---------------------------
+
+The DAC sinks a constant 31 units (19.4 uA) from XP and XN together, and it came through R_T
+from x3's outputs. x3's CMFB carried it, and x3's output common mode sat 0.630 V at tt against
+0.665 V and 0.673 V for x1 and x2. A PMOS pair on the DAC's own turnaround mirror now
+returns 15.5 units into each of XP and XN, which leaves 0.2 uA of common-mode current in R_T
+at tt and lifts x3's outputs to 0.671 V. The DAC weights from the trim command's operating
+points at tt without mismatch are unchanged within 0.1 % (step 2.32 mV, reach 36.0 mV).
+
+Third harmonic at 400 mVpp
+--------------------------
+
+In a copy of the hd3 deck at tt that also saved x2's and x3's outputs, the first cut's third
+harmonic was −24.7 dBc at x3's outputs and −24.1 dBc at VOUT, against −48.6 dBc at x2's
+outputs, so x3 compresses and the buffer adds little. At the tone's peaks x3's quad fell
+95 mV and its pair 56 mV below VDSAT. With the DAC sum current returned, x3's outputs sit
+41 mV higher, and the hd3 bench gives −33.2 dBc at tt (−33.0 dBc at x3's outputs). The quad
+still falls 54 mV and the pair 40 mV below VDSAT at the peaks, while the new sinks keep
+165 mV, so the rest is x3's stack, which the level plan re-levels. This entry stays open
+with the hd3 row.
+
+Common-mode loop gain from the reference pin
+--------------------------------------------
+
+The first cmfb bench broke x1's loop by grounding its CMFB gate node through a large wire
+load and took T = open/closed − 1 for a common-mode drive at the input. That reaches inner
+elements, which an extracted cell renumbers. A drive at the cell's VCM pin alone, with
+T = H/(1 − H), fails instead: the CMFB pair is not symmetric at low frequency, because its
+tail has a finite output conductance. At tt the method read a low-frequency T of 16.6 where
+the loop has 8.0, and once T exceeds about 16 the response passes 1 and the phase margin
+turns meaningless. The bench now breaks the loop at pb from the outside. A drive at the VCM
+pin gives pb to output, a common-mode current into the outputs gives output to pb, and their
+product is T, exact at low frequency. At tt on the schematic it gives 93.2, 86.0 and 83.4
+degrees for x1, x2 and x3. The wire-load method gave 92.4 degrees for x1, but 73.3 and 90.4
+degrees for x2 and x3, where the input drive also passes the other cells' loops. A double
+injection at the gate of the sense device, in a scratch copy of the cell, gave 89.1, 81.9 and
+81.6 degrees, so a break at pb reads 2 to 4 degrees higher than one at the sense device.
+
+The first cut's "loop gain below unity" for x1 at ss_cold came from the old method. Its
+operating points at two VCTL settings came from ngspice's transient fallback with 1 F on pb,
+which cannot settle, and there it read −0.89. At the other settings it read 6.1. The new
+bench gives a low-frequency T of 6.1, 8.8 and 8.2 for x1, x2 and x3 at ss_cold, with 89
+degrees or more. Its operating point at VCTL = VDD still comes from the fallback there.
