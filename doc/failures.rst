@@ -156,8 +156,8 @@ Buffer sinks out of saturation
 ------------------------------
 
 The first followers ran 268 uA a side over sinks gated from NBI at the NBI density. The
-output level was 0.22 V at tt against a sink VDSAT of 0.19 V, and in the hd3 run at tt the
-sinks fell 68 mV below VDSAT at the negative peak. The sinks now run at a tenth of the NBI
+output level was 0.22 V at tt against a sink VDSAT of 0.19 V, and in a copy of the hd3 deck
+at tt the sinks fell 68 mV below VDSAT at the negative peak. The sinks now run at a tenth of the NBI
 density from a diode of their own, and the followers at 1 uA/um in 20 um fingers, where
 the threshold is lower than in narrow fingers. The buffer bench gives an output level of
 0.30 V at ss_cold with a sink vdss of 0.095 V there. PSP's vdss does not fall below about
@@ -174,7 +174,8 @@ from x3's outputs. x3's CMFB carried it, and x3's output common mode sat 0.630 V
 0.665 V and 0.673 V for x1 and x2. A PMOS pair on the DAC's own turnaround mirror now
 returns 15.5 units into each of XP and XN, which leaves 0.2 uA of common-mode current in R_T
 at tt and lifts x3's outputs to 0.671 V. The DAC weights from the trim command's operating
-points at tt without mismatch are unchanged within 0.1 % (step 2.32 mV, reach 36.0 mV).
+points at tt without mismatch are unchanged within 0.1 %, and with the new buffer they give
+a step of 2.34 mV and a reach of ±36.2 mV at VOUT.
 
 Third harmonic at 400 mVpp
 --------------------------
@@ -199,14 +200,15 @@ tail has a finite output conductance. At tt the method read a low-frequency T of
 the loop has 8.0, and once T exceeds about 16 the response passes 1 and the phase margin
 turns meaningless. The bench now breaks the loop at pb from the outside. A drive at the VCM
 pin gives pb to output, a common-mode current into the outputs gives output to pb, and their
-product is T, exact at low frequency. At tt on the schematic it gives 93.2, 86.0 and 83.4
-degrees for x1, x2 and x3. The wire-load method gave 92.4 degrees for x1, but 73.3 and 90.4
+product is T, exact at low frequency. At tt on the schematic it gives 93.2, 86.0 and 83.2
+degrees for x1, x2 and x3. The wire-load method gave 92.4 degrees for x1, but 73.3 and 90.1
 degrees for x2 and x3, where the input drive also passes the other cells' loops. A double
 injection at the gate of the sense device, in a scratch copy of the cell, gave 89.1, 81.9 and
-81.6 degrees, so a break at pb reads 2 to 4 degrees higher than one at the sense device.
+81.4 degrees, so a break at pb reads 2 to 4 degrees higher than one at the sense device.
 
 The first cut's "loop gain below unity" for x1 at ss_cold came from the old method. Its
 operating points at two VCTL settings came from ngspice's transient fallback with 1 F on pb,
 which cannot settle, and there it read −0.89. At the other settings it read 6.1. The new
 bench gives a low-frequency T of 6.1, 8.8 and 8.2 for x1, x2 and x3 at ss_cold, with 89
-degrees or more. Its operating point at VCTL = VDD still comes from the fallback there.
+degrees or more. Its operating points at VCTL = VDD, and one at 3/4 VDD, still come from the
+fallback there, so those settings are not trusted until Newton's method converges.
