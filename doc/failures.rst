@@ -186,8 +186,9 @@ outputs, so x3 compresses and the buffer adds little. At the tone's peaks x3's q
 95 mV and its pair 56 mV below VDSAT. With the DAC sum current returned, x3's outputs sit
 41 mV higher, and the hd3 bench gives −33.2 dBc at tt (−33.0 dBc at x3's outputs). The quad
 still falls 54 mV and the pair 40 mV below VDSAT at the peaks, while the new sinks keep
-165 mV, so the rest is x3's stack, which the level plan re-levels. This entry stays open
-with the hd3 row.
+165 mV, so the rest is x3's stack, which the level plan re-levels. At ff_hot the hd3 bench
+gives −25.2 dBc, with −25.0 dBc already at x3's outputs. This entry stays open with the hd3
+row.
 
 Common-mode loop gain from the reference pin
 --------------------------------------------
