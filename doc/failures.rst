@@ -184,7 +184,7 @@ In a copy of the hd3 deck at tt that also saved x2's and x3's outputs, the first
 harmonic was −24.7 dBc at x3's outputs and −24.1 dBc at VOUT, against −48.6 dBc at x2's
 outputs, so x3 compresses and the buffer adds little. At the tone's peaks x3's quad fell
 95 mV and its pair 56 mV below VDSAT. With the DAC sum current returned, x3's outputs sit
-41 mV higher, and the hd3 bench gives −33.2 dBc at tt (−33.0 dBc at x3's outputs). The quad
+41 mV higher, and the hd3 bench gives −33.3 dBc at tt (−33.0 dBc at x3's outputs). The quad
 still falls 54 mV and the pair 40 mV below VDSAT at the peaks, while the new sinks keep
 165 mV, so the rest is x3's stack, which the level plan re-levels. At ff_hot the hd3 bench
 gives −25.2 dBc, with −25.0 dBc already at x3's outputs. This entry stays open with the hd3
