@@ -182,11 +182,143 @@ class LoopFigures(unittest.TestCase):
         self.assertNotIn("pm_deg", figures)
         self.assertAlmostEqual(figures["gain_dc"], 3)
 
-    def test_cmfb_without_crossing_fails(self):
+
+
+# COMMON-MODE LOOPS OF THE THREE CELLS
+
+def loop_table(freq, loop):
+    lines = ["frequency loop_re loop_im"]
+    lines += [f"{f:.9g} {value.real:.12g} {value.imag:.12g}" for f, value in zip(freq, loop)]
+    return "\n".join(lines) + "\n"
+
+
+class CmfbBench(unittest.TestCase):
+    def setUp(self):
+        self.freq = log_sweep(1e-3, 1e3)
+
+    def write_cells(self, folder, margins):
+        # An integrator has 90 degrees, and a second pole at its crossover leaves 45.
+        for (cell, index), margin in margins.items():
+            if margin == 90:
+                loop = [1 / (1j * f) for f in self.freq]
+            else:
+                loop = two_pole_loop(self.freq, math.sqrt(2), 1.0)
+            write(folder, f"cmfb_x{cell}_{index}.txt", loop_table(self.freq, loop))
+
+    def test_known_margins_and_worst(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "cmfb_gain_0.txt", "f re im\n1e3 0.5 0\n1e4 0.4 0\n")
+            self.write_cells(folder, {(1, 0): 90, (1, 1): 90, (2, 0): 90, (2, 1): 45,
+                                      (3, 0): 90, (3, 1): 90})
+            figures = measure.bench_cmfb(folder)
+            self.assertAlmostEqual(figures["pm_deg"], 45, delta=0.5)
+            self.assertAlmostEqual(figures["pm_x1_deg"], 90, delta=0.5)
+            self.assertAlmostEqual(figures["pm_x2_deg"], 45, delta=0.5)
+            self.assertEqual((figures["worst_cell"], figures["worst_vctl_index"]), (2, 1))
+
+    def test_worst_found_in_either_order(self):
+        for worst in ((1, 0), (3, 1)):
+            with tempfile.TemporaryDirectory() as folder:
+                margins = {(cell, index): 90 for cell in (1, 2, 3) for index in (0, 1)}
+                margins[worst] = 45
+                self.write_cells(folder, margins)
+                figures = measure.bench_cmfb(folder)
+                self.assertAlmostEqual(figures["pm_deg"], 45, delta=0.5)
+                self.assertEqual((figures["worst_cell"], figures["worst_vctl_index"]), worst)
+
+    def test_missing_cell_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (2, 0): 90})
             with self.assertRaises(measure.MeasureError):
                 measure.bench_cmfb(folder)
+
+    def test_uneven_settings_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (1, 1): 90, (2, 0): 90, (2, 1): 90, (3, 0): 90})
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(1, 0): 90, (1, 2): 90, (2, 0): 90, (2, 2): 90,
+                                      (3, 0): 90, (3, 2): 90})
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_no_files_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(cell, 0): 90 for cell in (1, 2, 3)})
+            write(folder, "cmfb_x2_0.txt", "f re im\n1e3 0.5 x\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+    def test_loop_below_unity_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cells(folder, {(cell, 0): 90 for cell in (1, 2, 3)})
+            write(folder, "cmfb_x1_0.txt", "f re im\n1e3 0.88 0\n1e4 0.4 0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cmfb(folder)
+
+
+# BIAS START-UP
+
+def rising(time, final, start, tau):
+    return [final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0 for t in time]
+
+
+class Startup(unittest.TestCase):
+    def setUp(self):
+        self.fast_time = [index * 10e-9 for index in range(2001)]
+        self.slow_time = [index * 1e-6 for index in range(1051)]
+
+    def write_run(self, folder, nbg_tau, vcm_tau, nbg_final=0.41, vcm_final=0.70, end_nbg=None):
+        write(folder, "startup_final.txt", f"nbg vcm\n{nbg_final} {vcm_final}\n")
+        write(folder, "startup_ramps.txt", "fast slow\n100e-9 1e-3\n")
+        for name, time, start in (("fast", self.fast_time, 100e-9), ("slow", self.slow_time, 900e-6)):
+            nbg = rising(time, nbg_final, start, nbg_tau)
+            vcm = rising(time, vcm_final, start, vcm_tau)
+            if end_nbg is not None:
+                nbg = [end_nbg] * len(time)
+            rows = ["time nbg vcm"] + [f"{t:.9g} {a:.9g} {b:.9g}" for t, a, b in zip(time, nbg, vcm)]
+            write(folder, f"startup_{name}.txt", "\n".join(rows) + "\n")
+
+    def test_settle_to_known_answer(self):
+        time = [index * 1e-8 for index in range(5001)]
+        settled = measure.settle_to(time, rising(time, 0.5, 0.0, 2e-6), 0.5, 0.01)
+        self.assertAlmostEqual(settled / (2e-6 * math.log(100)), 1.0, delta=0.01)
+
+    def test_later_node_sets_the_time_in_either_order(self):
+        for nbg_tau, vcm_tau in ((2e-6, 1e-6), (1e-6, 2e-6)):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_run(folder, nbg_tau, vcm_tau)
+                figures = measure.bench_startup(folder)
+                self.assertAlmostEqual(figures["fast_us"], 2 * math.log(100), delta=0.02)
+                self.assertAlmostEqual(figures["slow_us"], 900 + 2 * math.log(100), delta=1.0)
+
+    def test_core_that_never_starts_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6, end_nbg=0.0)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
+
+    def test_non_positive_final_fails(self):
+        time = [0.0, 1e-6, 2e-6]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_to(time, [0.0, 0.0, 0.0], 0.0, 0.01)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6)
+            os.remove(os.path.join(folder, "startup_slow.txt"))
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, 1e-6, 1e-6)
+            write(folder, "startup_final.txt", "nbg vcm\n0.41 zero\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_startup(folder)
 
 
 # WAVEFORMS

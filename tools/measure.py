@@ -2,7 +2,12 @@
 import cmath
 import math
 import os
+import re
 import sys
+
+
+CMFB_CELLS = (1, 2, 3)
+STARTUP_SHARE = 0.01
 
 
 class MeasureError(Exception):
@@ -193,6 +198,23 @@ def settle_time(time, values, tolerance, final_start):
     return last_outside
 
 
+def settle_to(time, values, final, share):
+    """Last time the waveform lies more than share of final away from final, which must be
+    positive. The run must end inside the band."""
+    if final <= 0:
+        raise MeasureError(f"final level {final:g} is not positive")
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("settling needs two or more samples")
+    band = share * final
+    if abs(values[-1] - final) > band:
+        raise MeasureError(f"waveform ends at {values[-1]:.4g}, outside {share:.0%} of {final:.4g}")
+    last_outside = time[0]
+    for t, v in zip(time, values):
+        if abs(v - final) > band:
+            last_outside = t
+    return last_outside
+
+
 # BENCHES
 
 def run_folder():
@@ -255,18 +277,45 @@ def bench_loop(folder):
     return figures
 
 
-def bench_cmfb(folder):
-    margins = []
-    index = 0
-    while os.path.isfile(os.path.join(folder, f"cmfb_gain_{index}.txt")):
-        figures = loop_figures(*read_response(os.path.join(folder, f"cmfb_gain_{index}.txt")))
+def cmfb_margins(folder):
+    """Phase margin of every cmfb_xC_N.txt, keyed by (cell, index).
+
+    Each of x1, x2 and x3 must have the same unbroken run of VCTL settings from 0.
+    """
+    found = {}
+    for name in os.listdir(folder):
+        match = re.fullmatch(r"cmfb_x(\d+)_(\d+)\.txt", name)
+        if match:
+            found[(int(match.group(1)), int(match.group(2)))] = name
+    settings = {cell: sorted(index for found_cell, index in found if found_cell == cell) for cell in CMFB_CELLS}
+    for cell in CMFB_CELLS:
+        if not settings[cell]:
+            raise MeasureError(f"no cmfb_x{cell}_N.txt files")
+        if settings[cell] != list(range(len(settings[cell]))) or settings[cell] != settings[CMFB_CELLS[0]]:
+            raise MeasureError(f"cmfb_x{cell}: VCTL settings {settings[cell]} do not match 0 to N-1 for every cell")
+    extra = sorted({cell for cell, _ in found} - set(CMFB_CELLS))
+    if extra:
+        raise MeasureError(f"cmfb files for unknown cells {extra}")
+    margins = {}
+    for key, name in sorted(found.items()):
+        freq, loop = read_response(os.path.join(folder, name))
+        figures = loop_figures(freq, loop)
         if "pm_deg" not in figures:
-            raise MeasureError(f"cmfb_gain_{index}.txt: loop gain does not fall through unity for good")
-        margins.append(figures["pm_deg"])
-        index += 1
-    if not margins:
-        raise MeasureError("no cmfb_gain_N.txt files")
-    return {"pm_deg": min(margins)}
+            raise MeasureError(f"{name}: loop gain ({abs(loop[0]):.3g} at {freq[0]:.3g} Hz) does not fall "
+                               "through unity for good")
+        margins[key] = figures["pm_deg"]
+    return margins
+
+
+def bench_cmfb(folder):
+    margins = cmfb_margins(folder)
+    worst = min(margins, key=margins.get)
+    figures = {"pm_deg": margins[worst]}
+    for cell in CMFB_CELLS:
+        figures[f"pm_x{cell}_deg"] = min(value for (found_cell, _), value in margins.items() if found_cell == cell)
+    figures["worst_cell"] = worst[0]
+    figures["worst_vctl_index"] = worst[1]
+    return figures
 
 
 def bench_hd3(folder):
@@ -300,6 +349,25 @@ def bench_main(folder):
     return {"settle_us": settle * 1e6, "gain_db": 20 * math.log10(out_amplitude / in_amplitude)}
 
 
+def bench_startup(folder):
+    """Settling of NBG and VCM to 1 % of their operating point, after the fast ramp's end and
+    from the slow ramp's start."""
+    nbg_final, vcm_final = read_table(os.path.join(folder, "startup_final.txt"), 2)[0]
+    fast_ramp, slow_ramp = read_table(os.path.join(folder, "startup_ramps.txt"), 2)[0]
+    settled = {}
+    for name in ("fast", "slow"):
+        rows = read_table(os.path.join(folder, f"startup_{name}.txt"), 3)
+        time = [row[0] for row in rows]
+        try:
+            settled[name] = max(settle_to(time, [row[1] for row in rows], nbg_final, STARTUP_SHARE),
+                                settle_to(time, [row[2] for row in rows], vcm_final, STARTUP_SHARE))
+        except MeasureError as error:
+            raise MeasureError(f"startup_{name}.txt: {error}")
+    if not 0 < fast_ramp < slow_ramp:
+        raise MeasureError(f"ramps of {fast_ramp:g} s and {slow_ramp:g} s are not a fast and a slow one")
+    return {"fast_us": (settled["fast"] - fast_ramp) * 1e6, "slow_us": settled["slow"] * 1e6}
+
+
 BENCHES = {
     "gain": bench_gain,
     "gain_law": bench_gain_law,
@@ -308,6 +376,7 @@ BENCHES = {
     "cmfb": bench_cmfb,
     "hd3": bench_hd3,
     "main": bench_main,
+    "startup": bench_startup,
 }
 
 
