@@ -25,18 +25,18 @@ SIZES = {
         "qc2": ("nmos", 64, 0.5, 8, "OUTN", "VQC", "dn"),
         "bf": ("nmos", 4, 1, 1, "pf", "NBG", "VSS"),
         "pf": ("pmos", 24, 0.8, 3, "pf", "pf", "VDD"),
-        "lfp": ("pmos", 92, 0.8, 12, "OUTP", "pf", "VDD"),
-        "lfn": ("pmos", 92, 0.8, 12, "OUTN", "pf", "VDD"),
-        "lcp": ("pmos", 48, 0.8, 6, "OUTP", "pb", "VDD"),
-        "lcn": ("pmos", 48, 0.8, 6, "OUTN", "pb", "VDD"),
-        "rsp": ("rppd", 1, 42, 1, "OUTP", None, "sense"),
-        "rsn": ("rppd", 1, 42, 1, "OUTN", None, "sense"),
+        "lfp": ("pmos", 48, 0.8, 6, "OUTP", "pf", "VDD"),
+        "lfn": ("pmos", 48, 0.8, 6, "OUTN", "pf", "VDD"),
+        "lcp": ("pmos", 96, 0.8, 12, "OUTP", "pb", "VDD"),
+        "lcn": ("pmos", 96, 0.8, 12, "OUTN", "pb", "VDD"),
+        "rsp": ("rppd", 1, 56, 1, "OUTP", None, "sense"),
+        "rsn": ("rppd", 1, 56, 1, "OUTN", None, "sense"),
         "cs": ("nmos", 12, 0.5, 1, "pd", "sense", "ctail"),
         "cr": ("nmos", 12, 0.5, 1, "pb", "VCM", "ctail"),
-        "ct": ("nmos", 4, 1, 1, "ctail", "NBG", "VSS"),
-        "pd": ("pmos", 12, 0.8, 1, "pd", "pd", "VDD"),
-        "pb": ("pmos", 12, 0.8, 1, "pb", "pb", "VDD"),
-        "cpb": ("cmim", 8, 8, 1, "pb", None, "VDD"),
+        "ct": ("nmos", 8, 1, 2, "ctail", "NBG", "VSS"),
+        "pd": ("pmos", 24, 0.8, 3, "pd", "pd", "VDD"),
+        "pb": ("pmos", 24, 0.8, 3, "pb", "pb", "VDD"),
+        "cpb": ("cmim", 11, 11, 1, "pb", None, "VDD"),
     },
 }
 
@@ -85,8 +85,8 @@ def floorplan(cell):
     return [
         ("nmos", interleave(pair) + whole("tail", "ct", "bf")),
         ("nmos", interleave(quad) + dummy("cs") + whole("cs", "cr") + dummy("cs")),
-        ("pmos", interleave([fingers(table, "lfp"), fingers(table, "lfn")])),
-        ("pmos", interleave([fingers(table, "lcp"), fingers(table, "lcn")])
+        ("pmos", interleave([fingers(table, "lcp"), fingers(table, "lcn")])),
+        ("pmos", interleave([fingers(table, "lfp"), fingers(table, "lfn")])
          + dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
     ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp")), "cpb"
 
@@ -140,8 +140,8 @@ def unit_cell(layout, table, unit):
     device, width, length, total, drain, gate, source = table[name.lstrip("~")]
     count = count or total
 
-    # Round the finger to 10 nm, since 92 um in 12 fingers is off the grid. LVS takes widths
-    # within 1 %, which covers the rounding.
+    # Round the finger to 10 nm, since a width that does not divide by its finger count lands
+    # off the grid. LVS takes widths within 1 %, which covers the rounding.
     finger = round(width * 100 / total) * 10
     if finger < 300 or abs(finger * total - width * 1000) > width * 5:
         raise SystemExit(f"{name}: finger width {finger} nm")
