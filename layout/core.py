@@ -7,13 +7,15 @@ import pya
 # top plate and its source its bottom plate.
 SIZES = {
     "ofc_pair": {
-        "mp": ("nmos", 12, 1, 3, "SP", "FP", "tail"),
-        "mn": ("nmos", 12, 1, 3, "SN", "FN", "tail"),
-        "tail": ("nmos", 20, 1, 5, "tail", "NBG", "VSS"),
+        "mp": ("nmos", 12, 1, 3, "SP", "FP", "srcp"),
+        "mn": ("nmos", 12, 1, 3, "SN", "FN", "srcn"),
+        "rdeg": ("rppd", 1, 13.3, 1, "srcp", None, "srcn"),
+        "tailp": ("nmos", 12, 1, 3, "srcp", "NBG", "VSS"),
+        "tailn": ("nmos", 12, 1, 3, "srcn", "NBG", "VSS"),
         "br": ("nmos", 4, 1, 1, "pr", "NBG", "VSS"),
-        "pr": ("pmos", 8, 0.8, 2, "pr", "pr", "VDD"),
-        "pp": ("pmos", 20, 0.8, 5, "SP", "pr", "VDD"),
-        "pn": ("pmos", 20, 0.8, 5, "SN", "pr", "VDD"),
+        "pr": ("pmos", 16, 0.8, 4, "pr", "pr", "VDD"),
+        "pp": ("pmos", 48, 0.8, 12, "SP", "pr", "VDD"),
+        "pn": ("pmos", 48, 0.8, 12, "SN", "pr", "VDD"),
     },
     "gain_cell": {
         **{f"m1p_{unit}": ("nmos", 4.5, 0.13, 1, "dp", "INP", "tail") for unit in "abcd"},
@@ -76,8 +78,10 @@ def interleave(devices):
 def floorplan(cell):
     table = SIZES[cell]
     if cell == "ofc_pair":
+        pair = interleave([fingers(table, "mp"), fingers(table, "mn")])
+        tails = interleave([fingers(table, "tailp"), fingers(table, "tailn")])
         return [
-            ("nmos", interleave([fingers(table, "mp"), fingers(table, "mn")]) + whole("tail", "br")),
+            ("nmos", pair + whole("rdeg") + tails + whole("br")),
             ("pmos", whole("pp", "pr", "pn")),
         ], None, None
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
@@ -166,16 +170,31 @@ def shield(nets):
 def draw_row(layout, top, table, kind, units, origin, top_floor=None):
     x0, y0 = origin
     pins = []
+    flat = []
     x = x0
+    previous = None
     for unit in units:
         cell, device, (drain, gate, source) = unit_cell(layout, table, unit)
         if unit[0].startswith("~"):
             drain = gate = source = TIE[kind]
-        bbox = cell.bbox()
-        offset = pya.Point(x - bbox.left, y0)
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(offset)))
-        metal = [polygon.bbox().moved(offset) for polygon in boxes(layout, cell, "metal1")]
-        if device == "rppd":
+        if previous:
+            x += max(GAP[previous], GAP[device])
+        previous = device
+
+        # A resistor in a transistor row lies flat, top end to the left. Both its ends reach
+        # the first two tracks below the row, so the two nets that it joins are wired alike.
+        lying = device == "rppd" and kind != "rppd"
+        rotation = pya.Trans(pya.Trans.R90 if lying else pya.Trans.R0)
+        bbox = cell.bbox().transformed(rotation)
+        place = pya.Trans(pya.Vector(x - bbox.left, y0 - bbox.bottom if lying else y0)) * rotation
+        top.insert(pya.CellInstArray(cell.cell_index(), place))
+        metal = [polygon.bbox().transformed(place) for polygon in boxes(layout, cell, "metal1")]
+        if lying:
+            flat += [drain, source]
+            metal.sort(key=lambda box: box.left)
+            pins.append(("bottom", "metal1", metal[0], drain))
+            pins.append(("bottom", "metal1", metal[-1], source))
+        elif device == "rppd":
             metal.sort(key=lambda box: box.bottom)
             pins.append(("bottom", "metal1", metal[0], source))
             pins.append(("top", "metal1", metal[-1], drain))
@@ -183,13 +202,14 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
             for index, box in enumerate(metal):
                 pins.append(("bottom", "metal1", box, source if index % 2 == 0 else drain))
             for polygon in boxes(layout, cell, "poly"):
-                pins.append(("top", "poly", polygon.bbox().moved(offset), gate))
-        x += bbox.width() + GAP[kind]
-    x1 = x - GAP[kind]
+                pins.append(("top", "poly", polygon.bbox().transformed(place), gate))
+        x += bbox.width()
+    x1 = x
 
     # TRACK POSITIONS
     tie = TIE[kind]
-    below = list(dict.fromkeys(net for side, _, _, net in pins if side == "bottom" and net != tie)) + [tie]
+    below = [net for side, _, _, net in pins if side == "bottom" and net != tie]
+    below = list(dict.fromkeys(flat + below)) + [tie]
     above = list(dict.fromkeys(net for side, _, _, net in pins if side == "top"))
     low = min(box.bottom for side, _, box, _ in pins if side == "bottom") - CLEAR
     high = max(box.top for side, _, box, _ in pins if side == "top") + CLEAR
