@@ -98,14 +98,16 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 - The gain cell's input pair is four separate units a side (m1p_a to m1p_d and m1n_a to
   m1n_d), drawn as A B B A A B B A between two dummies, so both sides share one centroid.
   LVS merges each side's parallel units, in the layout and in the schematic alike.
-- The offset pair is interleaved finger by finger in the same ABBA order. With three fingers a
-  side, its centroids lie a third of a pitch apart.
+- The offset pair and its two tails are each interleaved finger by finger in the same ABBA
+  order. With three fingers a side, the centroids lie a third of a pitch apart.
+- The offset pair's source resistor (xrdeg) lies flat in the NMOS row between the pair and the
+  tails. Its ends drop to the first two tracks below the row, so srcp and srcn are wired alike.
 - The quad is drawn as qs1 qc1 qs2 qc2 qc2 qs2 qc1 qs1, so all four devices share one centroid.
-- The fixed loads fill one PMOS row, finger by finger, and the controlled loads share the other
-  with the diodes. Their 92 um in 12 fingers is drawn as 7.67 um fingers, which LVS accepts.
+- The controlled loads fill one PMOS row, finger by finger, and the fixed loads share the other
+  with the diodes.
 - The CMFB pair and the two sense resistors stand side by side with a dummy at each end.
-  The resistors stand between the rows and the trunks.
-- The CMFB capacitor (cap_cmim, 8 × 8 um) lies over the trunk channel, and via stacks take its
+  The sense resistors stand between the rows and the trunks.
+- The CMFB capacitor (cap_cmim, 11 × 11 um) lies over the trunk channel, and via stacks take its
   top plate to the pb trunk and its bottom plate to the VDD trunk.
 - A rail track runs between the input tracks and between the output tracks, and the rail trunks
   stand between the input trunks and between the output trunks. Without them the outputs
@@ -121,8 +123,8 @@ two configurations, with the rows simulated on the extracted cells.
 
 | cell | size (um) | DRC | LVS | wiring (fF) | row | tt | worst corner |
 |---|---|---|---|---|---|---|---|
-| gain_cell | 91.5 × 87.6 | clean | 27 devices match | 566 | gain at 40 MHz ≥ 18.8 dB | 20.8 | 19.1 (ss_cold) |
-| ofc_pair | 35.4 × 23.8 | clean | 7 devices match | 63 | gm at 1 kHz ≥ 395 uS | 551 | 450 (ss_hot) |
+| gain_cell | 91.5 × 83.9 | clean | 27 devices match | 569 | gain at 40 MHz ≥ 19.4 dB | 21.36 | 19.46 (ss_cold) |
+| ofc_pair | 60.6 × 24.6 | clean | 9 devices match | 112 | gm at 1 kHz ≥ 212 uS | 282 | 242 (ss_hot) |
 
 ## Use
 
