@@ -245,3 +245,43 @@ offset benches with 13.5 kohm sense resistors, before the last step to 14.5 kohm
 The quad of x3 at ff_hot is the open point. Its VGS_pair − VDSAT_pair − VDSAT_quad is about
 110 mV there, so the plan's two 50 mV margins leave 10 mV for the replica's tracking error,
 which is about 40 mV between ss_hot and ff_hot.
+
+Second revision
+---------------
+
+A second review of the first revision (see the design review log) and the runs of the drawn
+and extracted core changed the plan again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - first revision
+     - second revision, and why
+   * - cell current
+     - all from the constant-gm core
+     - NBG is a separate long diode fed half from the core and half from IREF. The core alone
+       gave 0.58 times its typical current at ss_cold and 1.55 times at ff_hot, and the short
+       pair's gm follows the current, not the core's resistor, so the chain spread over 8 dB
+       and the extracted macro fell to 54.4 dB at ss_cold
+   * - sense resistors
+     - 14.5 kohm
+     - 15.5 kohm, because the drawn cell loses 1.2 to 1.5 dB a cell at 40 MHz to its wiring
+   * - feedback pair
+     - 1.5 kohm between the sources
+     - 4 kohm, which holds the loop gain near 450 at tt with the higher cell gain
+   * - feedback pair returns
+     - 24 um PMOS a side
+     - 48 um, so they stay saturated at ss_hot
+   * - pair drain level
+     - IREF share only
+     - unchanged. A share from the core (two thirds) was tried and put the pair's drain 220 mV
+       above its VDSAT at ff_hot, with the quad in triode
+
+Open points of this revision, each recorded in the failure log:
+
+- The quad of x3 keeps about 40 mV at ff_hot, not 50 mV.
+- The loop's peaking at the ff corners is 1.3 to 1.5 dB with the extracted core. A lower loop
+  gain holds 1 dB but then a 30 mV input offset costs 1.6 dB of gain at ff_hot.
+- The replica quads in gain_ctrl are 4 and 5 um². Their mismatch is shared by every cell, so
+  the minimum gain on the seeds carries it three times.
