@@ -6,8 +6,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHORT_BENCHES := gain offset hp noise power loop cmfb hd3 main
 CORNER ?= tt
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,ff_hot_lv_wcs
+CROSSING_BENCHES := gain_law hp loop cmfb noise startup buffer
 
-.PHONY: all build layout layout-png test check run sim pending clean
+.PHONY: all build layout layout-png test check run sim pending crossings clean
 
 all: build
 
@@ -49,6 +51,13 @@ run: build
 
 sim: build
 	signoff sim signoff/pisvga.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: each block's shortest bench where the specification's ranges cross, and the
+# trim command on seed 1 at the slow and fast process at 27 C.
+crossings: build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 1 --seed 1 --out build/crossings_trim
 
 clean:
 	rm -rf build

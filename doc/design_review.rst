@@ -7,9 +7,11 @@ on paper, how much it mattered, what the design does about it, and the bench or 
 the fix holds. Where that bench is not built yet, or the fix does not hold yet at every corner,
 the row says so and the item stands in ``signoff/pending``.
 
-Figures quoted here are from schematic netlists, in the whole ``signoff run`` of commit
-3c2d1a6, except those of finding 11, which come from ``signoff sim`` runs of the hp and loop
-benches on a copy with the planted fault applied.
+Figures quoted in the first three tables are from schematic netlists, in the whole
+``signoff run`` of commit 3c2d1a6, except those of finding 11, which come from ``signoff sim``
+runs of the hp and loop benches on a copy with the planted fault applied. The later tables
+cover the corners work: the first cut's corner cases, the plan's level-plan findings, and the
+reviews of the project's own level plan and its revisions.
 
 First review
 ------------
@@ -164,3 +166,249 @@ Second review
      - The search bench must also hold the best code within one nominal 2 mV step at every
        offset within ±32 mV.
      - search bench, not built yet (pending). The trim bench prints step_mv and reach_mv.
+
+Corner cases of the first cut
+-----------------------------
+
+The first cut's runs at the corners, at three crossings and on the 30 seeds (schematic, commit
+1b6c002) gave the cases below. Each row names the fix and the bench that now shows it. The
+figures after the fix come from the whole ``signoff run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The NMOS stack of every cell sat at the edge of saturation. At ss_hot the pair of x3
+       was in triode (VDS 0.136 V against 0.188 V) and the cells gave 11 to 18 dB.
+     - blocks gain_max at the slow corners
+     - The level plan: a 0.13 um input pair, whose higher threshold gives the quad its
+       room, a pair drain placed by the replica in gain_ctrl, and a tail level that follows
+       the tail's VDSAT.
+     - gain bench figure stack_margin_mv, row stack_margin (own), at five corners
+   * - C2
+     - Cell outputs sat 34 to 120 mV below VCM, because the fixed three quarters of each load
+       were copied at the wrong VSD and the CMFB ran out of range.
+     - blocks the level plan, and costs gain downstream
+     - Two thirds of each load is now CMFB-controlled, the fixed third is copied from one
+       tail finger, all at L = 0.8 um, and the CMFB runs at 40 uA. The trim DAC's sum current
+       is returned into XP and XN.
+     - gain bench figure cm_error_mv, row cell_cm_error (own)
+   * - C3
+     - Gain fell to 43.8 dB at ss_hot and to 38.6 dB at a crossing, and spread over 4 dB on
+       the seeds.
+     - blocks gain_max and main_gain
+     - C1 and C2, sense resistors of 16 kohm, and the gain window checked on the seeds.
+     - gain and main benches at five corners, gain_seeds rows (own) on 30 seeds, crossings
+   * - C4
+     - At ss_cold every bench's operating point came from ngspice's transient fallback, and
+       VQC floated at maximum gain.
+     - voids every figure at ss_cold
+     - Each steering mirror in gain_ctrl keeps a bleed. The comparator's bistable latch gets
+       its resting state as a start value in the shared bench fixture, and every node gets
+       a 1 Tohm shunt from the simulator option rshunt.
+     - signoff prints no fallback note in the CI run (see the README for what remains)
+   * - C5
+     - The followers' sinks left saturation (0.18 V output against 0.23 V VDSAT at ss_hot).
+     - blocks hd3 and the ADC drive
+     - About 160 uA a follower over low-density sinks.
+     - buffer bench (no row, figures recorded in the failure log), hd3 bench
+   * - C6
+     - Only x1's common-mode loop had a stability bench.
+     - hides an unstable x2 or x3
+     - The cmfb bench breaks each cell's loop at its controlled loads' gate, in place, over
+       VCTL, and prints the worst margin.
+     - cmfb bench, row cmfb_phase_margin
+   * - C7
+     - Start-up was shown for one 10 us supply ramp only.
+     - hides a core that does not start
+     - A start-up bench of the bias block with its real loads, on 100 ns and 1 ms ramps.
+     - startup bench, rows bias_startup and bias_startup_slow (own)
+   * - C8
+     - Noise read 15.9 nV/rtHz at ss_hot, where the gain was short.
+     - blocks noise
+     - C1 to C3.
+     - noise bench at five corners
+   * - C9
+     - Loop peaking read 5.2 dB at ss_cold (on the fallback) and 1.26 dB at ff_cold.
+     - blocks loop_peaking
+     - C4, a 32 pF loop capacitor, and a split-tail feedback pair with a source resistor that
+       sets the loop gain near 450.
+     - loop bench at five corners
+
+Level-plan findings of the plan's own review
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With a 0.5 um pair, VGS − VDSAT at ss_hot is 0.25 V, so the quad cannot keep 50 mV at
+       the hd3 peak.
+     - blocks the stack margin
+     - Margins at rest only, and the project's level plan goes further: at ff_hot an
+       0.5 um pair leaves 0.15 V, so the pair is 0.13 um.
+     - gain bench stack figures at five corners, crossings run
+   * - 12
+     - An rppd I·R tail level falls at bcs while the tail's VDSAT rises.
+     - blocks the tail margin at a crossing
+     - The tail level keeps an I·R drop of equal core and IREF shares (see the level plan). The
+       crossing ss_hot with bcs passives is recorded with its figure.
+     - crossings run (doc/crossings.rst)
+   * - 13
+     - The followers' sinks could not keep 50 mV at 0.2 V, and x3 carried the DAC's 19.4 uA.
+     - blocks hd3 and x3's common mode
+     - Followers at about 160 uA with low-density sinks, and the DAC's sum current returned
+       from the IREF mirror.
+     - buffer bench, gain bench figure cm_error_mv
+   * - 14
+     - The range is fixed by 1 − 2α, so the minimum gain rises with the maximum, and the
+       replica's error is shared by all six quads.
+     - blocks gain_min on the seeds
+     - Replica quads of 17 and 20 um² run at the cell quads' density, at four times the
+       first cut's current.
+     - gain_seeds rows (own) on 30 seeds
+   * - 15
+     - A maximum above about 60 dB at ff_hot puts the high-pass corner above 2 MHz.
+     - blocks hp_corner
+     - C_F is 32 pF and the feedback pair's source resistor holds the loop gain, so the
+       corner stays near 1 MHz at ff_hot with the higher gain.
+     - hp bench at five corners
+
+Review of the project's level plan
+----------------------------------
+
+The level plan (doc/level_plan.rst) departs from the shared plan with a 0.13 um input pair.
+It was read by one reviewer who had no part in it, with the requirement and the plans only,
+by hand calculation and single-device sweeps of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 85 °C, 1.08 V with bcs passives the core gives 1.26 times its current, VCM
+       rises to 0.835 V and the PMOS loads keep 31 mV.
+     - blocks the stack margin and gain at that crossing
+     - Loads at L = 0.8 um and about 1 uA/um, and the crossing is run.
+     - crossings run (ss_hot_bcs)
+   * - L2
+     - Ro is not the sense resistors alone, so the chain's gain spreads about 9 dB over the
+       corners, and at the top the high-pass corner passes 2 MHz.
+     - blocks the gain window and hp_corner
+     - The feedback pair's source resistor holds the loop gain, and in the second revision
+       half the cell current comes from IREF. The spread is still about 8 dB (extracted).
+     - gain and hp benches at five corners
+   * - L3
+     - The pair's finger width is a level of its own: at ff_hot a 23 um finger leaves the
+       quad 26 mV, a 1.4 um finger 84 mV.
+     - blocks the stack margin at ff_hot
+     - Fingers pinned at 4.5 um, one unit a device.
+     - gain bench stack figures on the extracted cell
+   * - L4
+     - The kit draws a 2 nm length error once an instance, which at 0.13 um adds as much
+       offset as the threshold term.
+     - moderate, eats into the pre-trim budget
+     - Four separate units a side, drawn common-centroid.
+     - trim bench figure before_mv on 30 seeds
+   * - L5
+     - VQS reaches 0.9 V at ss_hot, leaving the PMOS mirrors in gain_ctrl about 0.2 V.
+     - moderate, limits the gain law at 1.08 V
+     - The mirrors run at 1 uA/um, and the steering is complete below 1.08 V.
+     - gain bench at ss_hot (minimum gain)
+   * - L6
+     - The plan's buffer pole of 400 MHz and sink VDSAT of 0.10 V cannot both hold at 85 °C.
+     - minor
+     - About 160 uA a follower, sinks at low density; the buffer bench prints the pole and
+       the sink margin.
+     - buffer bench at five corners
+
+Review of the first revision
+----------------------------
+
+The first revision (input units, quad, load split, drain level, feedback pair, gain law and
+sense resistors) was read by a second reviewer with the requirement and the plans only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The replica quads in gain_ctrl (8.7 and 10 um at 0.5 um) mismatch by 2.3 mV sigma,
+       which moves 1 − 2α by 0.026 in all three cells at once. About one seed in ten could miss
+       the −5 dB minimum.
+     - blocks gain_min and gain_range on the seeds
+     - Replicas four times larger were tried. At four times the current their PMOS mirrors
+       lost headroom at ss_hot and the pair's drain level fell below its VDSAT, so the plan
+       keeps the small replicas and the seeds decide.
+     - gain_seeds rows (own) on 30 seeds
+   * - R2
+     - The IREF-only I·R drop for the pair's drain falls 39 mV from ss_hot to ff_hot while the
+       target rises, so the quad of x3 keeps about 30 mV at ff_hot.
+     - blocks the stack margin at ff_hot
+     - Two thirds core share was tried and made it worse (the pair 220 mV above its VDSAT, the
+       quad in triode). Left open with the figure.
+     - stack_margin row (own), listed in signoff/pending
+   * - R3
+     - At ss_hot the loads keep about 24 mV at 2 uA/um, and x1's feedback-pair returns at
+       3 uA/um sit in triode.
+     - blocks gain at ss_hot
+     - Loads at about 1 uA/um, returns widened to 48 um.
+     - gain bench at ss_hot and the crossings
+   * - R4
+     - The constant-gm core does not hold the short pair's gm, so the chain spreads 6.6 dB.
+     - blocks the gain window
+     - Half the cell current from IREF (second revision).
+     - gain bench at five corners
+
+Review of the second revision
+-----------------------------
+
+The second revision (cell current half from the core and half from IREF, 15.5 kohm sense
+resistors, 4 kohm feedback-pair degeneration) was read by a third reviewer with the
+requirement and the plans only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_hot the PMOS loads keep about 27 mV at rest (VSD 0.253 V against 0.226 V), and at
+       ss, 85 °C, 1.08 V with bcs passives, where the cell current is at least 1.275 times its
+       typical value, they are in triode (−31 mV), costing several dB a cell.
+     - blocks gain_max at that crossing, and the plan's swing budget at ss_hot
+     - None yet. Wider tails at a lower VDSAT would lower VCM by about 20 mV. Left open and
+       recorded.
+     - crossings run (ss_hot_bcs) in doc/crossings.rst; gain bench figure load_vsd_v
+   * - S2
+     - The cell pole is 62 to 90 MHz, not 150 MHz, so a larger sense resistor buys only about
+       0.4 dB a cell at 40 MHz.
+     - gain margin at 40 MHz (a plan budget, not a row)
+     - None yet. Narrower quads and shorter output wiring are the levers.
+     - gain bench on the extracted core

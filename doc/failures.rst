@@ -213,3 +213,128 @@ which cannot settle, and there it read −0.89. At the other settings it read 6.
 bench gives a low-frequency T of 6.1, 8.8 and 8.2 for x1, x2 and x3 at ss_cold, with 89
 degrees or more. Its operating points at VCTL = VDD, and one at 3/4 VDD, still come from the
 fallback there, so those settings are not trusted until Newton's method converges.
+
+No room for the quad at ff_hot
+------------------------------
+
+With the input pair at L = 0.5 um, VGS − VDSAT of the pair is 0.15 to 0.16 V at ff_hot (single
+device sweeps at 4 to 5 uA/um), while the quad's VDSAT never falls below about 0.15 V at 85 °C.
+No width keeps 50 mV on both. The kit's halo implant raises the threshold by about 170 mV at
+0.13 um, so the pair is now four 4.5/0.13 um units a side (see the level plan).
+
+Quad output conductance
+-----------------------
+
+A 48/0.3 um quad let the pair's drain swing as much as the input, because the quad's own
+output conductance (0.16 mS) and the short pair's (0.15 mS) split the signal current. The chain
+lost about 4 dB at tt (schematic, scratch operating-point deck). The quad is now 64/0.5 um.
+
+Node names differing only in case
+---------------------------------
+
+The split-tail feedback pair first named its sources ``sp`` and ``sn``, which SPICE reads as
+the ports ``SP`` and ``SN``. Each drain was shorted to its source and the offset loop read a
+loop gain of −0.004 at every corner. The sources are ``srcp`` and ``srcn``.
+
+Output common mode of the gain cells
+------------------------------------
+
+With three quarters of each load fixed and copied at another VSD, the outputs sat 10 to 50 mV
+off VCM, and the CMFB's correction was only about 0.15 mS. Two thirds of each load is now
+CMFB-controlled, the fixed third is copied from one tail finger, and the CMFB runs at 40 uA
+with 0.2 pF on its output node. The gain bench's cm_error_mv is 2 to 15 mV over the corners
+(schematic).
+
+Gain law short of its end at 1.08 V
+-----------------------------------
+
+The steering pair in gain_ctrl compared VCTL with VCM through 7.5 kohm of degeneration, so at
+ss_hot the gain was still falling at VCTL = VDD and the minimum was −1.7 dB. A wider replica
+ratio made it worse, because a wider cross replica lowers VQC. The control side of the
+steering pair is now four times as wide as the reference side, with 2.7 kohm of
+degeneration, so the steering ends about 0.1 V above VCM.
+
+Operating point at ss_cold
+--------------------------
+
+Every bench at ss_cold fell back to ngspice's transient operating point. Removing the
+comparator or the offset loop from a scratch copy made Newton's method converge, and a nodeset
+at the fallback's own solution also converged, so the circuit has a solution that Newton's
+method does not reach from its default start. Four mends were made: a bleed in each steering
+mirror of gain_ctrl (VQC no longer floats), a start value for the comparator's bistable latch
+in the bench fixture, and the simulator option rshunt = 3e11 (a 300 Gohm shunt on every node).
+The last was found by trial: 1e12 and 1e10 did not converge on the same deck, so it is not a
+robust mend. The CI run lists which benches still fall back at ss_cold, and they stand in
+signoff/pending.
+
+Gain spread over the corners
+----------------------------
+
+The constant-gm core gave 0.58 times its typical current at ss_cold and 1.55 times at ff_hot.
+It holds gm·R of its own long devices, not of the short input pair, whose gm follows the
+current. The extracted macro spread from 54.4 dB (ss_cold) to 63 dB (ff). Making the core's
+NMOS pair units was tried and spread the gain further (59.1 to 67.2 dB, schematic). NBG is now
+fed half from the core and half from IREF, which gave 57.5 dB at ss_cold with the extracted
+core.
+
+Pair drain level at ff_hot
+--------------------------
+
+The pair's drain is set by an I·R drop above a tail replica. The quad of x3 keeps only 30 to
+40 mV at ff_hot while the pair keeps 80 to 100 mV there. Three attempts, schematic:
+
+- IREF-only drop of 28 uA in 6.9 kohm: quad of x3 29 mV at ff_hot, pair 68 mV at ss_hot.
+- Two thirds of the drop from the core: the pair 218 mV above VDSAT and the quad in triode
+  (−105 mV) at ff_hot.
+- Replica quads and their mirrors at four times the current, for matching: the PMOS mirrors
+  left saturation at ss_hot and the pair fell 19 mV below its VDSAT.
+
+The first is kept. The cause is the tail replica in gain_ctrl, whose drain sits at VDD and
+whose threshold therefore differs from the cells' by the short channel's drain-induced
+lowering, by an amount that changes with process. The row stack_margin stays in
+signoff/pending.
+
+Loop peaking against offset tolerance at the fast corners
+---------------------------------------------------------
+
+The loop's peaking at ff_cold and ff_hot comes from phase lost between 3 and 10 MHz, where the
+three cells and the feedback pair add lag. Lowering the loop gain lowers the peaking, but the
+residue of a 30 mV input offset then grows and x3 compresses. Schematic runs at ff_cold
+(peaking) and ff_hot (gain loss with 30 mV offset):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sense resistors
+     - feedback-pair source resistor
+     - loop gain at ff_cold
+     - peaking (dB)
+     - gain loss (dB)
+   * - 14.5 kohm
+     - 2.3 kohm
+     - 767
+     - 1.25
+     - 0.62
+   * - 14.5 kohm
+     - 3.5 kohm
+     - 638
+     - 1.05
+     - 0.89
+   * - 16 kohm
+     - 6 kohm
+     - 582
+     - 0.99
+     - 1.63
+
+No setting met both rows. The design keeps 15.5 kohm and 4 kohm, which meets the offset row,
+and loop_peaking stays in signoff/pending at the fast corners. The extracted core adds lag,
+and the CI run's figures are in the README.
+
+Gain lost to the drawn cell's wiring
+------------------------------------
+
+The drawn gain cell carries about 570 fF of wiring, most of it between the output drains and
+VDD and between the outputs and the opposite quad's sources. Its extracted gain at 40 MHz is
+1.2 to 1.5 dB a cell below the schematic's, and the macro's about 4 to 5 dB. The sense
+resistors went from 14.5 to 15.5 kohm to hold 55 dB at ss_hot, where the extracted macro
+reads about 55.5 dB.

@@ -30,8 +30,8 @@ xlcp OUTP pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, mos
 xlcn OUTN pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, most of the load
 
 * COMMON-MODE SENSE
-xrsp OUTP sense VSS rppd w=1u l=56u $ 14.5 kohm, sets Ro with the loads
-xrsn OUTN sense VSS rppd w=1u l=56u $ matched to xrsp
+xrsp OUTP sense VSS rppd w=1u l=60u $ 15.5 kohm, sets Ro with the loads
+xrsn OUTN sense VSS rppd w=1u l=60u $ matched to xrsp
 
 * CMFB AMPLIFIER
 xcs pd sense ctail VSS sg13_lv_nmos w=12u l=0.5u $ 1.7 uA/um, 20 uA

@@ -1,11 +1,11 @@
 .subckt ofc_pair FP FN SP SN NBG VDD VSS
 
 * PAIR
-* A split tail with a source resistor sets the loop gain near 400 and widens the linear
+* A split tail with a source resistor sets the loop gain near 450 and widens the linear
 * range past a 30 mV input offset.
 xmp SP FP srcp VSS sg13_lv_nmos w=12u l=1u ng=3 $ 5 uA/um, long for matching
 xmn SN FN srcn VSS sg13_lv_nmos w=12u l=1u ng=3 $ matched to xmp
-xrdeg srcp srcn VSS rppd w=1u l=13.3u $ 3.5 kohm, loop gain near 400
+xrdeg srcp srcn VSS rppd w=1u l=15.2u $ 4 kohm, loop gain near 450
 xtailp srcp NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ 3 NBG fingers, 60 uA
 xtailn srcn NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ matched to xtailp
 

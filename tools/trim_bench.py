@@ -11,7 +11,7 @@ BITS = 5
 MID_CODE = 16
 POINT_CODES = (16, 0, 1, 2, 4, 8)
 NOISE_FREQUENCY = 300e3     # inside the comparator prefilter's band
-BISECTION_CURRENT = 60e-6   # about +-30 mV at the outputs
+BISECTION_CURRENT = 120e-6  # about +-60 mV at the outputs
 BISECTION_STEPS = 12
 NOISE_STEP = 50e-9          # hold time of the injected noise samples, 10x above the prefilter corner
 
