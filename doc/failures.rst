@@ -338,3 +338,38 @@ VDD and between the outputs and the opposite quad's sources. Its extracted gain 
 1.2 to 1.5 dB a cell below the schematic's, and the macro's about 4 to 5 dB. The sense
 resistors went from 14.5 to 15.5 kohm to hold 55 dB at ss_hot, where the extracted macro
 reads about 55.5 dB.
+
+Common-mode loop margin against accuracy
+----------------------------------------
+
+With two thirds of each load CMFB-controlled and a 12/0.5 um CMFB pair at 40 uA, the cmfb
+bench (loop broken at pb, extracted core) read 19 to 40 degrees at every corner, although the
+outputs sat within 21 mV of VCM. The compensation capacitor at pb moved the margin by only 2
+degrees either way (none, 0.2 pF and 0.68 pF tried, schematic). Three CMFB pair sizes were
+run at tt and ff_cold (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CMFB pair
+     - margin tt (deg)
+     - margin ff_cold (deg)
+     - worst common-mode error (mV)
+   * - 3/1 um
+     - 50
+     - 44
+     - not read
+   * - 2/2 um
+     - 65
+     - 58
+     - 31 to 41
+   * - 1.5/3 um
+     - 91
+     - 70
+     - 100 to 290 (the pair runs out of range)
+
+The design keeps 2/2 um. The extracted macro reads 55 to 78 degrees and 24 to 61 mV, so both
+cmfb_phase_margin (at ff_cold) and the own row cell_cm_error stay in signoff/pending. The
+common-mode error also costs the next cell's tail its margin at ss_hot. A CMFB with more gain at
+low frequency and a pole split at pb (for example a Miller capacitor from pb to the outputs) is
+the next step.

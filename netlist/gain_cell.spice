@@ -34,8 +34,8 @@ xrsp OUTP sense VSS rppd w=1u l=60u $ 15.5 kohm, sets Ro with the loads
 xrsn OUTN sense VSS rppd w=1u l=60u $ matched to xrsp
 
 * CMFB AMPLIFIER
-xcs pd sense ctail VSS sg13_lv_nmos w=12u l=0.5u $ 1.7 uA/um, 20 uA
-xcr pb VCM ctail VSS sg13_lv_nmos w=12u l=0.5u $ matched to xcs
+xcs pd sense ctail VSS sg13_lv_nmos w=2u l=2u $ 20 uA in strong inversion, low gm for the CM loop margin
+xcr pb VCM ctail VSS sg13_lv_nmos w=2u l=2u $ matched to xcs
 xct ctail NBG VSS VSS sg13_lv_nmos w=8u l=1u ng=2 $ two NBG units, 40 uA
 xpd pd pd VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ dummy diode for drain symmetry
 xcpb pb VDD cap_cmim w=11u l=11u $ 0.2 pF, common-mode loop compensation

@@ -41,52 +41,45 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-All figures below come from schematic netlists, with the kit's
-junction areas and estimated wire loads, in the whole `signoff run signoff/pisvga.toml` that
-`make check` made on commit 3c2d1a6. The hd3 figures come from the CI run of commit 7887c73,
-after the deck learned to iterate its amplitude. Corners are tt (1.2 V, 27 °C), ss_cold
-(1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C).
+The figures below come from the whole `signoff run signoff/pisvga.toml` of the working tree
+just before the last commit, with gain_cell and ofc_pair extracted from their layouts and every
+other block schematic, with the kit's junction areas and estimated wire loads. The last commit
+changed only the CMFB pair of the gain cell (2/2 um instead of 12/0.5 um). Its cmfb, gain and
+stack figures below come from `signoff sim` of those benches after that change. CI's own run
+prints the table again. Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V,
+85 °C), ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C).
 
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
-| gain_max (dB) | ≥ 55 | 55.7 | 43.8 (ss_hot) to 60.8 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
-| gain_min (dB) | ≤ −5 | −31.4 | −64.0 to −24.1 | met |
-| gain_range (dB) | ≥ 60 | 87.2 | 67.9 to 113.1 | met |
-| offset_tolerance (dB) | ≤ 1 | 0.20 | −0.01 to 0.45 | met |
-| hp_corner (MHz) | ≤ 2 | 0.87 | 0.30 to 1.83 (ff_cold) | met |
-| noise (nV/√Hz) | ≤ 15 | 8.6 | 6.2 to 15.9 (ss_hot) | met at tt, pending at ss_hot |
-| power (mW) | ≤ 3.6 | 1.94 | tt only | met |
-| loop_phase_margin (deg) | ≥ 60 | 84.5 | 65.3 (ss_cold) to 88.1 | met |
-| loop_peaking (dB) | ≤ 1 | 0.71 | 0.28 to 5.2 (ss_cold) | met at tt, pending at ss_cold, ff_cold |
-| loop_gain_dc (own row) | ≥ 100 | 438 | 189 (ss_hot) to 712 (ff_cold) | met, computed from the same run's loop data |
-| cmfb_phase_margin (deg) | ≥ 60 | 91.6 | no margin at ss_cold | met at tt, pending at ss_cold |
-| startup (us) | ≤ 300 | 9.9 | 9.9 at every corner | met |
-| main_gain (dB) | ≥ 55 | 55.6 | 43.7 (ss_hot) to 60.7 (ff_cold) | met at tt, pending at ss_cold, ss_hot, ff_hot |
-| hd3 (dBc, stretch) | ≤ −40 | −24.1 at 396 mVpp | −29.6 to −22.7 (ff_hot) | missed, gates nothing |
+| gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met (after the CMFB change) |
+| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.5 | met (after the CMFB change) |
+| gain_range (dB) | ≥ 60 | 79.6 | 72.1 to 85.9 | met |
+| offset_tolerance (dB) | ≤ 1 | 0.18 | 0.15 to 0.80 (ff_hot) | met |
+| hp_corner (MHz) | ≤ 2 | 0.81 | 0.33 to 1.40 (ff_cold) | met |
+| noise (nV/√Hz) | ≤ 15 | 8.1 | 6.9 to 9.2 (ss_hot) | met |
+| power (mW) | ≤ 3.6 | 2.18 | tt only | met |
+| loop_phase_margin (deg) | ≥ 60 | 82.4 | 78.1 (ff_cold) to 86.9 | met |
+| loop_peaking (dB) | ≤ 1 | 0.98 | 0.43 to 1.48 (ff_cold) | missed at ff_cold and ff_hot, pending |
+| loop_gain_dc (own row) | ≥ 100 | 541 | 268 (ss_hot) to 726 (ff_cold) | met |
+| cmfb_phase_margin (deg) | ≥ 60 | 62.6 | 55.1 (ff_cold) to 78.3 (ss_hot) | missed at ff_cold, pending (after the CMFB change) |
+| startup (us) | ≤ 300 | 16.6 | 16.6 at every corner | met |
+| main_gain (dB) | ≥ 55 | 60.4 | 55.2 (ss_hot) to 63.1 | met before the CMFB change |
+| stack_margin (mV, own row) | ≥ 50 | 78 | 17 (ss_hot) to 82 | missed at ss_hot and ff_hot, pending (after the CMFB change) |
+| cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 | missed, pending (after the CMFB change) |
+| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.57 | 0.40 to 0.84 | met |
+| bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 980 | 978 to 985 | met |
+| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.7 to 61.2 | | | met |
+| gain_min_seeds (dB, own row) | ≤ −5 | −52.6 to −7.2 | | | met |
+| gain_range_seeds (dB, own row) | ≥ 60 | 67.3 to 113.2 | | | met |
+| hd3 (dBc, stretch) | ≤ −40 | −49.1 | −49.1 to −30.7 (ff_hot) | missed, gates nothing |
 
-The trim rows run at tt on the 30 fixed mismatch seeds.
+The trim rows run at tt on the 30 fixed seeds.
+In that run seed 27 stopped the trim command, because its comparator threshold lay outside the
+bisection's range; the range is now twice as wide, and CI's run gives the trim figures.
 
-| figure | limit | worst seed | over the seeds |
-|---|---|---|---|
-| trim_before, offset before trim (mV, stretch) | ≤ 32 | 7.7 (seed 24) | mean 2.4, sigma 2.1 |
-| trim_residual, computed after trim (mV) | ≤ 15 | 6.1 (seed 10) | met |
-| trim_search, left by the RTL search on the macro (mV) | ≤ 15 | 6.4 (seed 10) | met |
-| trim_residual_cold, the 27 °C code at −40 °C (mV, own row) | ≤ 15 | 5.1 | met |
-| trim_residual_hot, the 27 °C code at 85 °C (mV, own row) | ≤ 15 | 7.2 | met |
-| trimmed offset at maximum gain (mV, no row) | | 6.4 | mean 2.2 |
-| comparator offset (mV) | | −4.4 | mean 0.46, sigma 1.71 |
-| DAC step at VOUT (mV) | | 2.09 to 2.39 | mean 2.26 |
-| DAC reach at VOUT (mV) | | 32.4 | mean 35.0 |
-| injected output noise in test mode (mV rms) | | 1.75 to 2.75 | an estimate, sized from .noise |
-
-The logic's search ends 27.7 us after the supply ramp starts. The search transient's noise
-is an estimate: ngspice's devices are silent in transient, so seeded current noise at the
-outputs is sized to the output density that .noise gives in test mode at 300 kHz, inside
-the comparator's 1 MHz prefilter.
-
-What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
-The third harmonic at 400 mVpp misses the stretch row by 16 dB because the chain compresses
-there (the first tone, sized from the small-signal gain, reached only 336 mVpp).
+The crossing runs (outside CI) are recorded in `doc/crossings.rst`, the level plan in
+`doc/level_plan.rst`, and every miss with its cause and attempts in `doc/failures.rst`. What is
+not met or not built yet is listed in `signoff/pending`, which `make check` prints.
 
 ## Layout
 
