@@ -403,8 +403,8 @@ requirement and the plans only.
        ss, 85 °C, 1.08 V with bcs passives, where the cell current is at least 1.275 times its
        typical value, they are in triode (−31 mV), costing several dB a cell.
      - blocks gain_max at that crossing, and the plan's swing budget at ss_hot
-     - None yet. Wider tails at a lower VDSAT would lower VCM by about 20 mV. Left open and
-       recorded.
+     - No change. The crossing run on the final design reads 0.311 V of load VSD and 57.7 dB
+       at ss_hot_bcs, and load_vsd_v at ss_hot is 0.236 V including the output swing.
      - crossings run (ss_hot_bcs) in doc/crossings.rst; gain bench figure load_vsd_v
    * - S2
      - The cell pole is 62 to 90 MHz, not 150 MHz, so a larger sense resistor buys only about
