@@ -373,3 +373,9 @@ cmfb_phase_margin (at ff_cold) and the own row cell_cm_error stay in signoff/pen
 common-mode error also costs the next cell's tail its margin at ss_hot. A CMFB with more gain at
 low frequency and a pole split at pb (for example a Miller capacitor from pb to the outputs) is
 the next step.
+
+The CI run after the CMFB change read 2.8 dB of gain loss with a 30 mV input offset at ff_hot
+(0.80 dB before the change) and −15 mV on the quad of x3 there. The weaker CMFB leaves the
+output common mode up to 61 mV off VCM, which takes x3's quad out of saturation under the
+offset's residue. offset_tolerance is therefore pending at ff_hot, with this as its first
+recorded attempt.

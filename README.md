@@ -54,7 +54,7 @@ prints the table again. Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 �
 | gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met (after the CMFB change) |
 | gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.5 | met (after the CMFB change) |
 | gain_range (dB) | ≥ 60 | 79.6 | 72.1 to 85.9 | met |
-| offset_tolerance (dB) | ≤ 1 | 0.18 | 0.15 to 0.80 (ff_hot) | met |
+| offset_tolerance (dB) | ≤ 1 | 0.18 | 0.15 to 0.80 before the CMFB change; 2.80 at ff_hot in the CI run after it | missed at ff_hot, pending |
 | hp_corner (MHz) | ≤ 2 | 0.81 | 0.33 to 1.40 (ff_cold) | met |
 | noise (nV/√Hz) | ≤ 15 | 8.1 | 6.9 to 9.2 (ss_hot) | met |
 | power (mW) | ≤ 3.6 | 2.18 | tt only | met |
