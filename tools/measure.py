@@ -225,8 +225,10 @@ def run_folder():
 
 
 # Saturation voltages at rest and maximum gain, PSP's vdss on the schematic at each corner
-# (tail, input pair, straight quad device), from a --schematic run of the gain cell's
-# operating point. An extracted cell shows only node voltages, so its margins are taken
+# (tail, input pair, straight quad device), from --schematic runs of the cells' operating
+# point made before NBG was split between the core and IREF. That split moved the cell
+# current (about 0.79 of typical at ss_cold and 1.28 at ff_hot, from 0.58 and 1.55), so these
+# must be measured again. An extracted cell shows only node voltages, so its margins are taken
 # against these.
 STACK_VDSAT = {
     "tt": (0.185, 0.155, 0.131),
