@@ -54,10 +54,10 @@ sim: build
 
 # CROSSINGS
 # Outside CI: each block's shortest bench where the specification's ranges cross, and the
-# trim command on seed 1 at the slow and fast process at 27 C.
+# trim command on seeds 1 and 2 at the slow and fast process at 27 C.
 crossings: build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
-	signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 1 --seed 1 --out build/crossings_trim
+	signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 2 --out build/crossings_trim
 
 clean:
 	rm -rf build

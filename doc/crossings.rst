@@ -52,9 +52,9 @@ ones. ``make crossings`` runs them from ``crossings/crossings.toml``, a configur
 Results
 -------
 
-We ran the gain law (``gain_law``, the gain bench without its stack figures, whose saturation
-voltages are tabled for the five corners only) and the offset loop (``loop``) at all seven
-crossings, once, with ``signoff sim crossings/crossings.toml gain_law loop --samples 0`` on
+The gain law (``gain_law``, the gain bench without its stack figures, whose saturation
+voltages are tabled for the five corners only) and the offset loop (``loop``) were run at all
+seven crossings, once, with ``signoff sim crossings/crossings.toml gain_law loop --samples 0`` on
 commit 3860859. gain_cell and ofc_pair are the extracted layouts, every other block is
 schematic. Newton's method converged in every run.
 
@@ -146,5 +146,163 @@ Every crossing keeps the gain rows. The loads at ss_hot_bcs keep 0.311 V of VSD,
 review's expected triode loads there (design review S1) did not occur on this design. The
 loop's peaking misses at the two cold crossings with a high loop gain, as at the ff corners.
 
-Not run yet: the hp, cmfb, noise, startup and buffer benches at the crossings, and the trim
-command at ss and ff at 27 °C. They stand in ``signoff/pending`` under ``crossings``.
+The high-pass corner, the common-mode loops, the input noise, the bias start-up and the
+buffer levels were run at the seven crossings on 23 December 2026 with ``signoff sim
+crossings/crossings.toml hp cmfb noise startup buffer --samples 0`` on the design of commit
+f19af44 (the same netlists as 3860859). gain_cell and ofc_pair are the extracted layouts,
+every other block is schematic. signoff printed no note of a transient operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high-pass corner (MHz)
+     - input noise (nV/√Hz)
+     - CMFB margin, worst cell (deg)
+     - start-up after 100 ns ramp (µs)
+     - start-up from 1 ms ramp (µs)
+     - x3 common mode − VCM (mV)
+     - follower level (V)
+     - sink margin at the negative peak (V)
+     - buffer pole (MHz)
+   * - ss_cold_hv
+     - 0.70
+     - 7.35
+     - 56.9 (x3, miss)
+     - 0.79
+     - 978
+     - −6
+     - 0.500
+     - 0.254
+     - 652
+   * - ff_hot_lv
+     - 1.01
+     - 8.59
+     - 77.8 (x3)
+     - 0.39
+     - 984
+     - −66
+     - 0.488
+     - 0.243
+     - 491
+   * - ss_hot_bcs
+     - 0.92
+     - 8.87
+     - 82.0 (x2)
+     - 0.44
+     - 986
+     - −78
+     - 0.454
+     - 0.209
+     - 438
+   * - ss_cold_bcs
+     - 0.75
+     - 7.47
+     - 65.7 (x3)
+     - 0.57
+     - 979
+     - −23
+     - 0.427
+     - 0.181
+     - 582
+   * - ff_hot_wcs
+     - 0.56
+     - 8.56
+     - 62.8 (x3)
+     - 0.59
+     - 981
+     - −33
+     - 0.584
+     - 0.338
+     - 532
+   * - ff_cold_wcs
+     - 0.79
+     - 7.21
+     - 53.9 (x3, miss)
+     - 0.70
+     - 980
+     - +1
+     - 0.515
+     - 0.270
+     - 725
+   * - ff_hot_lv_wcs
+     - 0.51
+     - 8.93
+     - 71.3 (x3)
+     - 0.59
+     - 984
+     - −53
+     - 0.512
+     - 0.266
+     - 495
+
+The high-pass corner (at most 2 MHz), the noise (at most 15 nV/√Hz) and both start-up rows
+hold at every crossing. The follower stays at least 0.43 V and its sinks keep at least 0.18 V
+at the negative peak of 400 mVpp. The CMFB's phase margin misses the 60 degrees at the two cold
+crossings with high supply and wcs passives, as at ff_cold: this is the row
+cmfb_phase_margin, pending with its attempts in doc/failures.rst (Common-mode loop margin
+against accuracy). x3's output common mode sits up to 78 mV below VCM at the low-supply hot
+crossings, the same weak CMFB as the own row cell_cm_error.
+
+Trim at ss and ff, 27 °C
+------------------------
+
+The trim command ran on seeds 1 and 2 at ss and ff, 1.2 V, 27 °C (typical passives) on 23
+December 2026, with ``signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples
+2`` on the working tree after commit f19af44 with the faster search deck (Design failures, "CI
+time of the trim search"). gain_cell and ofc_pair are the extracted layouts. Offsets are
+differential at VOUT, at 35 dB gain unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - before trim (mV)
+     - step (mV)
+     - reach (mV)
+     - comparator offset (mV)
+     - search's code (best)
+     - after the search (mV)
+     - computed residual (mV)
+     - code at −40 / 85 °C (mV)
+   * - ss_27, 1
+     - 12.0
+     - 2.25
+     - ±34.9
+     - −0.32
+     - 10 (11)
+     - 2.03
+     - 1.28
+     - 1.70 / 0.78
+   * - ss_27, 2
+     - 18.0
+     - 2.26
+     - ±35.1
+     - −0.56
+     - 23 (24)
+     - 2.73
+     - 2.24
+     - 1.79 / 2.35
+   * - ff_27, 1
+     - 12.7
+     - 2.35
+     - ±36.4
+     - −0.62
+     - 10 (11)
+     - 1.97
+     - 1.30
+     - 1.94 / 0.25
+   * - ff_27, 2
+     - 18.5
+     - 2.35
+     - ±36.5
+     - −0.63
+     - 23 (24)
+     - 2.51
+     - 2.07
+     - 1.38 / 3.09
+
+Every trim row holds at both corners. The logic's search ends one code below the best on every
+run: a trial bit is kept only when the output lies below the comparator's threshold, so the
+search ends on the highest code below it, within one step of the best as the specification
+asks.

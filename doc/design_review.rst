@@ -198,7 +198,8 @@ figures after the fix come from the whole ``signoff run`` named in the README.
      - Two thirds of each load is now CMFB-controlled, the fixed third is copied from one
        tail finger, all at L = 0.8 um, and the CMFB runs at 40 uA. The trim DAC's sum current
        is returned into XP and XN.
-     - gain bench figure cm_error_mv, row cell_cm_error (own)
+     - gain bench figure cm_error_mv, row cell_cm_error (own), still missed (24 to 61 mV)
+       and pending with the CMFB's attempts
    * - C3
      - Gain fell to 43.8 dB at ss_hot and to 38.6 dB at a crossing, and spread over 4 dB on
        the seeds.
@@ -211,7 +212,8 @@ figures after the fix come from the whole ``signoff run`` named in the README.
      - voids every figure at ss_cold
      - Each steering mirror in gain_ctrl keeps a bleed. The comparator's bistable latch gets
        its resting state as a start value in the shared bench fixture, and every node gets
-       a 1 Tohm shunt from the simulator option rshunt.
+       a 300 Gohm shunt from the simulator option rshunt = 3e11 (found by trial, see the
+       failure log).
      - signoff prints no fallback note in the CI run (see the README for what remains)
    * - C5
      - The followers' sinks left saturation (0.18 V output against 0.23 V VDSAT at ss_hot).

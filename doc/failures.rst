@@ -122,8 +122,8 @@ Comparator threshold from a ramp
 
 The first threshold measurement swept the outputs with a 16 us triangle and took the mean of
 the rising and falling switch points to cancel the prefilter's lag. It took over two minutes
-a seed. It is now a bisection of twelve settled decisions on a DC drive, with no lag and
-0.015 mV resolution, in about 30 seconds.
+a seed. It is now a bisection of ten settled decisions on a DC drive, with no lag and
+0.12 mV resolution, in under a minute.
 
 Planted loop fault invisible to the high-pass bench
 ---------------------------------------------------
@@ -379,3 +379,85 @@ The CI run after the CMFB change read 2.8 dB of gain loss with a 30 mV input off
 output common mode up to 61 mV off VCM, which takes x3's quad out of saturation under the
 offset's residue. offset_tolerance is therefore pending at ff_hot, with this as its first
 recorded attempt.
+
+Offset tolerance at ff_hot
+--------------------------
+
+Three more runs of the offset bench at ff_hot were made on scratch copies of the design after
+the CMFB change (signoff sim with --schematic, so the drawn blocks' schematics stand in for
+their layouts; 23 December 2026). The gain bench ran beside each for the common-mode error and
+the quad's margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gain loss (dB)
+     - worst common-mode error (mV)
+     - quad margin of x3 (mV)
+     - what it costs
+   * - none (the design as committed)
+     - 3.07
+     - 55
+     - −15
+     -
+   * - feedback-pair source resistor 4 to 2.3 kohm (loop gain up)
+     - 2.00
+     - 55
+     - −15
+     - peaking 1.25 dB at ff_cold (Loop peaking against offset tolerance)
+   * - CMFB pair 2/2 to 3/1 um (common-mode accuracy up)
+     - 1.23
+     - 17
+     - 25
+     - CM loop margin 44 degrees at ff_cold (Common-mode loop margin against accuracy)
+   * - both
+     - 0.77
+     - 17
+     - 25
+     - both of the above
+
+Only the last meets the row, and it does so by giving up two other rows' margins, one of them
+a common-mode loop at 44 degrees. The design keeps the committed sizes and offset_tolerance
+stays pending at ff_hot. All three rows share one cause, the CMFB's low gain at low frequency
+against its pole at pb, and wait for the CMFB to be reworked.
+
+CI time of the trim search
+--------------------------
+
+The clean-clone CI run of commit 3860859 took about 50 minutes against the aim of 30. The 30
+trim seeds at tt took most of it: 9.2 minutes a seed (signoff sim of the trim bench at tt,
+seeds 1 and 2, 23 December 2026), of which the search deck took 7.9. A profile of its time
+steps showed 38,000 steps in 28 us, two thirds of them in the five 1.6 us windows in which the
+StrongARM is clocked, where its latch regenerates in picoseconds. Variants of the deck on seed
+1 at tt, each over the first 6 or 9.5 us or the whole search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - time against the deck before
+   * - logic clock edges of 5 ns instead of 1 ns
+     - −20 % (first 6 us)
+   * - steps up to 25 ns instead of 5 ns between breakpoints
+     - −18 % (first 6 us)
+   * - start at the operating point with the logic in reset, no supply ramp
+     - −10 % (3 us less to simulate)
+   * - the three above together
+     - −25 % (whole search: 354 s against 474 s)
+   * - and ngspice's default reltol of 1e-3 instead of 1e-4
+     - −36 % more (first 9.5 us); whole search 238 s
+   * - trapezoidal integration instead of gear
+     - −23 % (first 9.5 us); not taken: gear is what cured the MOS transients that stopped
+       with "timestep too small", and whether the trapezoidal rule rings on the latch's stiff
+       nodes was not checked
+   * - the DAC's units merged into one device a bit
+     - −12 % (first 9.5 us); not taken, because the kit draws a width and length error once
+       an instance, so a merged bit would understate the DAC's mismatch
+
+The first four are taken; the search deck alone uses reltol 1e-3, and the bisection of the
+comparator threshold now makes ten decisions instead of twelve (0.12 mV resolution). On seeds
+1 and 2 at tt the search found the same codes as before (10 and 23), with a residual of
+−2.06 and −2.48 mV against −1.93 and −2.58 mV. A trim seed now takes 5.2 minutes. The hd3
+bench's steps went from 20 ps to 50 ps, which read −47.9 dBc at tt against −48.1 dBc, in half
+the time.

@@ -25,7 +25,7 @@ def write(folder, name, text):
 
 # GAIN LAW
 
-# tt saturation voltages are 0.185, 0.155 and 0.131 V; cell 2's pair has the least room
+# tt saturation voltages are 0.185, 0.155 and 0.133 V; cell 2's pair has the least room
 LEVELS = "cell tail pair quad cm\n1 0.285 0.255 0.331 0.005\n2 0.285 0.200 0.331 -0.020\n3 0.285 0.255 0.331 0.010\n"
 
 class GainFigures(unittest.TestCase):

@@ -224,18 +224,17 @@ def run_folder():
     return folder
 
 
-# Saturation voltages at rest and maximum gain, PSP's vdss on the schematic at each corner
-# (tail, input pair, straight quad device), from --schematic runs of the cells' operating
-# point made before NBG was split between the core and IREF. That split moved the cell
-# current (about 0.79 of typical at ss_cold and 1.28 at ff_hot, from 0.58 and 1.55), so these
-# must be measured again. An extracted cell shows only node voltages, so its margins are taken
-# against these.
+# Saturation voltages at rest and maximum gain: PSP's vdss of the tail, the input pair and the
+# straight quad device, the largest of the three cells, read from an operating point of the
+# schematic at each corner (signoff sim with --schematic on the design as committed after the
+# CMFB pair went to 2/2 um, NBG fed half from the core and half from IREF). An extracted cell
+# shows only node voltages, so its margins are taken against these.
 STACK_VDSAT = {
-    "tt": (0.185, 0.155, 0.131),
-    "ss_cold": (0.131, 0.119, 0.097),
-    "ss_hot": (0.215, 0.164, 0.151),
-    "ff_cold": (0.150, 0.139, 0.108),
-    "ff_hot": (0.245, 0.186, 0.167),
+    "tt": (0.185, 0.155, 0.133),
+    "ss_cold": (0.140, 0.123, 0.100),
+    "ss_hot": (0.215, 0.163, 0.152),
+    "ff_cold": (0.153, 0.141, 0.111),
+    "ff_hot": (0.234, 0.181, 0.166),
 }
 
 

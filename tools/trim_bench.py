@@ -12,8 +12,10 @@ MID_CODE = 16
 POINT_CODES = (16, 0, 1, 2, 4, 8)
 NOISE_FREQUENCY = 300e3     # inside the comparator prefilter's band
 BISECTION_CURRENT = 120e-6  # about +-60 mV at the outputs
-BISECTION_STEPS = 12
+BISECTION_STEPS = 10          # 0.12 mV at the outputs
 NOISE_STEP = 50e-9          # hold time of the injected noise samples, 10x above the prefilter corner
+RESET_END = 0.2e-6          # the logic leaves reset here
+SEARCH_END = 28.2e-6        # the search ends 24.7 us after reset; 2 us are averaged after 1.3 us more
 
 
 # OFFSET ARITHMETIC
@@ -182,16 +184,35 @@ end
 """
 
 
-def search_deck(root, header, netlist, vdd, vctl, sigma):
-    return deck_head("pisvga trim search from a cold start", root, header, netlist, supply=False) + f"""
-.include {root}/benches/logic.inc
+LOGIC_PATH = "../../../../../../build/rtl/pisvga_trim.vvp"
+
+
+def logic_lines(root, folder):
+    """The shared logic block, with the built RTL reached from this run folder.
+
+    benches/logic.inc reaches it from signoff's own run folders; ngspice lowercases sim_args,
+    so the path must be relative and in lower case."""
+    with open(os.path.join(root, "benches", "logic.inc")) as handle:
+        text = handle.read()
+    if LOGIC_PATH not in text:
+        raise MeasureError("benches/logic.inc no longer names the built RTL as expected")
+    path = os.path.relpath(os.path.join(root, "build", "rtl", "pisvga_trim.vvp"), folder)
+    if path != path.lower() or not os.path.isfile(os.path.join(folder, path)):
+        raise MeasureError(f"the built RTL is not reachable from the run folder as '{path}'")
+    return text.replace(LOGIC_PATH, path)
+
+
+def search_deck(root, folder, header, netlist, vdd, vctl, sigma):
+    return deck_head("pisvga trim search from reset", root, header, netlist) + f"""
+{logic_lines(root, folder)}
 .param vctl={vctl} sigma={sigma}
 vin vin_d 0 dc 0
 
-* SUPPLY RAMP AND TEST MODE FROM POWER-UP
-vdd vdd 0 pwl(0 0 2u {vdd})
-iref_source vdd iref pwl(0 0 2u 10u)
-vrst rst_a 0 pwl(0 0 3u 0 3.001u {vdd})
+* TEST MODE FROM RESET
+* The macro starts at its operating point with the logic held in reset; the bias core's own
+* start-up is the startup bench's. The logic then runs its whole cold start (FAST on) and the
+* five bits.
+vrst rst_a 0 pwl(0 0 {RESET_END:.4g} 0 {RESET_END + 1e-9:.4g} {vdd})
 vtest test_a 0 {vdd}
 vfuse fuse_a 0 0
 
@@ -201,18 +222,26 @@ vfuse fuse_a 0 0
 inoise_p 0 voutp dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 
+* ACCURACY
+* ngspice's default relative tolerance here, against 1e-4 in every other deck: this deck
+* judges a code and an offset averaged over 2 us against 15 mV, and its run sets CI's time
+* (about a third less with it; on seeds 1 and 2 at tt the search found the same codes as at
+* 1e-4, see Design failures, "CI time of the trim search"). Steps up to 25 ns between the
+* clock edges.
+.options reltol=1e-3
+
 .save v(voutp) v(voutn) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .control
-tran 5n 31u
+tran 25n {SEARCH_END:.4g}
 let differential = v(voutp) - v(voutn)
 meas tran done_at when v(done)={vdd / 2} rise=1
-meas tran search_out avg differential from=29u to=31u
-meas tran search_rms rms differential from=29u to=31u
-meas tran d4_end find v(d4) at=30.9u
-meas tran d3_end find v(d3) at=30.9u
-meas tran d2_end find v(d2) at=30.9u
-meas tran d1_end find v(d1) at=30.9u
-meas tran d0_end find v(d0) at=30.9u
+meas tran search_out avg differential from={SEARCH_END - 2e-6:.4g} to={SEARCH_END:.4g}
+meas tran search_rms rms differential from={SEARCH_END - 2e-6:.4g} to={SEARCH_END:.4g}
+meas tran d4_end find v(d4) at={SEARCH_END - 0.1e-6:.4g}
+meas tran d3_end find v(d3) at={SEARCH_END - 0.1e-6:.4g}
+meas tran d2_end find v(d2) at={SEARCH_END - 0.1e-6:.4g}
+meas tran d1_end find v(d1) at={SEARCH_END - 0.1e-6:.4g}
+meas tran d0_end find v(d0) at={SEARCH_END - 0.1e-6:.4g}
 echo "done_at search_out search_rms d4 d3 d2 d1 d0" > trim_search.txt
 echo "$&done_at $&search_out $&search_rms $&d4_end $&d3_end $&d2_end $&d1_end $&d0_end" >> trim_search.txt
 .endc
@@ -302,7 +331,7 @@ def main():
 
         # LOGIC SEARCH ON THE MACRO
         sigma = injected_sigma(density, impedance, NOISE_STEP)
-        run_deck(folder, "trim_search", search_deck(root, header, netlist, vdd, vctl, sigma))
+        run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma))
         done_at, search_out, search_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
         searched = decode_bits(levels, vdd)
         noise_rms = math.sqrt(max(search_rms ** 2 - search_out ** 2, 0.0))
