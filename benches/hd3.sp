@@ -21,8 +21,9 @@ destroy all
 let pass = 0
 while pass < 4
   alter @vin[sin] = [ 0 $tone 40e6 ]
-  * Steps of at most 50 ps, 166 a period of the third harmonic: at tt this read -47.9 dBc
-  * against -48.1 dBc with 20 ps steps, in half the time.
+  * Steps of at most 50 ps, 166 a period of the third harmonic. With the extracted core this
+  * read -47.9 dBc at tt and -23.0 dBc at ff_hot, against -48.1 and -23.1 dBc with 20 ps steps,
+  * in half the time.
   tran 0.05n 300n 0 0.05n
   let vout_diff = v(voutp) - v(voutn)
   meas tran swing_vpp pp vout_diff from=200n to=300n

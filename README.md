@@ -41,41 +41,40 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/pisvga.toml` of the working tree
-just before the last commit, with gain_cell and ofc_pair extracted from their layouts and every
-other block schematic, with the kit's junction areas and estimated wire loads. The last commit
-changed only the CMFB pair of the gain cell (2/2 um instead of 12/0.5 um). Its cmfb, gain and
-stack figures below come from `signoff sim` of those benches after that change. CI's own run
-prints the table again. Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V,
-85 °C), ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C).
+The figures below come from the clean-clone CI run of commit e856454 (`.ci/run`, 23 December
+2026), with gain_cell and ofc_pair extracted from their layouts and every other block
+schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
+schematic" for every row because seven blocks are still schematic. Corners are tt (1.2 V,
+27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and ff_hot
+(1.32 V, 85 °C).
 
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
-| gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met (after the CMFB change) |
-| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.5 | met (after the CMFB change) |
-| gain_range (dB) | ≥ 60 | 79.6 | 72.1 to 85.9 | met |
-| offset_tolerance (dB) | ≤ 1 | 0.18 | 0.15 to 0.80 before the CMFB change; 2.80 at ff_hot in the CI run after it | missed at ff_hot, pending |
-| hp_corner (MHz) | ≤ 2 | 0.81 | 0.33 to 1.40 (ff_cold) | met |
+| gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met |
+| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.5 (ss_cold) | met |
+| gain_range (dB) | ≥ 60 | 79.9 | 72.4 (ss_cold) to 89.0 | met |
+| offset_tolerance (dB) | ≤ 1 | 0.19 | 0.18 to 0.37, but 2.80 at ff_hot | missed at ff_hot, pending |
+| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.13 to 4.48 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.12 to 3.90 | | met |
+| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.39 to 23.8 | | met |
+| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 5.31 and 4.93 | | met |
+| hp_corner (MHz) | ≤ 2 | 0.84 | 0.41 to 1.40 (ff_cold) | met |
 | noise (nV/√Hz) | ≤ 15 | 8.1 | 6.9 to 9.2 (ss_hot) | met |
-| power (mW) | ≤ 3.6 | 2.18 | tt only | met |
-| loop_phase_margin (deg) | ≥ 60 | 82.4 | 78.1 (ff_cold) to 86.9 | met |
-| loop_peaking (dB) | ≤ 1 | 0.98 | 0.43 to 1.48 (ff_cold) | missed at ff_cold and ff_hot, pending |
-| loop_gain_dc (own row) | ≥ 100 | 541 | 268 (ss_hot) to 726 (ff_cold) | met |
-| cmfb_phase_margin (deg) | ≥ 60 | 62.6 | 55.1 (ff_cold) to 78.3 (ss_hot) | missed at ff_cold, pending (after the CMFB change) |
+| power (mW) | ≤ 3.6 | 2.15 | tt only | met |
+| loop_phase_margin (deg) | ≥ 60 | 82.1 | 78.2 (ff_cold) to 85.2 | met |
+| loop_peaking (dB) | ≤ 1 | 1.02 | 0.64 to 1.48 (ff_cold) | missed at tt, ff_cold and ff_hot, pending |
+| loop_gain_dc (own row) | ≥ 100 | 561 | 388 (ss_hot) to 726 | met |
+| cmfb_phase_margin (deg) | ≥ 60 | 62.6 | 55.1 (ff_cold) to 78.3 | missed at ff_cold, pending |
 | startup (us) | ≤ 300 | 16.6 | 16.6 at every corner | met |
-| main_gain (dB) | ≥ 55 | 60.4 | 55.2 (ss_hot) to 63.1 | met before the CMFB change |
-| stack_margin (mV, own row) | ≥ 50 | 78 | 17 (ss_hot) to 82 | missed at ss_hot and ff_hot, pending (after the CMFB change) |
-| cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 | missed, pending (after the CMFB change) |
+| main_gain (dB) | ≥ 55 | 60.5 | 57.0 (ss_hot) to 63.1 | met |
+| stack_margin (mV, own row) | ≥ 50 | 78 | −14 (ff_hot) to 79 | missed at ss_hot and ff_hot, pending |
+| cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 (ss_hot) | missed, pending |
 | bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.57 | 0.40 to 0.84 | met |
 | bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 980 | 978 to 985 | met |
-| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.7 to 61.2 | | | met |
-| gain_min_seeds (dB, own row) | ≤ −5 | −52.6 to −7.2 | | | met |
-| gain_range_seeds (dB, own row) | ≥ 60 | 67.3 to 113.2 | | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −49.1 | −49.1 to −30.7 (ff_hot) | missed, gates nothing |
-
-The trim rows run at tt on the 30 fixed seeds.
-In that run seed 27 stopped the trim command, because its comparator threshold lay outside the
-bisection's range; the range is now twice as wide, and CI's run gives the trim figures.
+| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.9 to 61.4 | | met |
+| gain_min_seeds (dB, own row) | ≤ −5 | −59.6 to −6.3 | | met |
+| gain_range_seeds (dB, own row) | ≥ 60 | 67.2 to 120.3 | | met |
+| hd3 (dBc, stretch) | ≤ −40 | −47.9 | −43.4 to −23.0 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
 
 The crossing runs (outside CI) are recorded in `doc/crossings.rst`, the level plan in
 `doc/level_plan.rst`, and every miss with its cause and attempts in `doc/failures.rst`. What is
@@ -132,9 +131,9 @@ that failed stands in `signoff/pending`, each with its reason.
 `make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
 one bench at one corner while designing.
 
-`.ci/run` took 26 minutes (1561 s) on a clean clone of commit 7887c73 with an empty HOME,
-on 8 cores that other simulations were sharing. The 30 trim seeds take most of it, at about
-4 minutes a seed.
+`.ci/run` took 29 minutes 57 seconds (1797 s) on a clean clone of commit e856454 with an empty
+HOME, on 8 cores with nothing else running. The 30 trim seeds take about half of it, at about
+5 minutes a seed.
 
 ## Pins
 
