@@ -11,7 +11,8 @@ op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
-let points = 25
+* Steps of VDD/12 keep 30 seeds inside CI's time; the corners' gain bench takes 61 points.
+let points = 13
 let k = 0
 echo "vctl gain_db" > gain_sweep.txt
 while k < points
