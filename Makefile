@@ -9,7 +9,7 @@ CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,ff_hot_lv_wcs
 CROSSING_BENCHES := gain_law hp loop cmfb noise startup buffer
 
-.PHONY: all build layout layout-png test check run sim pending crossings clean
+.PHONY: all build layout layout-png test check run sim pending crossings plots clean
 
 all: build
 
@@ -58,6 +58,15 @@ sim: build
 crossings: build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 2 --out build/crossings_trim
+
+# DATASHEET PLOTS
+# Drawn from the last signoff run of the macro. matplotlib goes into a venv under build/.
+PLOT_ENV := build/plotenv
+RUN_LABEL ?= signoff run in build/signoff/pisvga
+plots:
+	test -x $(PLOT_ENV)/bin/python || $(PYTHON) -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
+	$(PLOT_ENV)/bin/python tools/datasheet_plots.py build/signoff/pisvga doc "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

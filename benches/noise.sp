@@ -13,5 +13,13 @@ let in_nv = inoise_spectrum * 1e9
 let out_uv = onoise_spectrum * 1e6
 echo "in_nv = $&in_nv"
 echo "out_uv = $&out_uv"
+destroy all
+
+* DENSITY AGAINST FREQUENCY
+noise v(voutp, voutn) vin dec 10 1meg 200meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 .end
