@@ -1,0 +1,132 @@
+// Real-number model of the pisvga amplifier, offset loop, trim DAC and comparator.
+`timescale 1ns / 1ps
+
+module pisvga_model #(
+    // SUPPLY AND LEVELS
+    parameter real vdd_v            = 1.2,
+    parameter real vout_cm_v        = 0.45,     // follower output level
+
+    // GAIN CONTROL
+    // The quads' gate difference falls from dv_max_v to the replica's dv_min_v as VCTL
+    // steers the replica currents, centred on control_mid_v.
+    parameter real dv_max_v         = 0.30,     // VQS - VQC at VCTL = 0
+    parameter real dv_min_v         = 0.004,    // VQS - VQC at VCTL = VDD, from the replica quad
+    parameter real control_mid_v    = 0.75,
+    parameter real control_width_v  = 0.06,
+
+    // GAIN CELLS AT 40 MHZ
+    parameter real quad_slope_v     = 0.05,     // split = tanh(dv / quad_slope_v)
+    parameter real first_gain       = 11.0,     // gm*Ro of x1 with the offset pair and x2 as load
+    parameter real middle_gain      = 11.0,     // gm*Ro of x2 with x3 as load
+    parameter real last_gain        = 11.0,     // gm*Ro of x3 with the buffer and the loop as load
+    parameter real buffer_gain      = 0.85,
+
+    // OFFSET LOOP
+    parameter real loop_gain_max    = 541.0,    // DC loop gain at VCTL = 0
+    parameter real lowpass_hz       = 1.38e3,   // 1 / (2 pi 2 R_LP C_F)
+    parameter real lowpass_fast_hz  = 13.8e3,   // with FAST high
+    parameter real offset_in_v      = 0.0,      // input-referred offset of the cascade
+
+    // TRIM DAC AT VOUT
+    parameter real dac_zero_v       = -37.0e-3, // output shift at code 0
+    parameter real dac_bit0_v       = 2.4e-3,
+    parameter real dac_bit1_v       = 4.8e-3,
+    parameter real dac_bit2_v       = 9.6e-3,
+    parameter real dac_bit3_v       = 19.2e-3,
+    parameter real dac_bit4_v       = 38.4e-3,
+
+    // COMPARATOR
+    parameter real prefilter_hz     = 1.0e6,    // RC prefilter, differential
+    parameter real comparator_offset_v = 0.0,   // threshold of VOUTP - VOUTN
+    parameter real noise_density    = 1.0e-6,   // V/sqrt(Hz) at VOUT, differential, test mode
+    parameter integer noise_seed    = 1,
+
+    parameter real step_ns          = 0.5
+) (
+    input  real        vinp,  vinn,   // V, input pins (common mode near VCM)
+    input  real        vctl,          // V, 0 = maximum gain, VDD = minimum gain
+    input  logic       short,         // test mode: inputs shorted to VCM
+    input  logic       fast,          // loop's fast settling (bypasses most of the lowpass arms)
+    input  logic       clkc,          // comparator clock, decides on the rising edge
+    input  logic [4:0] d,             // trim DAC code
+    output real        voutp, voutn,  // V, buffer outputs
+    output logic       cmpo           // 1 when VOUTP > VOUTN (latched until the next rising edge)
+);
+
+    localparam real PI = 3.14159265358979;
+
+    real dv;              // VQS - VQC
+    real split;           // straight minus cross share of the quads
+    real split_max;
+    real chain_gain;      // VINP - VINN to x3 at 40 MHz
+    real loop_gain;
+    real dac_out;         // trim shift at VOUT with the loop closed
+    real drive;           // cascade input, with offset
+    real filtered;        // loop lowpass output, referred to x3
+    real x3;              // x3 output, differential
+    real vout;            // VOUTP - VOUTN
+    real sensed;          // comparator prefilter output
+    integer seed;
+    bit settled;
+
+    // GAIN LAW
+    function automatic real quad_dv(input real control);
+        quad_dv = dv_min_v + (dv_max_v - dv_min_v) / (1.0 + $exp((control - control_mid_v) / control_width_v));
+    endfunction
+
+    function automatic real quad_split(input real difference);
+        real x;
+        x = difference / quad_slope_v;
+        if (x > 20.0) x = 20.0;
+        if (x < -20.0) x = -20.0;
+        quad_split = ($exp(x) - $exp(-x)) / ($exp(x) + $exp(-x));
+    endfunction
+
+    initial begin
+        seed = noise_seed;
+        settled = 0;
+        filtered = 0.0;
+        sensed = 0.0;
+        cmpo = 1'b0;
+        split_max = quad_split(quad_dv(0.0));
+    end
+
+    // CLOCKED UPDATE
+    // The loop state relaxes exactly for the step, so the step only has to resolve the input.
+    always #(step_ns) begin : update
+        real tau, target, noise;
+
+        dv = quad_dv(vctl);
+        split = quad_split(dv);
+        chain_gain = first_gain * middle_gain * last_gain * split * split * split;
+        loop_gain = loop_gain_max * (split / split_max) * (split / split_max);
+
+        dac_out = dac_zero_v + (d[0] ? dac_bit0_v : 0.0) + (d[1] ? dac_bit1_v : 0.0)
+                + (d[2] ? dac_bit2_v : 0.0) + (d[3] ? dac_bit3_v : 0.0) + (d[4] ? dac_bit4_v : 0.0);
+        drive = (short === 1'b1 ? 0.0 : vinp - vinn) + offset_in_v;
+
+        // Offset loop: x3 = A*drive - T*filtered, and the lowpass follows x3 less the DAC's drop on R_T
+        target = (chain_gain * drive - dac_out / buffer_gain) / (1.0 + loop_gain);
+        tau = 1.0e9 / (2.0 * PI * (fast === 1'b1 ? lowpass_fast_hz : lowpass_hz));
+        if (!settled) begin
+            filtered = target;
+            settled = 1;
+        end else
+            filtered = target + (filtered - target) * $exp(-step_ns * (1.0 + loop_gain) / tau);
+        x3 = chain_gain * drive - loop_gain * filtered;
+        vout = buffer_gain * x3;
+
+        voutp = vout_cm_v + 0.5 * vout;
+        voutn = vout_cm_v - 0.5 * vout;
+
+        // Comparator sees the output through its prefilter, with the chain's noise added there.
+        // The density is an estimate from .noise in test mode, white below the prefilter corner.
+        noise = noise_density / $sqrt(2.0 * step_ns * 1.0e-9) * ($dist_normal(seed, 0, 1000000) / 1.0e6);
+        sensed = vout + noise + (sensed - vout - noise) * $exp(-2.0 * PI * prefilter_hz * step_ns * 1.0e-9);
+    end
+
+    // DECISION
+    always @(posedge clkc)
+        cmpo <= (sensed > comparator_offset_v);
+
+endmodule
