@@ -91,7 +91,8 @@ def minimize(function, start, steps, iterations):
 # Start and steps in (mid, log slope, log degeneration, log replica slope, log quad slope, null, log ratio)
 FIT_START = (0.8, math.log(0.05), math.log(0.04), math.log(0.05), math.log(0.2), 0.0, math.log(0.5))
 FIT_STEPS = (0.05, 0.3, 0.3, 0.3, 0.5, 0.002, 0.5)
-FIT_ITERATIONS = 3000
+FIT_ITERATIONS = 1500
+FIT_MIDDLES = (0.6, 0.8, 1.0)
 
 
 def unpack(vector, dv_max, dv_min):
@@ -138,7 +139,15 @@ def fit_gain_law(control, dv, cell_gains):
             return float("inf")
         return sum(cell_level(shares, gains)[1] for gains in cell_gains)
 
-    vector, residual = minimize(error, FIT_START, FIT_STEPS, FIT_ITERATIONS)
+    # Several starts along VCTL, each restarted once, because the simplex can stall on a flat end
+    best, residual = None, float("inf")
+    for middle in FIT_MIDDLES:
+        start = (middle,) + FIT_START[1:]
+        vector, value = minimize(error, start, FIT_STEPS, FIT_ITERATIONS)
+        vector, value = minimize(error, vector, FIT_STEPS, FIT_ITERATIONS)
+        if value < residual:
+            best, residual = vector, value
+    vector = best
     if not math.isfinite(residual):
         raise MeasureError("gain law fit found no valid point")
     law = unpack(vector, dv_max, dv_min)
@@ -534,7 +543,11 @@ def main():
         print(f"model_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
         return 1
     root = os.getcwd()
-    controls = control_points(vdd)
+    try:
+        controls = control_points(vdd, int(os.environ.get("MODEL_POINTS", POINTS)))
+    except ValueError as error:
+        print(f"model_bench.py: MODEL_POINTS: {error}", file=sys.stderr)
+        return 1
 
     try:
         parameters, dv_error = measure_parameters(root, folder, header, netlist, vdd, controls)
