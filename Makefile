@@ -61,3 +61,18 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# Outside CI: the model's gain law against the transistors at 121 VCTL points at every corner,
+# and a gain step of the model with its tt defaults.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: model-law model-step
+
+model-law: build
+	MODEL_POINTS=121 signoff sim signoff/pisvga.toml model --corner $(MODEL_CORNERS) --out build/model_law
+
+model-step:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/step.vvp model/pisvga_model.sv model/pisvga_model_step_tb.sv
+	vvp -n build/model/step.vvp | tee build/model/step.txt
