@@ -1,0 +1,252 @@
+pisvga datasheet
+================
+
+pisvga is the 40 MHz IF variable-gain amplifier of the sub-GHz receiver, on IHP SG13G2 with
+sg13_lv MOS at 1.2 V. Three DC-coupled gain cells give more than 60 dB of continuous gain
+range from one control voltage, a continuous-time loop removes the cascade's offset, and NMOS
+followers drive the ADC. The loop's residual offset is trimmed once on the tester by a 5-bit
+current DAC, whose code the trim logic finds with a StrongARM comparator at the output and
+leaves on pins for fusing.
+
+Design
+------
+
+Each gain cell is an NMOS pair under a cross-coupled quad. VCTL steers the quad's current
+between the straight and the crossed devices, so the cell's gain runs from gm·Ro down through
+zero, and a replica quad in gain_ctrl sets the smallest split and so the minimum gain. The
+loads are PMOS, two thirds of them held by a resistive-sense CMFB at the bias block's VCM.
+
+The offset loop senses x3's outputs through an rppd and rhigh lowpass with one floating
+cap_cmim (32 pF) and feeds a degenerated pair back into x1's outputs. Its high-pass corner
+sits below 1.4 MHz at maximum gain. FAST bypasses nine tenths of the rhigh arms so that the
+loop settles within a trim step. The trim DAC's units sink from XP or XN, in series with one
+arm, and move the output zero in steps near 2.3 mV over ±35 mV.
+
+::
+
+              VCM   SHORT
+               |      |
+    VINP/N -> input_short -> x1 -> x2 -> x3 -+-> buffer -> VOUTP/N (1 pF each)
+                             ^               |      |
+                          ofc_pair <- ofc_lpf <+   comparator <- CLKC, -> CMPO
+                                        ^ XP/XN
+                                     trim_dac <- D4..D0
+    VCTL -> gain_ctrl -> VQS, VQC (all three quads)
+    IREF -> bias -> NBG, NBI, NCI, VCM
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.2 V (1.08 to 1.32 V), −40 to 85 °C
+   * - IREF
+     - in
+     - 10 uA into the pin from the chip's bias
+   * - VINP, VINN
+     - in
+     - IF input, DC coupled at VCM, from a 2 × 100 ohm source
+   * - VCTL
+     - in
+     - gain control, 0 V for maximum gain, VDD for minimum gain
+   * - VOUTP, VOUTN
+     - out
+     - to the ADC, 1 pF each
+   * - VCM
+     - out
+     - common-mode reference for the mixer
+   * - SHORT
+     - in
+     - test mode, shorts the cell inputs to VCM
+   * - FAST
+     - in
+     - fast settling of the offset loop
+   * - CLKC
+     - in
+     - comparator clock, decides on the rising edge
+   * - CMPO
+     - out
+     - latched decision, high when VOUTP > VOUTN
+   * - D4..D0
+     - in
+     - trim DAC code
+
+The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the clean-clone CI run of commit e856454 (23 December 2026). gain_cell
+and ofc_pair are simulated from their extracted layouts, every other block from its
+schematic with the kit's junction areas and estimated wire loads. Min and max are over the
+five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
+seeds at tt, where the row says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ (tt)
+     - max
+     - limit
+     - note
+   * - gain at 40 MHz, VCTL = 0 (dB)
+     - 57.3
+     - 60.7
+     - 63.3
+     - ≥ 55
+     - seeds 59.9 to 61.4
+   * - gain at 40 MHz, VCTL = VDD (dB)
+     - −27.4
+     - −19.2
+     - −14.5
+     - ≤ −5
+     - seeds up to −6.3
+   * - continuous gain range (dB)
+     - 72.4
+     - 79.9
+     - 89.0
+     - ≥ 60
+     - seeds from 67.2
+   * - gain lost with a 30 mV input offset, 35 dB (dB)
+     - 0.18
+     - 0.19
+     - 2.80
+     - ≤ 1
+     - missed at ff_hot
+   * - offset before trim, 35 dB (mV)
+     - 0.4
+     - 12.3 (seed 1)
+     - 23.8
+     - ≤ 32 (reported)
+     - 30 seeds
+   * - offset after the search, 35 dB (mV)
+     - 0.12
+     - 2.1 (seed 1)
+     - 3.9
+     - ≤ 15
+     - 30 seeds
+   * - offset with the 27 °C code at −40 / 85 °C (mV)
+     -
+     -
+     - 5.3 / 4.9
+     - ≤ 15
+     - 30 seeds
+   * - high-pass corner at VCTL = 0 (MHz)
+     - 0.41
+     - 0.84
+     - 1.40
+     - ≤ 2
+     -
+   * - input noise at 40 MHz, VCTL = 0 (nV/√Hz)
+     - 6.9
+     - 8.1
+     - 9.2
+     - ≤ 15
+     - .noise
+   * - core supply power (mW)
+     -
+     - 2.15
+     -
+     - ≤ 3.6
+     - tt only
+   * - offset loop phase margin (deg)
+     - 78.2
+     - 82.1
+     - 85.2
+     - ≥ 60
+     -
+   * - offset loop peaking (dB)
+     - 0.64
+     - 1.02
+     - 1.48
+     - ≤ 1
+     - missed at tt, ff_cold, ff_hot
+   * - CMFB phase margin, worst cell (deg)
+     - 55.1
+     - 62.6
+     - 78.3
+     - ≥ 60
+     - missed at ff_cold
+   * - settling after a 10 us supply ramp (us)
+     - 16.6
+     - 16.6
+     - 16.6
+     - ≤ 300
+     -
+   * - HD3 at 400 mVpp, 35 dB (dBc)
+     - −47.9
+     - −47.9
+     - −23.0
+     - ≤ −40 (stretch)
+     - missed at ff_cold, ff_hot
+   * - VCM (V)
+     - 0.80
+     - 0.84
+     - 0.85
+     -
+     -
+   * - output common mode (V)
+     - 0.44
+     - 0.51
+     - 0.57
+     -
+     -
+
+The rows that are missed stand in the project's pending list with their attempts in the
+design failure log. They share one cause, the CMFB's low gain at low frequency, which leaves
+the cells' output common mode 24 to 61 mV off VCM.
+
+.. image:: gain_vs_vctl.png
+
+.. image:: highpass.png
+
+.. image:: input_noise.png
+
+Trim procedure
+--------------
+
+The trim runs once on the tester with VCTL at the 35 dB setting. In test mode SHORT opens the
+series switches from the input pins and shorts the cells' inputs to VCM, so the source need
+not be removed.
+
+1. Hold ``rst_n`` low, then release it with ``test`` high and the fuses blank.
+2. The logic raises SHORT and FAST and waits START (92) clocks at 20 MHz for the loop.
+3. For each bit from D4 down, it sets the bit, waits SETTLE (48) clocks, clocks the comparator
+   16 times, one decision every two clocks, and keeps the bit when 9 or more decisions say
+   that the output lies below zero. A tie of 8 clears it.
+4. After the fifth bit it raises ``done`` about 24.7 us after reset and holds the code.
+5. The tester reads ``code`` and blows the fuses to it.
+
+Fuse map: the DAC takes ``fuse XOR 10000`` in normal mode, so blank fuses give the mid code
+16, and ``code`` is the searched DAC code XOR 10000, so normal mode returns it exactly.
+Dropping ``test`` at any point restarts the cold start.
+
+.. image:: trim_offsets.png
+
+Integration notes
+-----------------
+
+- VCM is the input common mode. Bias the mixer's output at VCM, and load VCM only with gates.
+- IREF must be 10 uA into the pin. Half of the cells' current follows it and half comes from
+  the constant-gm core, so the gain depends on IREF by about half its error.
+- The outputs drive 1 pF a side. A larger ADC load lowers the buffer's pole (490 MHz or more at
+  the crossings) and the 40 MHz gain a little.
+- The AGC drives VCTL. The gain law is steepest between 0.6 and 0.9 V, about 200 dB/V, and flat
+  below 0.5 V and above 1.0 V, so the AGC loop's gain must be set for the steep part.
+- Keep FAST low in normal operation; it raises the loop's high-pass corner.
+
+Layout
+------
+
+gain_cell and ofc_pair are drawn by a KLayout script from the kit's PCells, with a
+common-centroid input pair, an interdigitated quad and a common-centroid feedback pair.
+
+.. image:: core_layout.png
