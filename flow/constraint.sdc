@@ -9,6 +9,6 @@ set_input_delay  $io_delay -clock clk [delete_from_list [all_inputs] [get_ports 
 set_output_delay $io_delay -clock clk [all_outputs]
 
 # DERATE
-# A 5 % derate on both edges covers the gap between the flow's timing and sign-off.
+# Every delay is stretched or shrunk by 5 % for on-chip variation, which the library corners leave out.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

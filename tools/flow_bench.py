@@ -47,7 +47,7 @@ def read_counts(path, keys):
     return total
 
 
-def drc_items(path):
+def drc_items(path, top):
     """Number of markers in a KLayout report database, each counted with its multiplicity."""
     try:
         root = ElementTree.parse(path).getroot()
@@ -57,6 +57,8 @@ def drc_items(path):
         raise FlowError(f"{path} is not a report database: {error}")
     if root.tag != "report-database" or root.find("items") is None:
         raise FlowError(f"{path} has no item list")
+    if (root.findtext("top-cell") or "").strip() != top:
+        raise FlowError(f"{path} checked cell '{root.findtext('top-cell')}', not {top}")
     total = 0
     for item in root.find("items").iter("item"):
         text = (item.findtext("multiplicity") or "1").strip()
@@ -163,7 +165,7 @@ def main():
 
         violations = (read_counts(os.path.join(logs, "5_2_route.json"), ROUTE_COUNTS)
                       + read_counts(os.path.join(logs, "6_report.json"), FINISH_COUNTS)
-                      + drc_items(drc_report))
+                      + drc_items(drc_report, DESIGN))
 
         # CORNER TIMING
         # One library corner a session, so no clock latency mixes the two.
