@@ -14,6 +14,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
+
+# The platform's own tracks miss the cell grid.
 export MAKE_TRACKS      = $(DESIGN_DIR)/make_tracks.tcl
 
 # CLOCK TREE
@@ -25,5 +27,5 @@ export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
 # FILL
-# Decap cells are left out because the routed block must stay clean without them.
+# Fill goes in after detailed routing, where decap cells are not clean, so the rows get filler only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
