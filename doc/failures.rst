@@ -461,3 +461,30 @@ comparator threshold now makes ten decisions instead of twelve (0.12 mV resoluti
 −2.06 and −2.48 mV against −1.93 and −2.58 mV. A trim seed now takes 5.2 minutes. The hd3
 bench's steps went from 20 ps to 50 ps, which read −47.9 dBc at tt against −48.1 dBc, in half
 the time.
+
+Model gain law at the fast corners
+----------------------------------
+
+The model's gain law (steering share, replica quad, each cell's split) is fitted at each
+corner to the three cells' 40 MHz gains from a block deck, and the model bench compares it
+with the whole macro at 13 VCTL points (extracted core, signoff sim of the model bench, 23
+December 2026). Three fits were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fit
+     - gain error (dB)
+   * - least squares of the log gain error from one start
+     - 0.46 at ss_hot, 1.68 at ff_cold (the simplex stalled on the flat end)
+   * - the same from three starts along VCTL, each restarted once
+     - 0.65 at tt, 0.44 at ss_cold, 0.54 at ff_cold, 2.11 at ff_hot (VCTL = 1.1 V)
+   * - fourth powers of the log error, from three starts
+     - 1.65 at ff_cold, 1.82 at ff_hot
+
+Two causes add at ff_hot. The macro's gain exceeds the product of the three block cells and
+the buffer by up to 0.9 dB near the minimum gain, while the two agree within 0.03 dB at
+maximum gain, so the block deck's loads differ from the macro's where the quads are nearly
+balanced. And the fitted law runs off to a nonphysical corner there (a quad slope of 1,700 V
+and a split ratio of 1.6 million), so it follows the cells only within 1.3 dB. The model
+keeps the three-start least-squares fit, and model_agreement stays pending at ff_hot.
