@@ -70,7 +70,9 @@ Results of ``signoff sim signoff/pisvga.toml model`` (gain_error_db, largest |mo
      - 0.55
      - 63.3 / 63.3
 
-The bench took about 50 s at tt. ss_cold and ff_hot were not run here.
+The bench took about 50 s at tt. On commit b567061 it also read 0.44 dB at ss_cold and
+2.11 dB at ff_hot (VCTL = 1.1 V), a miss that the design failure log records under "Model gain
+law at the fast corners".
 
 Gain step
 ---------
@@ -82,4 +84,39 @@ and 11.3 mV again after the step back. The model has no dynamics in its gain law
 step is complete in one window. The circuit's own step (VQS and VQC behind 0.94 pF each) was
 not simulated.
 
-The gain law at 121 points at the five corners (``make model-law``) was not run.
+Gain law at 121 points
+----------------------
+
+``make model-law`` ran on commit b567061 (23 December 2026, extracted core) and fitted the law
+at 121 VCTL points at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain_error_db
+     - worst VCTL (V)
+     - model / transistor maximum (dB)
+   * - tt
+     - 0.82
+     - 1.2
+     - 61.0 / 60.7
+   * - ss_cold
+     - 0.53
+     - 1.08
+     - 58.2 / 57.8
+   * - ss_hot
+     - 0.45
+     - 0.02
+     - 57.7 / 57.3
+   * - ff_cold
+     - 2.34 (miss)
+     - 0.83
+     - 63.3 / 63.3
+   * - ff_hot
+     - 1.94 (miss)
+     - 1.09
+     - 61.7 / 61.6
+
+The fine sweep misses at both fast corners, in the steep part of the law at ff_cold and near
+the minimum at ff_hot, where the 13-point bench saw 0.54 and 2.11 dB.

@@ -170,4 +170,7 @@ value to fuse (`dac XOR 10000`), so that normal mode returns exactly the searche
 | `tools/` | measurement scripts that turn a bench's data into figures, and the trim command |
 | `tests/` | tests of the measurement scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the log of design failures |
+| `model/` | the real-number model of the macro and its gain-step testbench |
+| `tb/` | the trim logic's reset test and self-checking testbench |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim logic |
+| `doc/` | the datasheet, the design review table, the log of design failures and the records |
