@@ -414,3 +414,38 @@ requirement and the plans only.
      - gain margin at 40 MHz (a plan budget, not a row)
      - None yet. Narrower quads and shorter output wiring are the levers.
      - gain bench on the extracted core
+
+Found while building the model, the logic benches and the flow
+--------------------------------------------------------------
+
+These were found in runs, not by a reviewer; the model, the logic benches and the flow script
+add no block and change no level plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's gain law, fitted to the three cells' gains, runs to nonphysical values at
+       ff_hot (a quad slope of 1,700 V) and misses the macro by 2.11 dB at VCTL = 1.1 V.
+     - blocks model_agreement at ff_hot
+     - None yet. Three fits are recorded in the design failure log; the row is pending.
+     - model bench at five corners
+   * - M2
+     - The fitted ΔV lies 2.8 to 7.3 dB from gain_ctrl's own VQS − VQC between the ends,
+       because a cell's gain also moves with the quad's common mode.
+     - the model's parameters are not the physical ones, only its gain is
+     - Stated in the model's notes. The bench prints dv_error_db.
+     - model bench figure dv_error_db
+   * - F1
+     - The kit's KLayout deck on the routed trim logic reports 15 items, all global density
+       rules (fill of active, poly and each metal) on a block about 140 um across.
+     - none for the block; density is met by the chip's fill
+     - The flow bench runs the deck with its density rules off and counts every other rule
+       as a violation.
+     - flow bench figure violations
