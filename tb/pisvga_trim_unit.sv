@@ -2,7 +2,14 @@
 `timescale 1ns / 1ps
 
 module pisvga_trim_unit #(
-    parameter real OFFSET = 0.0  // V, differential output offset at the mid code
+    parameter real    OFFSET  = 0.0,      // V, differential output at the mid code
+    parameter real    WEIGHT0 = 2.0e-3,   // V at the output, nominal bit weights
+    parameter real    WEIGHT1 = 4.0e-3,
+    parameter real    WEIGHT2 = 8.0e-3,
+    parameter real    WEIGHT3 = 16.0e-3,
+    parameter real    WEIGHT4 = 32.0e-3,
+    parameter real    STEP_NS = 0.5,
+    parameter integer SEED    = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,12 +28,24 @@ module pisvga_trim_unit #(
 
     real voutp, voutn;
     real vcm = 0.6;
-    real vctl = 0.0;
+    real vctl = 0.0;  // maximum gain, where the loop passes 99.8 % of the DAC's shift
     logic cmp;
 
     assign cmp = drive_cmp ? bench_cmp : cmpo;
 
-    pisvga_model #(.OFFSET_OUT(OFFSET)) model (
+    // OFFSET AS A DAC SHIFT
+    // In test mode a static offset adds to the output as the DAC's own shift does, so the
+    // offset moves the code-0 output and the mid code lands exactly on OFFSET.
+    pisvga_model #(
+        .dac_zero_v(OFFSET - WEIGHT4),
+        .dac_bit0_v(WEIGHT0),
+        .dac_bit1_v(WEIGHT1),
+        .dac_bit2_v(WEIGHT2),
+        .dac_bit3_v(WEIGHT3),
+        .dac_bit4_v(WEIGHT4),
+        .noise_seed(SEED),
+        .step_ns(STEP_NS)
+    ) model (
         .vinp(vcm), .vinn(vcm), .vctl(vctl),
         .short(short), .fast(fast), .clkc(clkc), .d(dac),
         .voutp(voutp), .voutn(voutn), .cmpo(cmpo)

@@ -1,0 +1,61 @@
+// Trim searches on the macro's model from evenly spaced output offsets, all at once.
+`timescale 1ns / 1ps
+
+module pisvga_search_tb #(
+    parameter real    WEIGHT0 = 2.0e-3,    // V at the output
+    parameter real    WEIGHT1 = 4.0e-3,
+    parameter real    WEIGHT2 = 8.0e-3,
+    parameter real    WEIGHT3 = 16.0e-3,
+    parameter real    WEIGHT4 = 32.0e-3,
+    parameter real    LOWEST  = -32.0e-3,  // V, first offset
+    parameter real    SPACING = 0.25e-3,
+    parameter integer POINTS  = 257,
+    parameter integer SEED    = 1,         // first noise seed, one more each point
+    parameter real    STEP_NS = 5.0        // model step, a tenth of the prefilter's time constant
+);
+
+    localparam real PERIOD = 50.0;  // 20 MHz
+    localparam int  START  = 92;
+    localparam int  SETTLE = 48;
+    localparam int  CYCLES = 2 * START + 5 * (SETTLE + 32);
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic test = 1'b0;
+    logic report = 1'b0;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ONE SEARCH A POINT
+    for (genvar index = 0; index < POINTS; index++) begin : point
+        logic       short, fast, clkc, done, cmpo;
+        logic [4:0] dac, code;
+
+        pisvga_trim_unit #(
+            .OFFSET(LOWEST + index * SPACING),
+            .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2), .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4),
+            .STEP_NS(STEP_NS),
+            .SEED(SEED + index)
+        ) unit (
+            .clk(clk), .rst_n(rst_n), .test(test), .fuse(5'b00000), .drive_cmp(1'b0), .bench_cmp(1'b0),
+            .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)
+        );
+
+        always @(posedge report) $display("point %0d %0d %b", index, dac, done);
+    end
+
+    // RESET, THEN TEST MODE
+    // test rises straight after reset, so the search starts from the cold start's first cycle.
+    initial begin
+        #(PERIOD / 5) rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        test = 1'b1;
+        repeat (CYCLES) @(negedge clk);
+        report = 1'b1;
+        #1;
+        $display("points = %0d", POINTS);
+        $finish;
+    end
+
+endmodule

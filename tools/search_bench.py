@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_bench  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+BITS = 5
+CODES = 1 << BITS
+MID_CODE = 16
+NOMINAL_STEP = 2e-3
+LOWEST = -32e-3
+SPACING = 0.25e-3
+POINTS = 257           # -32 mV to +32 mV
+SEED = 1
+TOP = "pisvga_search_tb"
+SOURCES = ("tb/pisvga_search_tb.sv", "tb/pisvga_trim_unit.sv", "model/pisvga_model.sv", "rtl/pisvga_trim.sv")
+POINT_LINE = re.compile(r"^point (\d+) (\d+) ([01])$")
+COUNT_LINE = re.compile(r"^points = (\d+)$")
+
+
+# CODE ARITHMETIC
+# Offsets are the differential output at the mid code, so code c gives the offset plus the
+# weights of its bits less the MSB's.
+
+def output_at(code, offset, weights):
+    return offset + sum(weights[bit] for bit in range(BITS) if code >> bit & 1) - weights[BITS - 1]
+
+
+def best_codes(offset, weights):
+    """Every code whose output lies nearest zero (two on an exact tie)."""
+    outputs = [abs(output_at(code, offset, weights)) for code in range(CODES)]
+    least = min(outputs)
+    return [code for code in range(CODES) if outputs[code] <= least + 1e-12]
+
+
+def code_error(searched, offset, weights, step=NOMINAL_STEP):
+    """The larger of the searched code's distance from the best code and the best code's
+    residual, both in nominal steps, with the best code and the residual."""
+    if not 0 <= searched < CODES:
+        raise MeasureError(f"searched code {searched} outside 0 to {CODES - 1}")
+    best = min(best_codes(offset, weights), key=lambda code: abs(code - searched))
+    residual = abs(output_at(best, offset, weights)) / step
+    return max(abs(searched - best), residual), best, residual
+
+
+def search_figures(offsets, codes, weights):
+    if len(offsets) != len(codes) or not offsets:
+        raise MeasureError("search figures need one code for each offset")
+    rows = [(code_error(code, offset, weights), offset, code) for offset, code in zip(offsets, codes)]
+    (error, best, residual), offset, code = max(rows, key=lambda row: row[0][0])
+    return {
+        "code_error_lsb": error,
+        "worst_offset_mv": offset * 1e3,
+        "worst_code": code,
+        "worst_best_code": best,
+        "worst_residual_lsb": residual,
+        "code_miss_max": max(abs(row[2] - row[0][1]) for row in rows),
+        "residual_max_lsb": max(row[0][2] for row in rows),
+    }
+
+
+def reach(weights):
+    """Output offsets that codes 31 and 0 cancel."""
+    return -sum(weights[:BITS - 1]), weights[BITS - 1]
+
+
+# ICARUS
+
+def offsets():
+    return [LOWEST + index * SPACING for index in range(POINTS)]
+
+
+def read_points(text, count):
+    """Searched codes by point from the bench's report; every point must be there and done."""
+    codes = {}
+    total = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("point "):
+            match = POINT_LINE.match(line)
+            if not match:
+                raise MeasureError(f"unreadable point line: {line}")
+            index, code, done = int(match.group(1)), int(match.group(2)), match.group(3)
+            if index in codes:
+                raise MeasureError(f"point {index} reported twice")
+            if done != "1":
+                raise MeasureError(f"point {index}: the search did not finish")
+            if not 0 <= code < CODES:
+                raise MeasureError(f"point {index}: code {code}")
+            codes[index] = code
+        elif line.startswith("points"):
+            match = COUNT_LINE.match(line)
+            if not match:
+                raise MeasureError(f"unreadable count line: {line}")
+            total = int(match.group(1))
+    if total != count:
+        raise MeasureError(f"the bench reported {total} points, expected {count}")
+    if sorted(codes) != list(range(count)):
+        raise MeasureError(f"{len(codes)} of {count} points reported")
+    return [codes[index] for index in range(count)]
+
+
+def parameter_options(weights):
+    options = [f"-P{TOP}.WEIGHT{bit}={weight:.9e}" for bit, weight in enumerate(weights)]
+    options += [f"-P{TOP}.LOWEST={LOWEST:.9e}", f"-P{TOP}.SPACING={SPACING:.9e}", f"-P{TOP}.POINTS={POINTS}",
+                f"-P{TOP}.SEED={SEED}"]
+    return options
+
+
+def simulate(root, folder, weights):
+    image = os.path.join(folder, "search.vvp")
+    log_path = os.path.join(folder, "search.log")
+    paths = [os.path.join(root, source) for source in SOURCES]
+    try:
+        built = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", image] + parameter_options(weights) + paths,
+                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if built.returncode != 0:
+            raise MeasureError(f"iverilog failed: {(built.stderr or built.stdout).strip()[:500]}")
+        ran = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise MeasureError(str(error))
+    with open(log_path, "w") as log:
+        log.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasureError(f"vvp exited with {ran.returncode}, see {log_path}")
+    return ran.stdout
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"search_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+
+    try:
+        # DAC WEIGHTS ON THE TRANSISTORS
+        trim_bench.run_deck(folder, "trim_points", trim_bench.points_deck(root, header, netlist, vdd))
+        vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
+        points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
+        _, weights = trim_bench.points_to_weights(points)
+        density = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0][0]
+
+        # SEARCHES ON THE MODEL
+        grid = offsets()
+        codes = read_points(simulate(root, folder, weights), POINTS)
+        figures = search_figures(grid, codes, weights)
+    except MeasureError as error:
+        print(f"search_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    low, high = reach(weights)
+    figures.update({
+        "reach_low_mv": low * 1e3,
+        "reach_high_mv": high * 1e3,
+        "step_mv": sum(weights) / (CODES - 1) * 1e3,
+        "mid_offset_mv": points[MID_CODE] * 1e3,
+        "noise_density_nv": density * 1e9,
+        "vctl_35db": vctl,
+        "points": POINTS,
+    })
+    for bit, weight in enumerate(weights):
+        figures[f"bit{bit}_mv"] = weight * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
