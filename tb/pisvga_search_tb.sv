@@ -1,4 +1,4 @@
-// Trim searches on the macro's model from evenly spaced output offsets, all at once.
+// Trim searches on the macro's model from many output offsets, all at once.
 `timescale 1ns / 1ps
 
 module pisvga_search_tb #(
@@ -7,10 +7,11 @@ module pisvga_search_tb #(
     parameter real    WEIGHT2 = 8.0e-3,
     parameter real    WEIGHT3 = 16.0e-3,
     parameter real    WEIGHT4 = 32.0e-3,
-    parameter real    LOWEST  = -32.0e-3,  // V, first offset
-    parameter real    SPACING = 0.25e-3,
+    parameter real    LOWEST  = -32.0e-3,  // V, offset range
+    parameter real    HIGHEST = 32.0e-3,
     parameter integer POINTS  = 257,
-    parameter integer SEED    = 1,         // first noise seed, one more each point
+    parameter integer DRAWN   = 0,         // 0: evenly spaced offsets, 1: drawn from SEED
+    parameter integer SEED    = 1,         // also the first noise seed, one more each point
     parameter real    STEP_NS = 5.0        // model step, a tenth of the prefilter's time constant
 );
 
@@ -26,13 +27,32 @@ module pisvga_search_tb #(
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // OFFSETS
+    // Drawn offsets come from an integer hash of the point and the seed, so that they do not
+    // depend on the simulator's random generator.
+    function automatic real uniform(input integer index, input integer seed);
+        logic [31:0] x;
+        x = (32'(index) * 32'h9E3779B1) ^ (32'(seed) * 32'h85EBCA77);
+        x = x ^ (x >> 16);
+        x = x * 32'h7FEB352D;
+        x = x ^ (x >> 15);
+        x = x * 32'h846CA68B;
+        x = x ^ (x >> 16);
+        uniform = x / 4294967296.0;
+    endfunction
+
+    function automatic real point_offset(input integer index);
+        if (DRAWN != 0) point_offset = LOWEST + (HIGHEST - LOWEST) * uniform(index, SEED);
+        else            point_offset = LOWEST + (HIGHEST - LOWEST) * index / (POINTS - 1);
+    endfunction
+
     // ONE SEARCH A POINT
     for (genvar index = 0; index < POINTS; index++) begin : point
         logic       short, fast, clkc, done, cmpo;
         logic [4:0] dac, code;
 
         pisvga_trim_unit #(
-            .OFFSET(LOWEST + index * SPACING),
+            .OFFSET(point_offset(index)),
             .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2), .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4),
             .STEP_NS(STEP_NS),
             .SEED(SEED + index)
@@ -41,7 +61,7 @@ module pisvga_search_tb #(
             .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)
         );
 
-        always @(posedge report) $display("point %0d %0d %b", index, dac, done);
+        always @(posedge report) $display("point %0d %0d %b %.9e", index, dac, done, point_offset(index));
     end
 
     // RESET, THEN TEST MODE

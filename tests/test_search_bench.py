@@ -95,20 +95,41 @@ class Figures(unittest.TestCase):
         self.assertLessEqual(grid[1] - grid[0], 0.25e-3 + 1e-12)
 
 
+# RECORDS
+
+class Records(unittest.TestCase):
+    def test_histogram_bins_the_signed_residual(self):
+        # Left at the searched code: -1.4 mV, +0.2 mV, +0.2 mV and +9 mV
+        bins = search_bench.residual_histogram([-1.4e-3, 0.2e-3, 2.2e-3, 9e-3], [16, 16, 15, 16], NOMINAL)
+        counts = {(round(low * 1e3, 3), round(high * 1e3, 3)): count for low, high, count in bins if count}
+        self.assertEqual(counts, {(-1.5, -1.0): 1, (0.0, 0.5): 2, (5.0, float("inf")): 1})
+        self.assertEqual(sum(count for _, _, count in bins), 4)
+        self.assertEqual(len(bins), 22)
+
+    def test_histogram_open_bin_below(self):
+        bins = search_bench.residual_histogram([-40e-3], [31], NOMINAL)
+        self.assertEqual(bins[0][2], 1)
+        self.assertEqual(bins[0][0], float("-inf"))
+
+    def test_distance_counts(self):
+        counts = search_bench.distance_counts([10e-3, 10e-3, 10e-3, 10e-3], [11, 10, 13, 20], NOMINAL)
+        self.assertEqual(counts, [1, 1, 1, 1])
+
+
 # REPORT
 
 def report(codes, done="1"):
-    lines = [f"point {index} {code} {done}" for index, code in enumerate(codes)]
+    lines = [f"point {index} {code} {done} {index * 1e-3:.9e}" for index, code in enumerate(codes)]
     return "\n".join(lines + [f"points = {len(codes)}", "pisvga_search_tb.sv:58: $finish called"]) + "\n"
 
 
 class ReadPoints(unittest.TestCase):
     def test_codes_in_point_order(self):
-        text = "point 1 7 1\npoint 0 31 1\npoints = 2\n"
-        self.assertEqual(search_bench.read_points(text, 2), [31, 7])
+        text = "point 1 7 1 2.5e-04\npoint 0 31 1 -3.2e-02\npoints = 2\n"
+        self.assertEqual(search_bench.read_points(text, 2), ([-32e-3, 0.25e-3], [31, 7]))
 
     def test_missing_point_fails(self):
-        text = report([3, 4, 5]).replace("point 1 4 1\n", "")
+        text = "\n".join(line for line in report([3, 4, 5]).splitlines() if not line.startswith("point 1 "))
         with self.assertRaises(MeasureError):
             search_bench.read_points(text, 3)
 
@@ -117,20 +138,26 @@ class ReadPoints(unittest.TestCase):
             search_bench.read_points(report([3, 4], done="0"), 2)
         with self.assertRaises(MeasureError):
             search_bench.read_points(report([3, 4]).replace("point 1 4 1", "point 1 4 x"), 2)
+        with self.assertRaises(MeasureError):
+            search_bench.read_points(report([3, 4]).replace("point 1 4 1", "point 1 4 0"), 2)
 
     def test_garbled_lines_fail(self):
         with self.assertRaises(MeasureError):
             search_bench.read_points(report([3, 4]).replace("point 1 4 1", "point 1 x 1"), 2)
         with self.assertRaises(MeasureError):
             search_bench.read_points(report([3, 4]).replace("points = 2", "points = two"), 2)
+        with self.assertRaises(MeasureError):
+            search_bench.read_points(report([3, 4]).replace("1.000000000e-03", "nan"), 2)
+        with self.assertRaises(MeasureError):
+            search_bench.read_points(report([3, 4]).replace("1.000000000e-03", "1.0e-03x"), 2)
 
     def test_wrong_count_or_duplicate_fails(self):
         with self.assertRaises(MeasureError):
             search_bench.read_points(report([3, 4]), 3)
         with self.assertRaises(MeasureError):
-            search_bench.read_points("point 0 3 1\npoint 0 3 1\npoints = 2\n", 2)
+            search_bench.read_points("point 0 3 1 0.0\npoint 0 3 1 0.0\npoints = 2\n", 2)
         with self.assertRaises(MeasureError):
-            search_bench.read_points("point 0 3 1\npoint 1 4 1\n", 2)
+            search_bench.read_points("point 0 3 1 0.0\npoint 1 4 1 0.0\n", 2)
 
     def test_code_past_the_dac_fails(self):
         with self.assertRaises(MeasureError):
@@ -145,7 +172,7 @@ class Main(unittest.TestCase):
     def test_missing_environment_fails(self):
         with mock.patch.dict(os.environ, {}, clear=True):
             with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
-                self.assertEqual(search_bench.main(), 1)
+                self.assertEqual(search_bench.main([]), 1)
         self.assertNotIn("code_error_lsb", out.getvalue())
 
     def test_weights_reach_the_compiler(self):

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -13,12 +15,14 @@ CODES = 1 << BITS
 MID_CODE = 16
 NOMINAL_STEP = 2e-3
 LOWEST = -32e-3
-SPACING = 0.25e-3
-POINTS = 257           # -32 mV to +32 mV
+HIGHEST = 32e-3
+POINTS = 257           # 0.25 mV apart
 SEED = 1
+HISTOGRAM_BIN = 0.5e-3
+HISTOGRAM_EDGE = 5e-3
 TOP = "pisvga_search_tb"
 SOURCES = ("tb/pisvga_search_tb.sv", "tb/pisvga_trim_unit.sv", "model/pisvga_model.sv", "rtl/pisvga_trim.sv")
-POINT_LINE = re.compile(r"^point (\d+) (\d+) ([01])$")
+POINT_LINE = re.compile(r"^point (\d+) (\d+) ([01]) (\S+)$")
 COUNT_LINE = re.compile(r"^points = (\d+)$")
 
 
@@ -71,12 +75,14 @@ def reach(weights):
 # ICARUS
 
 def offsets():
-    return [LOWEST + index * SPACING for index in range(POINTS)]
+    return [LOWEST + (HIGHEST - LOWEST) * index / (POINTS - 1) for index in range(POINTS)]
 
 
 def read_points(text, count):
-    """Searched codes by point from the bench's report; every point must be there and done."""
+    """Offsets and searched codes by point from the bench's report; every point must be
+    there and done."""
     codes = {}
+    offsets_read = {}
     total = None
     for line in text.splitlines():
         line = line.strip()
@@ -85,6 +91,12 @@ def read_points(text, count):
             if not match:
                 raise MeasureError(f"unreadable point line: {line}")
             index, code, done = int(match.group(1)), int(match.group(2)), match.group(3)
+            try:
+                offset = float(match.group(4))
+            except ValueError:
+                raise MeasureError(f"point {index}: offset {match.group(4)}")
+            if not math.isfinite(offset):
+                raise MeasureError(f"point {index}: offset {match.group(4)}")
             if index in codes:
                 raise MeasureError(f"point {index} reported twice")
             if done != "1":
@@ -92,6 +104,7 @@ def read_points(text, count):
             if not 0 <= code < CODES:
                 raise MeasureError(f"point {index}: code {code}")
             codes[index] = code
+            offsets_read[index] = offset
         elif line.startswith("points"):
             match = COUNT_LINE.match(line)
             if not match:
@@ -101,22 +114,49 @@ def read_points(text, count):
         raise MeasureError(f"the bench reported {total} points, expected {count}")
     if sorted(codes) != list(range(count)):
         raise MeasureError(f"{len(codes)} of {count} points reported")
-    return [codes[index] for index in range(count)]
+    return [offsets_read[index] for index in range(count)], [codes[index] for index in range(count)]
 
 
-def parameter_options(weights):
+def residual_histogram(offsets_searched, codes, weights):
+    """Counts of the signed output left at the searched code, in bins of HISTOGRAM_BIN from
+    -HISTOGRAM_EDGE to HISTOGRAM_EDGE, with one open bin below and one above."""
+    bins = round(2 * HISTOGRAM_EDGE / HISTOGRAM_BIN)
+    counts = [0] * (bins + 2)
+    for offset, code in zip(offsets_searched, codes):
+        left = output_at(code, offset, weights)
+        if left < -HISTOGRAM_EDGE:
+            counts[0] += 1
+        elif left >= HISTOGRAM_EDGE:
+            counts[-1] += 1
+        else:
+            counts[1 + min(int((left + HISTOGRAM_EDGE) // HISTOGRAM_BIN), bins - 1)] += 1
+    edges = [-math.inf] + [-HISTOGRAM_EDGE + index * HISTOGRAM_BIN for index in range(bins + 1)] + [math.inf]
+    return [(edges[index], edges[index + 1], counts[index]) for index in range(bins + 2)]
+
+
+def distance_counts(offsets_searched, codes, weights):
+    """How many searches ended 0, 1, 2 and 3 or more codes from the best code."""
+    counts = [0, 0, 0, 0]
+    for offset, code in zip(offsets_searched, codes):
+        best = min(best_codes(offset, weights), key=lambda candidate: abs(candidate - code))
+        counts[min(abs(code - best), 3)] += 1
+    return counts
+
+
+def parameter_options(weights, points=POINTS, drawn=False, seed=SEED):
     options = [f"-P{TOP}.WEIGHT{bit}={weight:.9e}" for bit, weight in enumerate(weights)]
-    options += [f"-P{TOP}.LOWEST={LOWEST:.9e}", f"-P{TOP}.SPACING={SPACING:.9e}", f"-P{TOP}.POINTS={POINTS}",
-                f"-P{TOP}.SEED={SEED}"]
+    options += [f"-P{TOP}.LOWEST={LOWEST:.9e}", f"-P{TOP}.HIGHEST={HIGHEST:.9e}", f"-P{TOP}.POINTS={points}",
+                f"-P{TOP}.DRAWN={int(drawn)}", f"-P{TOP}.SEED={seed}"]
     return options
 
 
-def simulate(root, folder, weights):
+def simulate(root, folder, weights, points=POINTS, drawn=False, seed=SEED):
     image = os.path.join(folder, "search.vvp")
     log_path = os.path.join(folder, "search.log")
     paths = [os.path.join(root, source) for source in SOURCES]
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", image] + parameter_options(weights) + paths,
+        built = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", image]
+                               + parameter_options(weights, points, drawn, seed) + paths,
                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if built.returncode != 0:
             raise MeasureError(f"iverilog failed: {(built.stderr or built.stdout).strip()[:500]}")
@@ -131,7 +171,43 @@ def simulate(root, folder, weights):
     return ran.stdout
 
 
-def main():
+def records(arguments):
+    """Searches from drawn offsets, outside sign-off, with the residual's histogram."""
+    weights = [weight * 1e-3 for weight in arguments.weights]
+    os.makedirs(arguments.out, exist_ok=True)
+    try:
+        drawn, codes = read_points(simulate(os.getcwd(), arguments.out, weights, arguments.records, True,
+                                            arguments.seed), arguments.records)
+        figures = search_figures(drawn, codes, weights)
+    except MeasureError as error:
+        print(f"search_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"points = {arguments.records}")
+    print(f"seed = {arguments.seed}")
+    print("weights_mv = " + " ".join(f"{weight:g}" for weight in arguments.weights))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for distance, count in enumerate(distance_counts(drawn, codes, weights)):
+        print(f"codes_from_best_{distance}{'_or_more' if distance == 3 else ''} = {count}")
+    print("residual_mv_from residual_mv_to count")
+    for low, high, count in residual_histogram(drawn, codes, weights):
+        print(f"{low * 1e3:g} {high * 1e3:g} {count}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        parser = argparse.ArgumentParser(description="trim searches on the model from drawn offsets")
+        parser.add_argument("--records", type=int, required=True, help="number of drawn offsets")
+        parser.add_argument("--seed", type=int, default=SEED)
+        parser.add_argument("--weights", type=float, nargs=BITS, metavar="MV",
+                            default=[NOMINAL_STEP * 1e3 * (1 << bit) for bit in range(BITS)],
+                            help="bit weights at the output, LSB first")
+        parser.add_argument("--out", default="build/trim_records")
+        return records(parser.parse_args(argv))
+
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -151,8 +227,9 @@ def main():
         density = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0][0]
 
         # SEARCHES ON THE MODEL
-        grid = offsets()
-        codes = read_points(simulate(root, folder, weights), POINTS)
+        grid, codes = read_points(simulate(root, folder, weights), POINTS)
+        if any(abs(read - expected) > 1e-9 for read, expected in zip(grid, offsets())):
+            raise MeasureError("the bench's offsets are not the -32 mV to +32 mV grid")
         figures = search_figures(grid, codes, weights)
     except MeasureError as error:
         print(f"search_bench.py: {error}", file=sys.stderr)
