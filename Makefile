@@ -59,5 +59,20 @@ crossings: build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 2 --out build/crossings_trim
 
+# TRIM RECORDS
+# Outside CI: the trim search on the model from a thousand drawn offsets, with the residual's
+# histogram. TRIM_WEIGHTS takes the bit weights in mV, LSB first (the search bench prints
+# them for each corner); left empty, the nominal 2 mV steps are used.
+TRIM_RECORDS ?= 1000
+TRIM_SEED ?= 1
+TRIM_WEIGHTS ?=
+
+.PHONY: trim-records
+trim-records:
+	@mkdir -p build/trim_records
+	$(PYTHON) tools/search_bench.py --records $(TRIM_RECORDS) --seed $(TRIM_SEED) \
+	  $(if $(TRIM_WEIGHTS),--weights $(TRIM_WEIGHTS)) --out build/trim_records > build/trim_records.txt
+	@cat build/trim_records.txt
+
 clean:
 	rm -rf build

@@ -39,6 +39,7 @@ def read_summary(text, names):
 
 def simulate(root, folder, name, sources):
     """Builds the bench with iverilog and runs it with vvp, leaving its log in the folder."""
+    folder = os.path.abspath(folder)
     image = os.path.join(folder, name + ".vvp")
     log_path = os.path.join(folder, name + ".log")
     paths = [os.path.join(root, source) for source in sources]

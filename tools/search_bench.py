@@ -151,6 +151,7 @@ def parameter_options(weights, points=POINTS, drawn=False, seed=SEED):
 
 
 def simulate(root, folder, weights, points=POINTS, drawn=False, seed=SEED):
+    folder = os.path.abspath(folder)
     image = os.path.join(folder, "search.vvp")
     log_path = os.path.join(folder, "search.log")
     paths = [os.path.join(root, source) for source in SOURCES]
