@@ -16,7 +16,8 @@ module pisvga_trim_tb;
 
     localparam logic [4:0] FLIP = 5'b10000;
 
-    localparam int TO_DONE    = -2;  // search stops
+    // WHERE A SEARCH STOPS
+    localparam int TO_DONE    = -2;  // not at all
     localparam int AFTER_DONE = -1;
     localparam int AFTER_WAIT = 0;
 
