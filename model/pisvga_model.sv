@@ -1,47 +1,53 @@
 // Real-number model of the pisvga amplifier, offset loop, trim DAC and comparator.
 `timescale 1ns / 1ps
 
+// Defaults are tt with the extracted core: the gain law, loop and DAC from the model bench at
+// tt, the comparator offset and noise density from the trim bench at tt without mismatch.
 module pisvga_model #(
     // SUPPLY AND LEVELS
-    parameter real vdd_v            = 1.2,
-    parameter real vout_cm_v        = 0.45,     // follower output level
+    parameter real vout_cm_v             = 0.5076,  // follower output level
 
     // GAIN CONTROL
-    // The quads' gate difference falls from dv_max_v to the replica's dv_min_v as VCTL
-    // steers the replica currents, centred on control_mid_v.
-    parameter real dv_max_v         = 0.30,     // VQS - VQC at VCTL = 0
-    parameter real dv_min_v         = 0.004,    // VQS - VQC at VCTL = VDD, from the replica quad
-    parameter real control_mid_v    = 0.75,
-    parameter real control_width_v  = 0.06,
+    // The steering pair moves a share of its current to the cross replica, and the replica
+    // quad turns the currents into VQS - VQC, from dv_max_v down to dv_min_v.
+    parameter real steer_mid_v           = 0.8032,  // VCTL at an even share
+    parameter real steer_slope_v         = 0.03911, // n*Ut of the steering pair
+    parameter real steer_degeneration_v  = 0.07341, // tail current times the degeneration resistor
+    parameter real replica_slope_v       = 0.07622, // n*Ut of the replica quad
+    parameter real dv_max_v              = 0.1699,  // VQS - VQC at VCTL = 0
+    parameter real dv_min_v              = 0.01014, // VQS - VQC at VCTL = VDD
 
     // GAIN CELLS AT 40 MHZ
-    parameter real quad_slope_v     = 0.05,     // split = tanh(dv / quad_slope_v)
-    parameter real first_gain       = 11.0,     // gm*Ro of x1 with the offset pair and x2 as load
-    parameter real middle_gain      = 11.0,     // gm*Ro of x2 with x3 as load
-    parameter real last_gain        = 11.0,     // gm*Ro of x3 with the buffer and the loop as load
-    parameter real buffer_gain      = 0.85,
+    // A cell's gain is its gm*Ro times the quad's split, and Ro rises with the split.
+    parameter real quad_slope_v          = 0.9215,  // split = tanh((dv - quad_null_v) / quad_slope_v)
+    parameter real quad_null_v           = -0.03284,// dv of zero gain at 40 MHz
+    parameter real split_load_ratio      = 1065,    // rise of Ro from balanced quad to full split
+    parameter real first_gain            = 219.8,   // gm*Ro of x1 with the offset pair and x2 as load
+    parameter real middle_gain           = 251.7,   // gm*Ro of x2 with x3 as load
+    parameter real last_gain             = 226.7,   // gm*Ro of x3 with the buffer and the loop as load
+    parameter real buffer_gain           = 0.863,
 
     // OFFSET LOOP
-    parameter real loop_gain_max    = 541.0,    // DC loop gain at VCTL = 0
-    parameter real lowpass_hz       = 1.38e3,   // 1 / (2 pi 2 R_LP C_F)
-    parameter real lowpass_fast_hz  = 13.8e3,   // with FAST high
-    parameter real offset_in_v      = 0.0,      // input-referred offset of the cascade
+    parameter real loop_gain_max         = 566.5,   // DC loop gain at VCTL = 0
+    parameter real lowpass_hz            = 1436,    // 1 / (2 pi 2 R_LP C_F)
+    parameter real lowpass_fast_hz       = 1.402e+04,// with FAST high
+    parameter real offset_in_v           = 0,       // input-referred offset of the cascade
 
     // TRIM DAC AT VOUT
-    parameter real dac_zero_v       = -37.0e-3, // output shift at code 0
-    parameter real dac_bit0_v       = 2.4e-3,
-    parameter real dac_bit1_v       = 4.8e-3,
-    parameter real dac_bit2_v       = 9.6e-3,
-    parameter real dac_bit3_v       = 19.2e-3,
-    parameter real dac_bit4_v       = 38.4e-3,
+    parameter real dac_zero_v            = -0.03762,// output shift at code 0
+    parameter real dac_bit0_v            = 0.002423,
+    parameter real dac_bit1_v            = 0.004845,
+    parameter real dac_bit2_v            = 0.009686,
+    parameter real dac_bit3_v            = 0.0194,
+    parameter real dac_bit4_v            = 0.03884,
 
     // COMPARATOR
-    parameter real prefilter_hz     = 1.0e6,    // RC prefilter, differential
-    parameter real comparator_offset_v = 0.0,   // threshold of VOUTP - VOUTN
-    parameter real noise_density    = 1.0e-6,   // V/sqrt(Hz) at VOUT, differential, test mode
-    parameter integer noise_seed    = 1,
+    parameter real prefilter_hz          = 1.0e6,   // RC prefilter, differential
+    parameter real comparator_offset_v   = -2.27e-05,// threshold of VOUTP - VOUTN
+    parameter real noise_density         = 1.446e-06,// V/sqrt(Hz) at VOUT, differential, test mode
+    parameter integer noise_seed            = 1,
 
-    parameter real step_ns          = 0.5
+    parameter real step_ns               = 0.5
 ) (
     input  real        vinp,  vinn,   // V, input pins (common mode near VCM)
     input  real        vctl,          // V, 0 = maximum gain, VDD = minimum gain
@@ -56,8 +62,9 @@ module pisvga_model #(
     localparam real PI = 3.14159265358979;
 
     real dv;              // VQS - VQC
-    real split;           // straight minus cross share of the quads
-    real split_max;
+    real split;           // straight minus cross share of the quads' current
+    real share_max;
+    real cell_share;      // cell gain over its gm*Ro
     real chain_gain;      // VINP - VINN to x3 at 40 MHz
     real loop_gain;
     real dac_out;         // trim shift at VOUT with the loop closed
@@ -70,13 +77,30 @@ module pisvga_model #(
     bit settled;
 
     // GAIN LAW
+    function automatic real steer_share(input real control);
+        real low, high, middle;
+        low = 1.0e-12;
+        high = 1.0 - 1.0e-12;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (steer_mid_v + steer_slope_v * $ln(middle / (1.0 - middle))
+                + steer_degeneration_v * (2.0 * middle - 1.0) < control)
+                low = middle;
+            else
+                high = middle;
+        end
+        steer_share = 0.5 * (low + high);
+    endfunction
+
     function automatic real quad_dv(input real control);
-        quad_dv = dv_min_v + (dv_max_v - dv_min_v) / (1.0 + $exp((control - control_mid_v) / control_width_v));
+        real bleed;
+        bleed = 1.0 / ($exp((dv_max_v - dv_min_v) / replica_slope_v) - 1.0);
+        quad_dv = dv_min_v + replica_slope_v * $ln((1.0 + bleed) / (steer_share(control) + bleed));
     endfunction
 
     function automatic real quad_split(input real difference);
         real x;
-        x = difference / quad_slope_v;
+        x = (difference - quad_null_v) / quad_slope_v;
         if (x > 20.0) x = 20.0;
         if (x < -20.0) x = -20.0;
         quad_split = ($exp(x) - $exp(-x)) / ($exp(x) + $exp(-x));
@@ -88,7 +112,8 @@ module pisvga_model #(
         filtered = 0.0;
         sensed = 0.0;
         cmpo = 1'b0;
-        split_max = quad_split(quad_dv(0.0));
+        split = quad_split(quad_dv(0.0));
+        share_max = split * (1.0 + split_load_ratio * split) / (1.0 + split_load_ratio);
     end
 
     // CLOCKED UPDATE
@@ -98,8 +123,9 @@ module pisvga_model #(
 
         dv = quad_dv(vctl);
         split = quad_split(dv);
-        chain_gain = first_gain * middle_gain * last_gain * split * split * split;
-        loop_gain = loop_gain_max * (split / split_max) * (split / split_max);
+        cell_share = split * (1.0 + split_load_ratio * split) / (1.0 + split_load_ratio);
+        chain_gain = first_gain * middle_gain * last_gain * cell_share * cell_share * cell_share;
+        loop_gain = loop_gain_max * (cell_share / share_max) * (cell_share / share_max);
 
         dac_out = dac_zero_v + (d[0] ? dac_bit0_v : 0.0) + (d[1] ? dac_bit1_v : 0.0)
                 + (d[2] ? dac_bit2_v : 0.0) + (d[3] ? dac_bit3_v : 0.0) + (d[4] ? dac_bit4_v : 0.0);
