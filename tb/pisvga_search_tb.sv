@@ -12,7 +12,7 @@ module pisvga_search_tb #(
     parameter integer POINTS  = 257,
     parameter integer DRAWN   = 0,         // 0: evenly spaced offsets, 1: drawn from SEED
     parameter integer SEED    = 1,         // also the first noise seed, one more each point
-    parameter real    STEP_NS = 5.0        // model step, a tenth of the prefilter's time constant
+    parameter real    STEP_NS = 25.0       // model step, a sixth of the prefilter's time constant
 );
 
     localparam real PERIOD = 50.0;  // 20 MHz

@@ -8,7 +8,7 @@ module pisvga_trim_unit #(
     parameter real    WEIGHT2 = 8.0e-3,
     parameter real    WEIGHT3 = 16.0e-3,
     parameter real    WEIGHT4 = 32.0e-3,
-    parameter real    STEP_NS = 0.5,
+    parameter real    STEP_NS = 5.0,      // the model solves its gain law at every step, so 0.5 ns is slow
     parameter integer SEED    = 1
 ) (
     input  logic       clk,
