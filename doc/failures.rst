@@ -488,3 +488,18 @@ maximum gain, so the block deck's loads differ from the macro's where the quads 
 balanced. And the fitted law runs off to a nonphysical corner there (a quad slope of 1,700 V
 and a split ratio of 1.6 million), so it follows the cells only within 1.3 dB. The model
 keeps the three-start least-squares fit, and model_agreement stays pending at ff_hot.
+
+Trim search two codes from the best
+-----------------------------------
+
+The search bench (the model and the RTL in Icarus, the DAC's weights simulated on the
+transistors at each corner, every offset within ±32 mV in 0.25 mV steps) reads 2 steps at all
+five corners against the row's 1. The search keeps a bit when the output lies below zero, so
+it ends on the highest code below zero, which is the best code or the one below it. A decision
+that falls within about 1.6 mV of zero is then lost to the comparator's noise for some
+offsets, and the search ends one code lower still. The 16 votes are correlated through the
+1 MHz prefilter, so they average the noise about as well as five independent votes. With the
+model's noise set to zero (a scratch copy) the bench read 1 step at tt. At ff_cold the DAC's
+reach is only −29.8 mV, which leaves 1.1 steps at −32 mV on its own. Neither a comparator
+threshold half a step above zero, which would make the search round instead of truncate, nor
+a longer DAC has been tried yet, and search_model stays pending.
