@@ -11,7 +11,8 @@ vin vin_d 0 dc 0 ac 1 sin(0 0 40meg)
 .control
 * TONE FOR 400 MVPP DIFFERENTIAL
 * The small-signal gain sets the first amplitude. The chain compresses near 400 mVpp, so
-* each rerun scales the amplitude by the swing it reached, four times in all.
+* each rerun scales the amplitude by the swing it reached, at most four times in all, and a
+* swing within 2 mV of 400 mVpp ends the search.
 op
 ac lin 1 40meg 40meg
 let gain = real(mag((v(voutp) - v(voutn)) / (v(vin_d))))
@@ -28,6 +29,10 @@ while pass < 4
   let vout_diff = v(voutp) - v(voutn)
   meas tran swing_vpp pp vout_diff from=200n to=300n
   set tran_plot = $curplot
+  let settled = abs(swing_vpp - 0.4) lt 2e-3
+  if settled
+    break
+  end
   let amplitude = $tone * 0.4 / swing_vpp
   set tone = "$&amplitude"
   setplot const
