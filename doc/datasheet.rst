@@ -231,6 +231,32 @@ Dropping ``test`` at any point restarts the cold start.
 
 .. image:: trim_offsets.png
 
+Trim logic
+----------
+
+``pisvga_trim`` passes its reset test (no output X or Z from reset until the first input
+change) and its self-checking testbench around the model (every case of the procedure above,
+the 8:8 tie, ``test`` dropped in each state, and the fuse copy-back) with no failure. The kit's
+stock OpenROAD flow takes it to a routed block of 218 cells at 20 MHz with no routing, DRC or
+design-rule violation, and with 0.28 ns of worst (hold) slack at the slow library corner and
+0.12 ns at the fast one, with a 5 % derate. The kit's density rules are not applied to the
+block, because the chip's fill meets them. These figures come from ``signoff sim`` of the
+logic and flow benches on 23 December 2026.
+
+On the model, the search ends on the best code or the one below it for most offsets, but
+noise moves about 3 % of offsets a second code down (Trim search records), so the search
+row is missed by one step. The transistor-level search on the 30 seeds leaves at most 3.9 mV.
+
+Model
+-----
+
+``model/pisvga_model.sv`` is a real-number model for the chip's simulations, with the macro's
+pins as ports and real values for the analog ones. Its gain law is fitted at each corner to
+block simulations of the cells and gain_ctrl, and agrees with the extracted macro within
+0.44 to 0.65 dB at tt, ss_cold, ss_hot and ff_cold, but only within 2.11 dB at ff_hot near the
+minimum gain (13 VCTL points; the model's notes hold the 121-point records). The fitted
+parameters reproduce the gain, not the internal VQS − VQC.
+
 Integration notes
 -----------------
 
