@@ -120,8 +120,9 @@ two configurations, with the rows simulated on the extracted cells.
 
 ## Use
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3, the IHP SG13G2
-kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a last
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` and its Yosys, the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a last
 line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, each with its reason.
 
@@ -129,7 +130,11 @@ that failed stands in `signoff/pending`, each with its reason.
     make run        # the short benches at tt, with their figures
 
 `make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
-one bench at one corner while designing.
+one bench at one corner while designing. Runs too long for CI are make targets whose results
+are recorded in `doc/`: `make crossings` (Crossing runs), `make model-law` and `make
+model-step` (Real-number model), and `make trim-records` (Trim search records). `make plots`
+installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
+`signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
 `.ci/run` took 29 minutes 57 seconds (1797 s) on a clean clone of commit e856454 with an empty
 HOME, on 8 cores with nothing else running. The 30 trim seeds take about half of it, at about
