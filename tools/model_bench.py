@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_table  # noqa: E402
+from trim_bench import run_deck, signoff_environment  # noqa: E402
 
 BITS = 5
 MID_CODE = 16
@@ -418,22 +419,6 @@ endmodule
 
 # RUNS
 
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, name + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    with open(log_path) as log:
-        errors = [line.strip() for line in log
-                  if line.lower().startswith(("error", "fatal")) or "unable to open" in line.lower()
-                  or line.rstrip().endswith("failed!")]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or 'exit ' + str(result.returncode)}")
-
-
 def read_wrdata(path):
     """Frequency and value columns of an ngspice wrdata file with a single scale."""
     if not os.path.isfile(path):
@@ -534,14 +519,10 @@ def measure_parameters(root, folder, header, netlist, vdd, controls):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
+    environment = signoff_environment("model_bench.py")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
     root = os.getcwd()
     try:
         controls = control_points(vdd, int(os.environ.get("MODEL_POINTS", POINTS)))

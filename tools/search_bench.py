@@ -209,14 +209,10 @@ def main(argv=None):
         parser.add_argument("--out", default="build/trim_records")
         return records(parser.parse_args(argv))
 
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"search_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
+    environment = trim_bench.signoff_environment("search_bench.py")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
     root = os.getcwd()
 
     try:

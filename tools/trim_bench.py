@@ -301,15 +301,22 @@ def decode_bits(levels, vdd):
     return sum(1 << (BITS - 1 - index) for index, level in enumerate(levels) if level > vdd / 2)
 
 
-def main():
+def signoff_environment(program):
+    """Run folder, header, netlist and supply that signoff hands a command bench, or None
+    after saying on stderr what is missing."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
-        print(f"trim_bench.py: signoff environment incomplete: {error}", file=sys.stderr)
+        print(f"{program}: signoff environment incomplete: {error}", file=sys.stderr)
+        return None
+
+
+def main():
+    environment = signoff_environment("trim_bench.py")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
     root = os.getcwd()
 
     try:
