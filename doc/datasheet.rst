@@ -82,7 +82,7 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit e856454 (23 December 2026). gain_cell
+The figures come from the clean-clone CI run of commit 727662d (23 December 2026). gain_cell
 and ofc_pair are simulated from their extracted layouts, every other block from its
 schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
@@ -182,11 +182,17 @@ seeds at tt, where the row says so.
      - ≤ 300
      -
    * - HD3 at 400 mVpp, 35 dB (dBc)
-     - −47.9
-     - −47.9
+     - −47.5
+     - −47.5
      - −23.0
      - ≤ −40 (stretch)
      - missed at ff_cold, ff_hot
+   * - model against transistors, gain at 40 MHz (dB)
+     - 0.44
+     - 0.65
+     - 2.11
+     - ≤ 1.5
+     - model, missed at ff_hot
    * - VCM (V)
      - 0.80
      - 0.84
@@ -203,6 +209,8 @@ seeds at tt, where the row says so.
 The rows that are missed stand in the project's pending list with their attempts in the
 design failure log. They share one cause, the CMFB's low gain at low frequency, which leaves
 the cells' output common mode 24 to 61 mV off VCM.
+
+The curves below come from the same run, drawn by ``make plots``.
 
 .. image:: gain_vs_vctl.png
 
@@ -240,8 +248,7 @@ the 8:8 tie, ``test`` dropped in each state, and the fuse copy-back) with no fai
 stock OpenROAD flow takes it to a routed block of 218 cells at 20 MHz with no routing, DRC or
 design-rule violation, and with 0.28 ns of worst (hold) slack at the slow library corner and
 0.12 ns at the fast one, with a 5 % derate. The kit's density rules are not applied to the
-block, because the chip's fill meets them. These figures come from ``signoff sim`` of the
-logic and flow benches on 23 December 2026.
+block, because the chip's fill meets them. These figures come from the same CI run.
 
 On the model, the search ends on the best code or the one below it for most offsets, but
 noise moves about 3 % of offsets a second code down (Trim search records), so the search

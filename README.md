@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit e856454 (`.ci/run`, 23 December
+The figures below come from the clean-clone CI run of commit 727662d (`.ci/run`, 23 December
 2026), with gain_cell and ofc_pair extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because seven blocks are still schematic. Corners are tt (1.2 V,
@@ -74,7 +74,18 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.9 to 61.4 | | met |
 | gain_min_seeds (dB, own row) | ≤ −5 | −59.6 to −6.3 | | met |
 | gain_range_seeds (dB, own row) | ≥ 60 | 67.2 to 120.3 | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −47.9 | −43.4 to −23.0 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
+| hd3 (dBc, stretch) | ≤ −40 | −47.5 | −43.5 to −23.1 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.65 | 0.44 to 2.11 (ff_hot) | missed at ff_hot, pending |
+| search_model (steps, model and RTL) | ≤ 1 | 2 | 2 at every corner | missed, pending |
+| logic_bench, failures (tt) | 0 | 0 | | met |
+| logic_reset, unknown outputs (tt) | 0 | 0 | | met |
+| flow_violations (tt) | 0 | 0 | | met |
+| flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.278, 0.117 | | met |
+
+Three of the four planted faults are caught: the swapped feedback gates (loop_gain_dc), the
+layout's misplaced pair drain (LVS of gain_cell) and the majority threshold off by one
+(logic_bench). The trim DAC's MSB at half width moves the search row from 2 to 9 steps, but
+that row already misses without it, so signoff's faults check lists it as open.
 
 The crossing runs (outside CI) are recorded in `doc/crossings.rst`, the level plan in
 `doc/level_plan.rst`, and every miss with its cause and attempts in `doc/failures.rst`. What is
@@ -136,9 +147,9 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-`.ci/run` took 29 minutes 57 seconds (1797 s) on a clean clone of commit e856454 with an empty
+`.ci/run` took 29 minutes 27 seconds (1767 s) on a clean clone of commit 727662d with an empty
 HOME, on 8 cores with nothing else running. The 30 trim seeds take about half of it, at about
-5 minutes a seed.
+5 minutes a seed. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
