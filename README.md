@@ -147,9 +147,10 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-`.ci/run` took 29 minutes 27 seconds (1767 s) on a clean clone of commit 727662d with an empty
-HOME, on 8 cores with nothing else running. The 30 trim seeds take about half of it, at about
-5 minutes a seed. The datasheet is `doc/datasheet.rst`.
+`.ci/run` took 28 minutes 55 seconds (1735 s) on a clean clone of commit 7d9e68e with an empty
+HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running (1767 s on
+727662d, whose figures are above). The 30 trim seeds take about half of it, at about 5
+minutes a seed. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
