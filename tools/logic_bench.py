@@ -37,15 +37,16 @@ def read_summary(text, names):
 
 # ICARUS
 
-def simulate(root, folder, name, sources):
-    """Builds the bench with iverilog and runs it with vvp, leaving its log in the folder."""
+def simulate(root, folder, name, sources, options=()):
+    """Builds the bench with iverilog (with any extra options) and runs it with vvp, leaving
+    its log in the folder."""
     folder = os.path.abspath(folder)
     image = os.path.join(folder, name + ".vvp")
     log_path = os.path.join(folder, name + ".log")
     paths = [os.path.join(root, source) for source in sources]
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-o", image] + paths, capture_output=True, text=True,
-                               stdin=subprocess.DEVNULL)
+        built = subprocess.run(["iverilog", "-g2012", "-o", image] + list(options) + paths, capture_output=True,
+                               text=True, stdin=subprocess.DEVNULL)
         if built.returncode != 0:
             raise MeasureError(f"{name}: iverilog failed: {(built.stderr or built.stdout).strip()[:500]}")
         ran = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True,

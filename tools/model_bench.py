@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_table  # noqa: E402
-from trim_bench import run_deck, signoff_environment  # noqa: E402
+from trim_bench import alter_code_lines, bit_lines, run_deck, signoff_environment  # noqa: E402
 
 BITS = 5
 MID_CODE = 16
@@ -213,14 +213,6 @@ def deck_head(title, header, netlist):
     return f"* {title}\n.include {header}\n.include {netlist}\n"
 
 
-def code_lines(code):
-    return "\n".join(f"vd{bit} d{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
-
-
-def alter_code(code, vdd):
-    return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
-
-
 def blocks_deck(root, header, netlist, vdd, controls):
     """Bias, gain control and one of each cell with its own load, each cell fed from VCM."""
     sweep = []
@@ -234,7 +226,7 @@ echo "{control:.6g} $&first $&middle $&last" >> model_cells.txt
 destroy all""")
     dac = []
     for code in [0] + [1 << bit for bit in range(BITS)]:
-        dac.append(f"""{alter_code(code, vdd)}
+        dac.append(f"""{alter_code_lines(code, vdd)}
 op
 let level = v(fp, fn) - v(o3p, o3n)
 echo "{code} $&level" >> model_dac.txt
@@ -270,7 +262,7 @@ cadc_p voutp 0 1p
 cadc_n voutn 0 1p
 vfast fast 0 0
 xlpf o3p o3n xp xn fp fn fast vdd 0 ofc_lpf
-{code_lines(MID_CODE)}
+{bit_lines(MID_CODE)}
 xdac d4 d3 d2 d1 d0 xp xn nbi nci vdd 0 trim_dac
 
 .control

@@ -3,10 +3,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_bench  # noqa: E402
 import trim_bench  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
@@ -151,25 +151,8 @@ def parameter_options(weights, points=POINTS, drawn=False, seed=SEED):
 
 
 def simulate(root, folder, weights, points=POINTS, drawn=False, seed=SEED):
-    folder = os.path.abspath(folder)
-    image = os.path.join(folder, "search.vvp")
-    log_path = os.path.join(folder, "search.log")
-    paths = [os.path.join(root, source) for source in SOURCES]
-    try:
-        built = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", image]
-                               + parameter_options(weights, points, drawn, seed) + paths,
-                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        if built.returncode != 0:
-            raise MeasureError(f"iverilog failed: {(built.stderr or built.stdout).strip()[:500]}")
-        ran = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise MeasureError(str(error))
-    with open(log_path, "w") as log:
-        log.write(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise MeasureError(f"vvp exited with {ran.returncode}, see {log_path}")
-    return ran.stdout
+    return logic_bench.simulate(root, folder, "search", SOURCES,
+                                ["-s", TOP] + parameter_options(weights, points, drawn, seed))
 
 
 def records(arguments):

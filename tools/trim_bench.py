@@ -12,7 +12,7 @@ MID_CODE = 16
 POINT_CODES = (16, 0, 1, 2, 4, 8)
 NOISE_FREQUENCY = 300e3     # inside the comparator prefilter's band
 BISECTION_CURRENT = 120e-6  # about +-60 mV at the outputs
-BISECTION_STEPS = 10          # 0.12 mV at the outputs
+BISECTION_STEPS = 10        # 0.12 mV at the outputs
 NOISE_STEP = 50e-9          # hold time of the injected noise samples, 10x above the prefilter corner
 RESET_END = 0.2e-6          # the logic leaves reset here
 SEARCH_END = 28.2e-6        # the search ends 24.7 us after reset; 2 us are averaged after 1.3 us more
@@ -86,12 +86,10 @@ def alter_code_lines(code, vdd):
     return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
 
 
-def deck_head(title, root, header, netlist, supply=True):
+def deck_head(title, root, header, netlist):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".include {root}/netlist/pisvga.spice"]
-    if supply:
-        lines.append(f".include {root}/benches/supply.inc")
-    lines.append(f".include {root}/benches/fixture.inc")
+             f".include {root}/netlist/pisvga.spice", f".include {root}/benches/supply.inc",
+             f".include {root}/benches/fixture.inc"]
     return "\n".join(lines) + "\n"
 
 
