@@ -121,13 +121,13 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 
 Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
 all five corners. The benches take bias and the quad gate voltages from the schematics of
-bias and gain_ctrl, which are not drawn yet. The table below comes from `signoff run` on the
-two configurations, with the rows simulated on the extracted cells.
+bias and gain_ctrl, which are not drawn. The table below comes from the clean-clone CI run of
+commit 7d9e68e, with the rows simulated on the extracted cells.
 
-| cell | size (um) | DRC | LVS | wiring (fF) | row | tt | worst corner |
-|---|---|---|---|---|---|---|---|
-| gain_cell | 91.5 × 83.9 | clean | 27 devices match | 569 | gain at 40 MHz ≥ 19.4 dB | 21.36 | 19.46 (ss_cold) |
-| ofc_pair | 60.6 × 24.6 | clean | 9 devices match | 112 | gm at 1 kHz ≥ 212 uS | 282 | 242 (ss_hot) |
+| cell | size (um) | DRC | LVS | row | tt | worst corner |
+|---|---|---|---|---|---|---|
+| gain_cell | 91.5 × 79.9 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.71 | 20.74 (ss_hot) |
+| ofc_pair | 62.5 × 24.6 | clean | match | gm at 1 kHz ≥ 212 uS | 264 | 225 (ss_hot) |
 
 ## Use
 
