@@ -149,7 +149,8 @@ installs matplotlib into a venv under `build/` and redraws the datasheet's curve
 
 `.ci/run` took 28 minutes 55 seconds (1735 s) on a clean clone of commit 7d9e68e with an empty
 HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running (1767 s on
-727662d, whose figures are above). The 30 trim seeds take about half of it, at about 5
+727662d, whose figures are above). The run on 6a1f818, which changed no bench's output, took
+1817 s, over the 30-minute aim, so the margin is gone. The 30 trim seeds take about half of it, at about 5
 minutes a seed. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
