@@ -12,6 +12,8 @@ module pisvga_search_tb #(
     parameter integer POINTS  = 257,
     parameter integer DRAWN   = 0,         // 0: evenly spaced offsets, 1: drawn from SEED
     parameter integer SEED    = 1,         // also the first noise seed, one more each point
+    parameter real    THRESHOLD = -2.27e-5, // V, comparator threshold at VOUT
+    parameter real    NOISE   = 1.446e-6,  // V/sqrt(Hz) at VOUT, test mode
     parameter real    STEP_NS = 25.0       // model step, a sixth of the prefilter's time constant
 );
 
@@ -55,7 +57,7 @@ module pisvga_search_tb #(
             .OFFSET(point_offset(index)),
             .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2), .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4),
             .STEP_NS(STEP_NS),
-            .SEED(SEED + index)
+            .SEED(SEED + index), .THRESHOLD(THRESHOLD), .NOISE(NOISE)
         ) unit (
             .clk(clk), .rst_n(rst_n), .test(test), .fuse(5'b00000), .drive_cmp(1'b0), .bench_cmp(1'b0),
             .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)

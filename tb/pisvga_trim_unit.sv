@@ -9,7 +9,9 @@ module pisvga_trim_unit #(
     parameter real    WEIGHT3 = 16.0e-3,
     parameter real    WEIGHT4 = 32.0e-3,
     parameter real    STEP_NS = 5.0,      // the model solves its gain law at every step, so 0.5 ns is slow
-    parameter integer SEED    = 1
+    parameter integer SEED    = 1,
+    parameter real    THRESHOLD = -2.27e-5, // V, comparator threshold at VOUT
+    parameter real    NOISE   = 1.446e-6  // V/sqrt(Hz) at VOUT, test mode
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -44,6 +46,8 @@ module pisvga_trim_unit #(
         .dac_bit3_v(WEIGHT3),
         .dac_bit4_v(WEIGHT4),
         .noise_seed(SEED),
+        .comparator_offset_v(THRESHOLD),
+        .noise_density(NOISE),
         .step_ns(STEP_NS)
     ) model (
         .vinp(vcm), .vinn(vcm), .vctl(vctl),

@@ -175,10 +175,12 @@ class Main(unittest.TestCase):
                 self.assertEqual(search_bench.main([]), 1)
         self.assertNotIn("code_error_lsb", out.getvalue())
 
-    def test_weights_reach_the_compiler(self):
-        options = search_bench.parameter_options([1e-3, 2e-3, 4e-3, 8e-3, 16e-3])
+    def test_weights_threshold_and_noise_reach_the_compiler(self):
+        options = search_bench.parameter_options([1e-3, 2e-3, 4e-3, 8e-3, 16e-3], 1.2e-3, 1.9e-6)
         self.assertIn("-Ppisvga_search_tb.WEIGHT4=1.600000000e-02", options)
         self.assertIn("-Ppisvga_search_tb.WEIGHT0=1.000000000e-03", options)
+        self.assertIn("-Ppisvga_search_tb.THRESHOLD=1.200000000e-03", options)
+        self.assertIn("-Ppisvga_search_tb.NOISE=1.900000000e-06", options)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,8 @@ LOWEST = -32e-3
 HIGHEST = 32e-3
 POINTS = 257           # 0.25 mV apart
 SEED = 1
+THRESHOLD = -2.27e-5   # the model's tt defaults, for records
+NOISE = 1.446e-6
 HISTOGRAM_BIN = 0.5e-3
 HISTOGRAM_EDGE = 5e-3
 TOP = "pisvga_search_tb"
@@ -143,16 +145,17 @@ def distance_counts(offsets_searched, codes, weights):
     return counts
 
 
-def parameter_options(weights, points=POINTS, drawn=False, seed=SEED):
+def parameter_options(weights, threshold, noise, points=POINTS, drawn=False, seed=SEED):
     options = [f"-P{TOP}.WEIGHT{bit}={weight:.9e}" for bit, weight in enumerate(weights)]
     options += [f"-P{TOP}.LOWEST={LOWEST:.9e}", f"-P{TOP}.HIGHEST={HIGHEST:.9e}", f"-P{TOP}.POINTS={points}",
-                f"-P{TOP}.DRAWN={int(drawn)}", f"-P{TOP}.SEED={seed}"]
+                f"-P{TOP}.DRAWN={int(drawn)}", f"-P{TOP}.SEED={seed}",
+                f"-P{TOP}.THRESHOLD={threshold:.9e}", f"-P{TOP}.NOISE={noise:.9e}"]
     return options
 
 
-def simulate(root, folder, weights, points=POINTS, drawn=False, seed=SEED):
+def simulate(root, folder, weights, threshold, noise, points=POINTS, drawn=False, seed=SEED):
     return logic_bench.simulate(root, folder, "search", SOURCES,
-                                ["-s", TOP] + parameter_options(weights, points, drawn, seed))
+                                ["-s", TOP] + parameter_options(weights, threshold, noise, points, drawn, seed))
 
 
 def records(arguments):
@@ -160,8 +163,9 @@ def records(arguments):
     weights = [weight * 1e-3 for weight in arguments.weights]
     os.makedirs(arguments.out, exist_ok=True)
     try:
-        drawn, codes = read_points(simulate(os.getcwd(), arguments.out, weights, arguments.records, True,
-                                            arguments.seed), arguments.records)
+        drawn, codes = read_points(simulate(os.getcwd(), arguments.out, weights, arguments.threshold * 1e-3,
+                                            arguments.noise * 1e-9, arguments.records, True, arguments.seed),
+                                   arguments.records)
         figures = search_figures(drawn, codes, weights)
     except MeasureError as error:
         print(f"search_bench.py: {error}", file=sys.stderr)
@@ -170,6 +174,8 @@ def records(arguments):
     print(f"points = {arguments.records}")
     print(f"seed = {arguments.seed}")
     print("weights_mv = " + " ".join(f"{weight:g}" for weight in arguments.weights))
+    print(f"threshold_mv = {arguments.threshold:g}")
+    print(f"noise_density_nv = {arguments.noise:g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for distance, count in enumerate(distance_counts(drawn, codes, weights)):
@@ -189,6 +195,10 @@ def main(argv=None):
         parser.add_argument("--weights", type=float, nargs=BITS, metavar="MV",
                             default=[NOMINAL_STEP * 1e3 * (1 << bit) for bit in range(BITS)],
                             help="bit weights at the output, LSB first")
+        parser.add_argument("--threshold", type=float, default=THRESHOLD * 1e3, metavar="MV",
+                            help="comparator threshold at the output")
+        parser.add_argument("--noise", type=float, default=NOISE * 1e9, metavar="NV",
+                            help="noise density at the output in nV/rtHz")
         parser.add_argument("--out", default="build/trim_records")
         return records(parser.parse_args(argv))
 
@@ -206,8 +216,14 @@ def main(argv=None):
         _, weights = trim_bench.points_to_weights(points)
         density = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0][0]
 
+        # COMPARATOR THRESHOLD ON THE TRANSISTORS
+        trim_bench.run_deck(folder, "trim_threshold", trim_bench.threshold_deck(root, header, netlist, vdd, vctl))
+        decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
+        threshold = trim_bench.comparator_threshold([row[1] for row in decisions],
+                                                    [row[2] > vdd / 2 for row in decisions])
+
         # SEARCHES ON THE MODEL
-        grid, codes = read_points(simulate(root, folder, weights), POINTS)
+        grid, codes = read_points(simulate(root, folder, weights, threshold, density), POINTS)
         if any(abs(read - expected) > 1e-9 for read, expected in zip(grid, offsets())):
             raise MeasureError("the bench's offsets are not the -32 mV to +32 mV grid")
         figures = search_figures(grid, codes, weights)
@@ -222,6 +238,7 @@ def main(argv=None):
         "step_mv": sum(weights) / (CODES - 1) * 1e3,
         "mid_offset_mv": points[MID_CODE] * 1e3,
         "noise_density_nv": density * 1e9,
+        "threshold_mv": threshold * 1e3,
         "vctl_35db": vctl,
         "points": POINTS,
     })
