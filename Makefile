@@ -69,18 +69,22 @@ plots:
 	$(PLOT_ENV)/bin/python tools/datasheet_plots.py build/signoff/pisvga doc "$(RUN_LABEL)"
 
 # TRIM RECORDS
-# Outside CI: the trim search on the model from a thousand drawn offsets, with the residual's
-# histogram. TRIM_WEIGHTS takes the bit weights in mV, LSB first (the search bench prints
-# them for each corner); left empty, the nominal 2 mV steps are used.
+# Outside CI: the trim search on the model from drawn offsets, with the residual's histogram.
+# TRIM_WEIGHTS (mV, LSB first), TRIM_THRESHOLD (mV) and TRIM_NOISE (nV/rtHz) take a corner's
+# figures from the search bench; left empty, the nominal 2 mV steps and the model's tt
+# threshold and noise are used.
 TRIM_RECORDS ?= 1000
 TRIM_SEED ?= 1
 TRIM_WEIGHTS ?=
+TRIM_THRESHOLD ?=
+TRIM_NOISE ?=
 
 .PHONY: trim-records
 trim-records:
 	@mkdir -p build/trim_records
 	$(PYTHON) tools/search_bench.py --records $(TRIM_RECORDS) --seed $(TRIM_SEED) \
-	  $(if $(TRIM_WEIGHTS),--weights $(TRIM_WEIGHTS)) --out build/trim_records > build/trim_records.txt
+	  $(if $(TRIM_WEIGHTS),--weights $(TRIM_WEIGHTS)) $(if $(TRIM_THRESHOLD),--threshold $(TRIM_THRESHOLD)) \
+	  $(if $(TRIM_NOISE),--noise $(TRIM_NOISE)) --out build/trim_records > build/trim_records.txt
 	@cat build/trim_records.txt
 
 clean:

@@ -247,11 +247,12 @@ crossings, the same weak CMFB as the own row cell_cm_error.
 Trim at ss and ff, 27 °C
 ------------------------
 
-The trim command ran on seeds 1 and 2 at ss and ff, 1.2 V, 27 °C (typical passives) on 23
+The trim command ran on seeds 1 and 2 at ss and ff, 1.2 V, 27 °C (typical passives) on 24
 December 2026, with ``signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples
-2`` on the working tree after commit f19af44 with the faster search deck (Design failures, "CI
-time of the trim search"). gain_cell and ofc_pair are the extracted layouts. Offsets are
-differential at VOUT, at 35 dB gain unless named.
+2`` on the working tree of the trim path revision (Trim path plan: comparator threshold half a
+step above zero, 310 kHz prefilter, 0.78 uA DAC unit). gain_cell and ofc_pair are the
+extracted layouts. Offsets are differential at VOUT, at 35 dB gain unless named. The reach is
+half of code 31 less code 0.
 
 .. list-table::
    :header-rows: 1
@@ -260,49 +261,53 @@ differential at VOUT, at 35 dB gain unless named.
      - before trim (mV)
      - step (mV)
      - reach (mV)
-     - comparator offset (mV)
+     - comparator threshold (mV)
      - search's code (best)
      - after the search (mV)
      - computed residual (mV)
      - code at −40 / 85 °C (mV)
    * - ss_27, 1
-     - 12.0
-     - 2.25
-     - ±34.9
-     - −0.32
-     - 10 (11)
-     - 2.03
-     - 1.28
-     - 1.70 / 0.78
+     - 12.2
+     - 2.77
+     - ±42.9
+     - 2.06
+     - 12 (11)
+     - 0.47
+     - 1.35
+     - 1.04 / 1.74
    * - ss_27, 2
-     - 18.0
-     - 2.26
-     - ±35.1
-     - −0.56
-     - 23 (24)
-     - 2.73
-     - 2.24
-     - 1.79 / 2.35
+     - 17.9
+     - 2.77
+     - ±42.9
+     - 0.73
+     - 22 (22)
+     - 0.06
+     - 1.34
+     - 0.81 / 1.46
    * - ff_27, 1
-     - 12.7
-     - 2.35
-     - ±36.4
-     - −0.62
-     - 10 (11)
-     - 1.97
-     - 1.30
-     - 1.94 / 0.25
+     - 12.9
+     - 2.88
+     - ±44.6
+     - 2.54
+     - 12 (11)
+     - 0.09
+     - 1.51
+     - 1.01 / 2.40
    * - ff_27, 2
-     - 18.5
-     - 2.35
-     - ±36.5
-     - −0.63
-     - 23 (24)
-     - 2.51
-     - 2.07
-     - 1.38 / 3.09
+     - 18.4
+     - 2.86
+     - ±44.4
+     - 0.97
+     - 22 (22)
+     - 0.01
+     - 1.29
+     - 0.59 / 2.30
 
-Every trim row holds at both corners. The logic's search ends one code below the best on every
-run: a trial bit is kept only when the output lies below the comparator's threshold, so the
-search ends on the highest code below it, within one step of the best as the specification
-asks.
+Every trim row holds at both corners. The comparator's threshold is the half step (1.4 mV)
+plus seed 1's comparator offset of about +0.7 to +1.1 mV, and at 0.75 to 0.9 step it ends
+seed 1's search one code above the best, as the computed search does. The offset after the
+search is averaged over 1 us in test mode with the injected noise in it (about 0.9 mV rms in
+that window), so it differs from the computed residual by up to about 1 mV.
+
+Before the revision, with the threshold at zero, the same seeds ended one code below the best
+on every run, with 1.97 to 2.73 mV after the search.

@@ -229,7 +229,8 @@ not be removed.
 2. The logic raises SHORT and FAST and waits START (92) clocks at 20 MHz for the loop.
 3. For each bit from D4 down, it sets the bit, waits SETTLE (48) clocks, clocks the comparator
    16 times, one decision every two clocks, and keeps the bit when 9 or more decisions say
-   that the output lies below zero. A tie of 8 clears it.
+   that the output lies below the comparator's threshold. A tie of 8 clears it. The threshold
+   sits half a step above zero, so the search ends on the code nearest zero.
 4. After the fifth bit it raises ``done`` about 24.7 us after reset and holds the code.
 5. The tester reads ``code`` and blows the fuses to it.
 

@@ -165,7 +165,8 @@ Second review
      - hides a missed range
      - The search bench must also hold the best code within one nominal 2 mV step at every
        offset within ±32 mV.
-     - search bench, not built yet (pending). The trim bench prints step_mv and reach_mv.
+     - search bench figure code_error_lsb, which counts the best code's residual in nominal
+       steps. The trim bench prints step_mv and reach_mv.
 
 Corner cases of the first cut
 -----------------------------
@@ -449,3 +450,71 @@ add no block and change no level plan.
      - The flow bench runs the deck with its density rules off and counts every other rule
        as a violation.
      - flow bench figure violations
+
+Review of the trim path revision
+--------------------------------
+
+The trim path revision (Trim path plan: a comparator threshold half a step above zero, a
+300 kHz prefilter and a 25 % larger DAC unit) was read by a reviewer who had no part in it,
+with the requirement and the revised plan only. The reviewer worked the cases by hand, with
+small runs of the kit's devices (the PMOS stack, rppd, cap_cmim and a generic StrongARM) and
+with a behavioural Monte Carlo of the search that reproduced the plan's model table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The comparator's own offset (1.2 mV rms over the seeds, 0.41 step at ss_hot) is not in
+       the threshold budget. At ±2σ of it, 5 to 6 % of searches end two codes from the best,
+       and a die whose comparator offset exceeds one step (1.4 to 3.8 % of dies) does so for
+       some offsets even without noise.
+     - the one-step row if the model carried seed offsets; the row is judged on the model at
+       each corner's nominal threshold
+     - No change to the row. The comparator's mismatch is judged on the transistors by the
+       trim rows, whose residual is computed from each seed's offset, step and comparator
+       offset. An offset-cancelled comparator is the route if the search must hold on every
+       die.
+     - trim bench on 30 seeds (trim_residual, trim_search)
+   * - T2
+     - The plan counts only the prefilter in SETTLE. If the loop's trial step were 0.8 us,
+       13 % of an 8-code change would remain at the first vote.
+     - the one-step row, if the loop were that slow
+     - None needed. With FAST on at the 35 dB setting the loop gain is 77 and its time
+       constant 0.145 us (model at tt, lowpass_fast_hz 14 kHz), so SETTLE is 16 of them. The
+       prefilter's 0.51 us sets the settle time.
+     - search bench (the model's loop), trim bench (the macro)
+   * - T3
+     - The plan's table mixes counts and corners, and "0 of 6,000" fits a rate of about
+       1e-4, which a 257-point grid at five corners meets about once in eight runs.
+     - the one-step row's margin
+     - The records were rerun at ss_hot with the corner's weights, threshold and noise
+       (Trim search records). The bench's grid and seeds are fixed, so its figure is
+       repeatable.
+     - make trim-records
+   * - T4
+     - The floating cap_cmim puts its bottom plate on one input. With an estimated 18.5 fF
+       plate there, the threshold moves by about ±0.4 mV (0.15 step).
+     - adds to T1's budget
+     - The prefilter capacitor is two 1.95 pF halves turned opposite ways, and each input
+       carries 14 fF of estimated wire and plate capacitance.
+     - comparator netlist; threshold from the trim and search benches
+   * - T5
+     - The plan's "residual at most half a step" is wrong. At ss_hot a quarter of searches end
+       one code from the nearest, which leaves up to 1.5 steps (4.4 mV), and about 8 mV with
+       a 3σ comparator offset.
+     - none for the 15 mV rows
+     - The plan states 1.5 steps plus the comparator offset.
+     - trim bench on 30 seeds
+   * - T6
+     - The steps (2.4 to 2.9 mV over the corners) depart from the requirement's "steps near
+       2 mV over ±32 mV".
+     - no row
+     - Kept and recorded in the plan. At the old 0.625 uA unit the ff_cold reach is −29.8 mV,
+       short of −32 mV, and noise against step at ss_hot sets the miss rate.
+     - search bench figures step_mv, reach_low_mv

@@ -500,6 +500,14 @@ that falls within about 1.6 mV of zero is then lost to the comparator's noise fo
 offsets, and the search ends one code lower still. The 16 votes are correlated through the
 1 MHz prefilter, so they average the noise about as well as five independent votes. With the
 model's noise set to zero (a scratch copy) the bench read 1 step at tt. At ff_cold the DAC's
-reach is only −29.8 mV, which leaves 1.1 steps at −32 mV on its own. Neither a comparator
-threshold half a step above zero, which would make the search round instead of truncate, nor
-a longer DAC has been tried yet, and search_model stays pending.
+reach is only −29.8 mV, which leaves 1.1 steps at −32 mV on its own.
+
+We tried the fixes on the model first, with the logic in Icarus and the ss_hot weights and
+noise. A threshold half a step above zero alone left 18 of 4,000 searches two codes off, and
+with a 25 % larger unit current 5 of 4,000. A 300 kHz prefilter with the old unit left 3 of
+6,000. The revision takes all three: the DAC pushes a quarter-unit current
+into a 6.2 kohm tap on the comparator's VOUTN arm, the prefilter moves to 310 kHz, and the unit
+goes to 0.78 uA (Trim path plan). The search bench then reads 1 step at all five corners. The noise that the
+model takes is now the rms behind the prefilter from .noise over 1 kHz to 1 GHz, stated as a
+white density at the output, because the offset loop shapes the test-mode noise and a spot
+density at 300 kHz or 100 kHz misstates it by up to 30 %.

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 // Defaults are tt with the extracted core: the gain law, loop and DAC from the model bench at
-// tt, the comparator offset and noise density from the trim bench at tt without mismatch.
+// tt, the comparator threshold and noise density from the search bench at tt.
 module pisvga_model #(
     // SUPPLY AND LEVELS
     parameter real vout_cm_v             = 0.5076,  // follower output level
@@ -10,41 +10,41 @@ module pisvga_model #(
     // GAIN CONTROL
     // The steering pair moves a share of its current to the cross replica, and the replica
     // quad turns the currents into VQS - VQC, from dv_max_v down to dv_min_v.
-    parameter real steer_mid_v           = 0.8032,  // VCTL at an even share
-    parameter real steer_slope_v         = 0.03911, // n*Ut of the steering pair
-    parameter real steer_degeneration_v  = 0.07341, // tail current times the degeneration resistor
-    parameter real replica_slope_v       = 0.07622, // n*Ut of the replica quad
+    parameter real steer_mid_v           = 0.803,   // VCTL at an even share
+    parameter real steer_slope_v         = 0.03913, // n*Ut of the steering pair
+    parameter real steer_degeneration_v  = 0.07347, // tail current times the degeneration resistor
+    parameter real replica_slope_v       = 0.07808, // n*Ut of the replica quad
     parameter real dv_max_v              = 0.1699,  // VQS - VQC at VCTL = 0
     parameter real dv_min_v              = 0.01014, // VQS - VQC at VCTL = VDD
 
     // GAIN CELLS AT 40 MHZ
     // A cell's gain is its gm*Ro times the quad's split, and Ro rises with the split.
-    parameter real quad_slope_v          = 0.9215,  // split = tanh((dv - quad_null_v) / quad_slope_v)
-    parameter real quad_null_v           = -0.03284,// dv of zero gain at 40 MHz
-    parameter real split_load_ratio      = 1065,    // rise of Ro from balanced quad to full split
-    parameter real first_gain            = 219.8,   // gm*Ro of x1 with the offset pair and x2 as load
-    parameter real middle_gain           = 251.7,   // gm*Ro of x2 with x3 as load
-    parameter real last_gain             = 226.7,   // gm*Ro of x3 with the buffer and the loop as load
-    parameter real buffer_gain           = 0.863,
+    parameter real quad_slope_v          = 2.373,   // split = tanh((dv - quad_null_v) / quad_slope_v)
+    parameter real quad_null_v           = -0.03261, // dv of zero gain at 40 MHz
+    parameter real split_load_ratio      = 839.1,   // rise of Ro from balanced quad to full split
+    parameter real first_gain            = 1408,    // gm*Ro of x1 with the offset pair and x2 as load
+    parameter real middle_gain           = 1612,    // gm*Ro of x2 with x3 as load
+    parameter real last_gain             = 1450,    // gm*Ro of x3 with the buffer and the loop as load
+    parameter real buffer_gain           = 0.8629,
 
     // OFFSET LOOP
-    parameter real loop_gain_max         = 566.5,   // DC loop gain at VCTL = 0
+    parameter real loop_gain_max         = 565.5,   // DC loop gain at VCTL = 0
     parameter real lowpass_hz            = 1436,    // 1 / (2 pi 2 R_LP C_F)
-    parameter real lowpass_fast_hz       = 1.402e+04,// with FAST high
+    parameter real lowpass_fast_hz       = 1.402e+04, // with FAST high
     parameter real offset_in_v           = 0,       // input-referred offset of the cascade
 
     // TRIM DAC AT VOUT
-    parameter real dac_zero_v            = -0.03762,// output shift at code 0
-    parameter real dac_bit0_v            = 0.002423,
-    parameter real dac_bit1_v            = 0.004845,
-    parameter real dac_bit2_v            = 0.009686,
-    parameter real dac_bit3_v            = 0.0194,
-    parameter real dac_bit4_v            = 0.03884,
+    parameter real dac_zero_v            = -0.04601, // output shift at code 0
+    parameter real dac_bit0_v            = 0.002954,
+    parameter real dac_bit1_v            = 0.005909,
+    parameter real dac_bit2_v            = 0.01182,
+    parameter real dac_bit3_v            = 0.0237,
+    parameter real dac_bit4_v            = 0.04751,
 
     // COMPARATOR
-    parameter real prefilter_hz          = 1.0e6,   // RC prefilter, differential
-    parameter real comparator_offset_v   = -2.27e-05,// threshold of VOUTP - VOUTN
-    parameter real noise_density         = 1.446e-06,// V/sqrt(Hz) at VOUT, differential, test mode
+    parameter real prefilter_hz          = 3.1e5,   // RC prefilter, differential
+    parameter real comparator_offset_v   = 0.001443, // threshold of VOUTP - VOUTN
+    parameter real noise_density         = 1.28e-06,  // V/sqrt(Hz) at VOUT, differential, test mode
     parameter integer noise_seed            = 1,
 
     parameter real step_ns               = 0.5

@@ -1,11 +1,17 @@
-.subckt comparator VIP VIN CLKC CMPO VDD VSS
+.subckt comparator VIP VIN HALF CLKC CMPO VDD VSS
 
 * INPUT PREFILTER
-xrfp VIP FIP VSS rppd w=0.5u l=78u $ 40 kohm an arm, 1 MHz corner with xcf
-xrfn VIN FIN VSS rppd w=0.5u l=78u $ 40 kohm an arm
-xcf FIP FIN cap_cmim w=36u l=36u $ 1.95 pF, also soaks differential kickback
-cw_fip FIP VSS 5f
-cw_fin FIN VSS 5f
+* The trim DAC's half-step current enters the VIN arm at HALF, so the threshold sits at
+* I_HALF times xrhn above zero (1.35 mV at tt).
+xrhp VIP TP VSS rppd w=0.5u l=12u $ as xrhn, for a symmetric arm
+xrfp TP FIP VSS rppd w=0.5u l=117u $ 66 kohm an arm in all, 310 kHz corner with xcf1 and xcf2
+xrhn VIN HALF VSS rppd w=0.5u l=12u $ 6.2 kohm, half a step with 0.22 uA
+xrfn HALF FIN VSS rppd w=0.5u l=117u $ as xrfp
+xcf1 FIP FIN cap_cmim w=36u l=36u $ 1.95 pF, half of the 3.9 pF, also soaks differential kickback
+xcf2 FIN FIP cap_cmim w=36u l=36u $ the other half turned over, so both inputs see a bottom plate
+cw_tp TP VSS 2f
+cw_fip FIP VSS 14f $ wire and one bottom plate, 0.007 fF/um2 estimated
+cw_fin FIN VSS 14f $ as cw_fip
 
 * CLOCK BUFFER
 xckn1 CK1 CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small first stage, sharpens the bridge edge

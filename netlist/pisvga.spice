@@ -16,8 +16,8 @@ xbuf  O3P O3N VOUTP VOUTN NBI NCI VDD VSS buffer
 * OFFSET CANCELLATION AND TRIM
 xlpf  O3P O3N XP XN FP FN FAST VDD VSS ofc_lpf
 xfb   FP FN O1P O1N NBG VDD VSS ofc_pair
-xdac  D4 D3 D2 D1 D0 XP XN NBI NCI VDD VSS trim_dac
-xcmp  VOUTP VOUTN CLKC CMPO VDD VSS comparator
+xdac  D4 D3 D2 D1 D0 XP XN HALF NBI NCI VDD VSS trim_dac
+xcmp  VOUTP VOUTN HALF CLKC CMPO VDD VSS comparator
 
 * ESTIMATED WIRE LOADS
 cw_i1p I1P VSS 4f
@@ -36,5 +36,6 @@ cw_vcm VCM VSS 20f
 cw_nbg NBG VSS 15f
 cw_nbi NBI VSS 15f
 cw_nci NCI VSS 15f
+cw_half HALF VSS 10f
 
 .ends pisvga

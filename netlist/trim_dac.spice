@@ -1,4 +1,4 @@
-.subckt trim_dac D4 D3 D2 D1 D0 XP XN NBI NCI VDD VSS
+.subckt trim_dac D4 D3 D2 D1 D0 XP XN HALF NBI NCI VDD VSS
 
 * BIT BUFFERS
 xbn4n DN4 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum size, gate of the XN switch
@@ -31,14 +31,24 @@ xcopy3 NK2 NBI NK3 VSS sg13_lv_nmos w=2u l=1u $ NBI geometry
 xcopy4 NK3 NBI VSS VSS sg13_lv_nmos w=2u l=1u $ NBI geometry
 xcopyc PTURN NCI NCOPY VSS sg13_lv_nmos w=2u l=0.5u $ NCI cascode, same w
 xturn PTURN PTURN VDD VDD sg13_lv_pmos w=2u l=2u $ long for mirror accuracy
-xtref NBL PTURN VDD VDD sg13_lv_pmos w=2.15u l=2u $ 2.5 uA, ratio trims the stack back to IREF/4
-xtcas NCL PTURN VDD VDD sg13_lv_pmos w=0.54u l=2u $ 0.625 uA for the cascode bias
+xtref NBL PTURN VDD VDD sg13_lv_pmos w=2.69u l=2u $ 3.1 uA, four units of 0.78 uA for a 2.7 mV step
+xtcas NCL PTURN VDD VDD sg13_lv_pmos w=0.675u l=2u $ a unit's current for the cascode bias
 
 * SUM-CURRENT RETURN
 * The units sink a fixed 31 units from XP and XN together at every code. Each side gets half
 * of it back here, so no common-mode current flows in R_T and x3's CMFB does not carry it.
-xret_p XP PTURN VDD VDD sg13_lv_pmos w=8.33u l=2u ng=4 $ 15.5 units, 3.875 times the reference branch
-xret_n XN PTURN VDD VDD sg13_lv_pmos w=8.33u l=2u ng=4 $ matched to xret_p
+xret_p XP PTURN VDD VDD sg13_lv_pmos w=10.42u l=2u ng=4 $ 15.5 units, 3.875 times the reference branch
+xret_n XN PTURN VDD VDD sg13_lv_pmos w=10.42u l=2u ng=4 $ matched to xret_p
+
+* HALF-STEP CURRENT
+* Sets the comparator's threshold half a step above zero through its own rppd, so the search
+* ends on the code nearest zero. Four in series give 0.29 of a unit (the narrow devices run
+* about 14 % above a quarter), 0.22 uA into the comparator's tap at the output level.
+xhalf1 NH1 PTURN VDD VDD sg13_lv_pmos w=0.675u l=2u $ xtcas geometry
+xhalf2 NH2 PTURN NH1 VDD sg13_lv_pmos w=0.675u l=2u
+xhalf3 NH3 PTURN NH2 VDD sg13_lv_pmos w=0.675u l=2u
+xhalf4 HALF PTURN NH3 VDD sg13_lv_pmos w=0.675u l=2u
+cw_nh NH3 VSS 2f
 
 * UNIT BIAS
 xcasd NCL NCL VSS VSS sg13_lv_nmos w=0.5u l=16u $ long diode, leaves 0.2 V across each unit source
@@ -56,7 +66,7 @@ cw_nref NREF VSS 3f
 
 * UNIT CELLS
 * bit 4, 16 units
-xub4_0 NU4_0 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u $ 0.625 uA, WL 4 um2 for matching
+xub4_0 NU4_0 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u $ 0.78 uA, WL 4 um2 for matching
 xuc4_0 NS4 NCL NU4_0 VSS sg13_lv_nmos w=0.5u l=0.5u $ cascode for output impedance
 xub4_1 NU4_1 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc4_1 NS4 NCL NU4_1 VSS sg13_lv_nmos w=0.5u l=0.5u
@@ -88,7 +98,7 @@ xub4_14 NU4_14 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc4_14 NS4 NCL NU4_14 VSS sg13_lv_nmos w=0.5u l=0.5u
 xub4_15 NU4_15 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc4_15 NS4 NCL NU4_15 VSS sg13_lv_nmos w=0.5u l=0.5u
-xsp4 XP DP4 NS4 VSS sg13_lv_nmos w=2u l=0.13u $ wide so 10 uA stays in triode
+xsp4 XP DP4 NS4 VSS sg13_lv_nmos w=2u l=0.13u $ wide so 12.5 uA stays in triode
 xsn4 XN DN4 NS4 VSS sg13_lv_nmos w=2u l=0.13u $ as the XP switch
 cw_ns4 NS4 VSS 6f
 
@@ -109,7 +119,7 @@ xub3_6 NU3_6 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc3_6 NS3 NCL NU3_6 VSS sg13_lv_nmos w=0.5u l=0.5u
 xub3_7 NU3_7 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc3_7 NS3 NCL NU3_7 VSS sg13_lv_nmos w=0.5u l=0.5u
-xsp3 XP DP3 NS3 VSS sg13_lv_nmos w=1u l=0.13u $ 5 uA in triode
+xsp3 XP DP3 NS3 VSS sg13_lv_nmos w=1u l=0.13u $ 6.2 uA in triode
 xsn3 XN DN3 NS3 VSS sg13_lv_nmos w=1u l=0.13u $ as the XP switch
 cw_ns3 NS3 VSS 4f
 
@@ -122,7 +132,7 @@ xub2_2 NU2_2 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc2_2 NS2 NCL NU2_2 VSS sg13_lv_nmos w=0.5u l=0.5u
 xub2_3 NU2_3 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc2_3 NS2 NCL NU2_3 VSS sg13_lv_nmos w=0.5u l=0.5u
-xsp2 XP DP2 NS2 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 2.5 uA
+xsp2 XP DP2 NS2 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 3.2 uA
 xsn2 XN DN2 NS2 VSS sg13_lv_nmos w=0.5u l=0.13u $ as the XP switch
 cw_ns2 NS2 VSS 3f
 
@@ -131,14 +141,14 @@ xub1_0 NU1_0 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc1_0 NS1 NCL NU1_0 VSS sg13_lv_nmos w=0.5u l=0.5u
 xub1_1 NU1_1 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc1_1 NS1 NCL NU1_1 VSS sg13_lv_nmos w=0.5u l=0.5u
-xsp1 XP DP1 NS1 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 2.5 uA
+xsp1 XP DP1 NS1 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 3.2 uA
 xsn1 XN DN1 NS1 VSS sg13_lv_nmos w=0.5u l=0.13u $ as the XP switch
 cw_ns1 NS1 VSS 2f
 
 * bit 0, 1 unit
 xub0_0 NU0_0 NBL VSS VSS sg13_lv_nmos w=0.5u l=8u
 xuc0_0 NS0 NCL NU0_0 VSS sg13_lv_nmos w=0.5u l=0.5u
-xsp0 XP DP0 NS0 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 2.5 uA
+xsp0 XP DP0 NS0 VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, under 3.2 uA
 xsn0 XN DN0 NS0 VSS sg13_lv_nmos w=0.5u l=0.13u $ as the XP switch
 cw_ns0 NS0 VSS 2f
 

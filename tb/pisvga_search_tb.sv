@@ -12,9 +12,9 @@ module pisvga_search_tb #(
     parameter integer POINTS  = 257,
     parameter integer DRAWN   = 0,         // 0: evenly spaced offsets, 1: drawn from SEED
     parameter integer SEED    = 1,         // also the first noise seed, one more each point
-    parameter real    THRESHOLD = -2.27e-5, // V, comparator threshold at VOUT
-    parameter real    NOISE   = 1.446e-6,  // V/sqrt(Hz) at VOUT, test mode
-    parameter real    STEP_NS = 25.0       // model step, a sixth of the prefilter's time constant
+    parameter real    THRESHOLD = 1.443e-3, // V, comparator threshold at VOUT
+    parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
+    parameter real    STEP_NS = 25.0       // model step, a twentieth of the prefilter's time constant
 );
 
     localparam real PERIOD = 50.0;  // 20 MHz

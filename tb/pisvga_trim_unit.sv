@@ -10,8 +10,8 @@ module pisvga_trim_unit #(
     parameter real    WEIGHT4 = 32.0e-3,
     parameter real    STEP_NS = 5.0,      // the model solves its gain law at every step, so 0.5 ns is slow
     parameter integer SEED    = 1,
-    parameter real    THRESHOLD = -2.27e-5, // V, comparator threshold at VOUT
-    parameter real    NOISE   = 1.446e-6  // V/sqrt(Hz) at VOUT, test mode
+    parameter real    THRESHOLD = 1.443e-3, // V, comparator threshold at VOUT
+    parameter real    NOISE   = 1.28e-6  // V/sqrt(Hz) at VOUT, test mode
 ) (
     input  logic       clk,
     input  logic       rst_n,

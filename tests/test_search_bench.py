@@ -1,5 +1,6 @@
 import io
 import os
+import re
 import sys
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
@@ -93,6 +94,25 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(grid[0], -32e-3)
         self.assertAlmostEqual(grid[-1], 32e-3)
         self.assertLessEqual(grid[1] - grid[0], 0.25e-3 + 1e-12)
+
+
+class Defaults(unittest.TestCase):
+    def test_records_and_testbenches_use_the_models_defaults(self):
+        root = os.path.join(os.path.dirname(__file__), "..")
+
+        def default(path, name):
+            with open(os.path.join(root, path)) as handle:
+                match = re.search(r"parameter real\s+%s\s*=\s*([-0-9.eE+]+)" % name, handle.read())
+            self.assertIsNotNone(match, f"{name} in {path}")
+            return float(match.group(1))
+
+        threshold = default("model/pisvga_model.sv", "comparator_offset_v")
+        noise = default("model/pisvga_model.sv", "noise_density")
+        self.assertEqual(search_bench.THRESHOLD, threshold)
+        self.assertEqual(search_bench.NOISE, noise)
+        for path in ("tb/pisvga_search_tb.sv", "tb/pisvga_trim_unit.sv"):
+            self.assertEqual(default(path, "THRESHOLD"), threshold)
+            self.assertEqual(default(path, "NOISE"), noise)
 
 
 # RECORDS

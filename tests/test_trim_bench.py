@@ -1,6 +1,7 @@
 import math
 import os
 import random
+import re
 import sys
 import unittest
 
@@ -92,6 +93,23 @@ class ComparatorThreshold(unittest.TestCase):
             trim_bench.comparator_threshold([1e-3, 2e-3], [True, False])
 
 
+# BISECTION
+
+class Bracket(unittest.TestCase):
+    def test_centred_on_the_cancelled_offset(self):
+        low, high = trim_bench.bisection_bracket(12e-3, 200.0, 15e-3)
+        self.assertAlmostEqual((low + high) / 2, -30e-6)
+        self.assertAlmostEqual(high - low, 75e-6)
+        low, high = trim_bench.bisection_bracket(-12e-3, 200.0, 15e-3)
+        self.assertAlmostEqual((low + high) / 2, 30e-6)
+
+    def test_bad_inputs_fail(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.bisection_bracket(0.0, 0.0)
+        with self.assertRaises(MeasureError):
+            trim_bench.bisection_bracket(0.0, 200.0, -1e-3)
+
+
 # NOISE SIZING
 
 class InjectedNoise(unittest.TestCase):
@@ -115,7 +133,22 @@ class InjectedNoise(unittest.TestCase):
         measured = math.sqrt(power / (3 * blocks))
         self.assertAlmostEqual(measured / density, 1.0, delta=0.15)
 
+    def test_equivalent_density_gives_the_rms_behind_the_prefilter(self):
+        density = trim_bench.equivalent_density(0.9e-3, 310e3)
+        self.assertAlmostEqual(density * math.sqrt(math.pi / 2 * 310e3), 0.9e-3)
+        self.assertAlmostEqual(density, 1.29e-6, delta=0.01e-6)
+
+    def test_prefilter_corner_is_the_models(self):
+        with open(os.path.join(os.path.dirname(__file__), "..", "model", "pisvga_model.sv")) as handle:
+            match = re.search(r"parameter real prefilter_hz\s*=\s*([0-9.eE+-]+)", handle.read())
+        self.assertIsNotNone(match)
+        self.assertEqual(float(match.group(1)), trim_bench.PREFILTER_HZ)
+
     def test_bad_inputs_fail(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.equivalent_density(0.0, 310e3)
+        with self.assertRaises(MeasureError):
+            trim_bench.equivalent_density(1e-3, 0.0)
         with self.assertRaises(MeasureError):
             trim_bench.injected_sigma(0.0, 270.0, 1e-8)
         with self.assertRaises(MeasureError):

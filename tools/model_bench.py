@@ -263,7 +263,7 @@ cadc_n voutn 0 1p
 vfast fast 0 0
 xlpf o3p o3n xp xn fp fn fast vdd 0 ofc_lpf
 {bit_lines(MID_CODE)}
-xdac d4 d3 d2 d1 d0 xp xn nbi nci vdd 0 trim_dac
+xdac d4 d3 d2 d1 d0 xp xn voutn nbi nci vdd 0 trim_dac
 
 .control
 * GAIN CONTROL

@@ -18,8 +18,8 @@ LOWEST = -32e-3
 HIGHEST = 32e-3
 POINTS = 257           # 0.25 mV apart
 SEED = 1
-THRESHOLD = -2.27e-5   # the model's tt defaults, for records
-NOISE = 1.446e-6
+THRESHOLD = 1.443e-3   # the model's tt defaults, for records
+NOISE = 1.28e-6
 HISTOGRAM_BIN = 0.5e-3
 HISTOGRAM_EDGE = 5e-3
 TOP = "pisvga_search_tb"
@@ -214,10 +214,13 @@ def main(argv=None):
         vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
         points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
         _, weights = trim_bench.points_to_weights(points)
-        density = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0][0]
+        prefilter_sigma, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
+        density = trim_bench.equivalent_density(prefilter_sigma)
 
         # COMPARATOR THRESHOLD ON THE TRANSISTORS
-        trim_bench.run_deck(folder, "trim_threshold", trim_bench.threshold_deck(root, header, netlist, vdd, vctl))
+        bracket = trim_bench.bisection_bracket(points[MID_CODE], impedance)
+        trim_bench.run_deck(folder, "trim_threshold",
+                            trim_bench.threshold_deck(root, header, netlist, vdd, vctl, bracket))
         decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
         threshold = trim_bench.comparator_threshold([row[1] for row in decisions],
                                                     [row[2] > vdd / 2 for row in decisions])
@@ -238,6 +241,7 @@ def main(argv=None):
         "step_mv": sum(weights) / (CODES - 1) * 1e3,
         "mid_offset_mv": points[MID_CODE] * 1e3,
         "noise_density_nv": density * 1e9,
+        "prefilter_noise_mv": prefilter_sigma * 1e3,
         "threshold_mv": threshold * 1e3,
         "vctl_35db": vctl,
         "points": POINTS,

@@ -10,12 +10,14 @@ from measure import MeasureError, read_table  # noqa: E402
 BITS = 5
 MID_CODE = 16
 POINT_CODES = (16, 0, 1, 2, 4, 8)
-NOISE_FREQUENCY = 300e3     # inside the comparator prefilter's band
-BISECTION_CURRENT = 120e-6  # about +-60 mV at the outputs
-BISECTION_STEPS = 10        # 0.12 mV at the outputs
-NOISE_STEP = 50e-9          # hold time of the injected noise samples, 10x above the prefilter corner
+NOISE_FREQUENCY = 100e3     # output impedance for the injected noise, inside the prefilter's band
+PREFILTER_HZ = 310e3        # the comparator prefilter's corner, as the model's prefilter_hz
+BISECTION_SPAN = 15e-3      # threshold sought within +-15 mV of a zero differential
+BISECTION_STEPS = 8         # 0.12 mV at the outputs
+NOISE_STEP = 50e-9          # hold time of the injected noise samples, well above the prefilter corner
 RESET_END = 0.2e-6          # the logic leaves reset here
-SEARCH_END = 28.2e-6        # the search ends 24.7 us after reset; 2 us are averaged after 1.3 us more
+AVERAGE = 1e-6              # the searched code's output, averaged after 1.3 us more
+SEARCH_END = 27.2e-6        # the search ends 24.7 us after reset
 
 
 # OFFSET ARITHMETIC
@@ -62,6 +64,17 @@ def comparator_threshold(differential, decisions):
     if max(lows) >= min(highs):
         raise MeasureError("decisions overlap: an input decided low lies above one decided high")
     return 0.5 * (max(lows) + min(highs))
+
+
+def equivalent_density(sigma, corner=PREFILTER_HZ):
+    """White density at the output that gives sigma behind a one-pole prefilter at corner.
+
+    The output noise is not white in test mode (the offset loop shapes it), so the rms that
+    the comparator sees is integrated behind the prefilter and stated as this density.
+    """
+    if sigma <= 0 or corner <= 0:
+        raise MeasureError("equivalent density needs a positive rms and corner")
+    return sigma / math.sqrt(math.pi / 2 * corner)
 
 
 def injected_sigma(output_density, output_impedance, hold_time):
@@ -119,24 +132,38 @@ alter vfast dc = {vdd}
 echo "code out_v" > trim_points.txt
 {chr(10).join(measurements)}
 
-* OUTPUT NOISE AND IMPEDANCE AT MID CODE
+* NOISE BEHIND THE PREFILTER AND OUTPUT IMPEDANCE AT MID CODE
 {alter_code_lines(MID_CODE, vdd)}
-noise v(voutp, voutn) vin lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
-let density = onoise_spectrum
-set output_density = "$&density"
+noise v(xdut.xcmp.fip, xdut.xcmp.fin) vin dec 10 1k 1g
+setplot noise2
+let sigma = onoise_total
+set prefilter_sigma = "$&sigma"
 destroy all
 alter vin ac = 0
 alter iprobe ac = 1
 ac lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
 let impedance = mag(v(voutp))
-echo "density impedance" > trim_noise.txt
-echo "$output_density $&impedance" >> trim_noise.txt
+echo "sigma impedance" > trim_noise.txt
+echo "$prefilter_sigma $&impedance" >> trim_noise.txt
 .endc
 .end
 """
 
 
-def threshold_deck(root, header, netlist, vdd, vctl):
+def bisection_bracket(mid_output, impedance, span=BISECTION_SPAN):
+    """Drive currents that put the differential output at -span and +span.
+
+    Equal currents into VOUTP and out of VOUTN move the difference by twice the current times
+    each output's impedance, so the bracket is centred where the mid-code offset is cancelled.
+    """
+    if impedance <= 0 or span <= 0:
+        raise MeasureError("the bisection needs a positive impedance and span")
+    centre = -mid_output / (2 * impedance)
+    half = span / (2 * impedance)
+    return centre - half, centre + half
+
+
+def threshold_deck(root, header, netlist, vdd, vctl, bracket):
     return deck_head("pisvga comparator threshold by bisection", root, header, netlist) + f"""
 .param vctl={vctl}
 vin vin_d 0 dc 0
@@ -153,8 +180,8 @@ vclkc clkc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 .save v(voutp) v(voutn) v(cmpo)
 .control
-let low = -{BISECTION_CURRENT}
-let high = {BISECTION_CURRENT}
+let low = {bracket[0]:.6e}
+let high = {bracket[1]:.6e}
 let step = 0
 echo "current differential decision" > trim_threshold.txt
 while step < {BISECTION_STEPS}
@@ -233,8 +260,8 @@ inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 tran 25n {SEARCH_END:.4g}
 let differential = v(voutp) - v(voutn)
 meas tran done_at when v(done)={vdd / 2} rise=1
-meas tran search_out avg differential from={SEARCH_END - 2e-6:.4g} to={SEARCH_END:.4g}
-meas tran search_rms rms differential from={SEARCH_END - 2e-6:.4g} to={SEARCH_END:.4g}
+meas tran search_out avg differential from={SEARCH_END - AVERAGE:.4g} to={SEARCH_END:.4g}
+meas tran search_rms rms differential from={SEARCH_END - AVERAGE:.4g} to={SEARCH_END:.4g}
 meas tran d4_end find v(d4) at={SEARCH_END - 0.1e-6:.4g}
 meas tran d3_end find v(d3) at={SEARCH_END - 0.1e-6:.4g}
 meas tran d2_end find v(d2) at={SEARCH_END - 0.1e-6:.4g}
@@ -323,10 +350,12 @@ def main():
         vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
         points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
         zero, weights = points_to_weights(points)
-        density, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
+        prefilter_sigma, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
+        density = equivalent_density(prefilter_sigma)
 
         # COMPARATOR THRESHOLD
-        run_deck(folder, "trim_threshold", threshold_deck(root, header, netlist, vdd, vctl))
+        bracket = bisection_bracket(points[MID_CODE], impedance)
+        run_deck(folder, "trim_threshold", threshold_deck(root, header, netlist, vdd, vctl, bracket))
         decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
         threshold = comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
 
@@ -363,6 +392,7 @@ def main():
         "search_code": searched,
         "done_us": done_at * 1e6,
         "noise_density_nv": density * 1e9,
+        "prefilter_noise_mv": prefilter_sigma * 1e3,
         "noise_rms_mv": noise_rms * 1e3,
         "vctl_35db": vctl,
     }

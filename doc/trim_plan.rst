@@ -1,0 +1,148 @@
+Trim path plan
+==============
+
+The trim search runs in test mode at the 35 dB setting, with the input shorted to VCM and
+FAST on. For each bit from the MSB, the logic sets the trial code, waits SETTLE (48 cycles of
+20 MHz, 2.4 us) and clocks the comparator 16 times, once every 100 ns. The bit is kept when at
+least 9 of the 16 decisions say that VOUTP − VOUTN lies below the comparator's threshold. The
+search therefore ends on the highest code whose output lies below the threshold. The
+comparator reads the buffer's outputs (VOUT, common mode about 0.51 V at tt) through an RC
+prefilter.
+
+This revision changes the comparator's threshold, its prefilter and the DAC's unit current.
+
+Why the search misses
+---------------------
+
+The one-step row asks that, from every output offset within ±32 mV, the search ends within
+one step of the best code (model). With the threshold at zero the search truncates, so it ends on the best
+code or one below it even without noise. The output noise then moves some decisions that lie
+more than half a step from the threshold, and those searches end two codes from the best.
+
+.. list-table:: Search bench on the model at the last CI run (1 MHz prefilter, zero threshold)
+   :header-rows: 1
+
+   * - corner
+     - step (mV)
+     - noise at VOUT (uV/√Hz)
+     - reach below and above mid code (mV)
+     - worst distance (codes)
+   * - tt
+     - 2.18
+     - 1.45
+     - −32.7 / +34.9
+     - 2
+   * - ss_hot
+     - 2.35
+     - 1.89
+     - −35.2 / +37.7
+     - 2
+   * - ss_cold
+     - 2.24
+     - 1.77
+     - −33.6 / +35.9
+     - 2
+   * - ff_cold
+     - 1.99
+     - 1.02
+     - −29.8 / +31.8
+     - 2
+   * - ff_hot
+     - 2.04
+     - 1.07
+     - −30.6 / +32.8
+     - 2
+
+The noise density is from .noise at 300 kHz in test mode, and the model takes it as white
+below the prefilter's corner. At 1 MHz each decision sees about 2.4 mV rms at ss_hot, which is
+about one step, and 16 decisions 100 ns apart behind a 160 ns time constant are worth only
+about six independent ones. At ff_cold the DAC cannot cancel −32 mV (reach −29.8 mV), so the
+best code there leaves 1.1 steps.
+
+Changes
+-------
+
+Half-step threshold
+  The comparator's threshold moves to half a step above zero, so the search ends on the code
+  whose output lies nearest zero. A current I_H is pushed into a tap on the VOUTN arm of the
+  prefilter, R_H of rppd from VOUTN, and the comparator decides high when
+  VOUTP − VOUTN > I_H·R_H. The step at VOUT is 2·I_LSB·R_T·g, with g = 0.78 at tt (the
+  buffer's gain and the loop). With I_H = I_LSB/4, I_H·R_H = step/2 needs R_H = 4·g·R_T,
+  7.0 kohm for R_T = 2.24 kohm. I_H and I_LSB come from the same IREF mirror and R_H and R_T
+  are both rppd, so the ratio holds over process and temperature apart from g.
+
+  I_H comes from four PMOS in series on the DAC's turnaround gate PTURN, each the size of the
+  DAC's cascode-bias device, in one n-well at VDD. The narrow devices run about 14 % above a
+  quarter of a unit, so R_H is 6.2 kohm. The current leaves the DAC on a new port (HALF) and
+  enters the comparator on a new port of the same name. It flows through R_H into the follower
+  output, which has about 0.3 kohm, and moves VOUT by about 0.06 mV in both modes.
+
+Prefilter at 310 kHz
+  Each arm becomes 66 kohm of rppd (6.2 kohm to the tap and 60 kohm on, with the VOUTP arm
+  drawn the same). The floating capacitor grows from 1.95 to 3.9 pF as two 1.95 pF cap_cmim
+  halves turned opposite ways, so that each input carries one bottom plate, and
+  2·R·C = 510 ns. Each decision then sees about 1.3 mV rms at ss_hot, and the 16 decisions
+  span about three time constants, so the majority is close to the sign of the output averaged
+  over 1.6 us.
+
+  The settling after a trial code is SETTLE, 2.4 us, which is 4.7 time constants of the
+  prefilter. The loop settles faster: with FAST on at the 35 dB setting its gain is 77 and its
+  time constant 0.145 us. An 8-code change of the next trial leaves about 1 % of 23 mV when
+  voting starts, and it falls further during the 1.6 us of voting.
+
+DAC unit current 25 % up
+  I_LSB goes from 0.625 to 0.78 uA. The replica branch, the cascode-bias branch and the
+  sum-current return pair scale by 1.25, and the switches keep their sizes. The step becomes
+  about 2.5 mV at ff_cold, 2.7 mV at tt and 2.9 mV at ss_hot, and the reach at least −36 mV
+  below the mid code at every corner. The sum current goes from 19.4 to 24.2 uA, about 6 uW
+  more in the core. The steps depart from the 2 mV of the original plan, because at 0.625 uA
+  the reach at ff_cold is −29.8 mV and noise against step at ss_hot sets how often the search
+  misses.
+
+The logic, the loop, the gain cells and the drawn core are unchanged.
+
+Expected result
+---------------
+
+Before the netlists changed, we ran the search on the model (the logic in Icarus) from drawn
+offsets within ±32 mV with the ss_hot step and noise, where noise against step is worst, and
+with the threshold and prefilter set in the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold
+     - prefilter
+     - unit current
+     - searches two codes off
+   * - zero
+     - 1 MHz
+     - 0.625 uA
+     - 25 of 1,000 (tt weights and noise)
+   * - half step
+     - 1 MHz
+     - 0.625 uA
+     - 18 of 4,000
+   * - half step
+     - 1 MHz
+     - 0.78 uA
+     - 5 of 4,000
+   * - half step
+     - 300 kHz
+     - 0.625 uA
+     - 3 of 6,000
+   * - half step
+     - 300 kHz
+     - 0.78 uA
+     - 0 of 6,000
+
+None of 6,000 is consistent with a rate near 1e-4. The records after the change are in the
+trim search records.
+
+The residual after trim is at most 1.5 steps (4.4 mV at ss_hot), because noise can still move
+the search one code from the nearest, plus the comparator's own offset (1.2 mV rms over the
+seeds at tt), against the 15 mV of the residual rows. The search takes as long as before.
+
+The comparator's offset is not in the threshold budget. A die whose offset exceeds one step
+ends two codes from the best for some offsets, so the one-step row holds on the model at each
+corner's nominal threshold, and the seeds are judged by the residual rows.

@@ -31,10 +31,10 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 | gain_ctrl | `netlist/gain_ctrl.spice` | VCTL to the quad gates, with the minimum gain set by a replica quad |
 | ofc_pair | `netlist/ofc_pair.spice` | offset-cancellation pair summing into x1's outputs |
 | ofc_lpf | `netlist/ofc_lpf.spice` | rppd R_T and rhigh R_LP an arm, one floating cap_cmim, FAST bypass |
-| trim_dac | `netlist/trim_dac.spice` | 5-bit binary-weighted NMOS current DAC from IREF, steering into XP or XN |
+| trim_dac | `netlist/trim_dac.spice` | 5-bit binary-weighted NMOS current DAC from IREF, steering into XP or XN, and the comparator's half-step current |
 | bias | `netlist/bias.spice` | constant-gm core with start-up, IREF cascode mirror, VCM replica |
 | buffer | `netlist/buffer.spice` | NMOS source followers into the ADC |
-| comparator | `netlist/comparator.spice` | rppd/cmim prefilter, PMOS-input StrongARM, SR latch |
+| comparator | `netlist/comparator.spice` | 310 kHz rppd/cmim prefilter with its threshold half a step above zero, PMOS-input StrongARM, SR latch |
 | input_short | `netlist/input_short.spice` | series switches from the pins, shunt switches to VCM in test mode |
 | pisvga | `netlist/pisvga.spice` | the macro |
 | pisvga_trim | `rtl/pisvga_trim.sv` | the trim search and fuse decode |
@@ -173,9 +173,11 @@ The trim logic `pisvga_trim` runs from a 20 MHz clock. Out of reset it holds FAS
 (92) cycles. In normal mode the DAC takes `fuse XOR 10000`, so blank fuses give the mid
 code 16. With `test` high it raises SHORT and FAST, waits START cycles and decides one bit
 per step from the MSB, each after SETTLE (48) cycles, by 16 comparator decisions. A bit is
-kept on 9 or more decisions that the output lies below zero, so a tie clears it. When the
-search is done it raises `done`, holds the code on the DAC, and drives `code` with the
-value to fuse (`dac XOR 10000`), so that normal mode returns exactly the searched code.
+kept on 9 or more decisions that the output lies below the comparator's threshold, so a tie
+clears it. The threshold sits half a step above zero, so the search ends on the code nearest
+zero (Trim path plan). When the search is done it raises `done`, holds the code on the DAC,
+and drives `code` with the value to fuse (`dac XOR 10000`), so that normal mode returns
+exactly the searched code.
 
 ## Layout of the repository
 
