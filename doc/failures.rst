@@ -462,6 +462,16 @@ comparator threshold now makes ten decisions instead of twelve (0.12 mV resoluti
 bench's steps went from 20 ps to 50 ps, which read −47.9 dBc at tt against −48.1 dBc, in half
 the time.
 
+The clean-clone CI run of commit 6a1f818 still took 1817 s. With the trim path revision we
+tried more variants of the search deck on seed 1 at tt (whole search, each alone on one core
+with one other run beside it): a triangular logic clock (25 ns edges, half the breakpoints)
+took 206 s against 239 s with the same code, but was not taken, because the logic then sees a
+clock with no flat top. Looser vntol (1e-5) and abstol (1e-10) took 237 s, and trtol of 30
+took 240 s, so neither the tolerances nor the truncation error limit the steps. Taken: the
+searched code's output is averaged over 1 us instead of 2 us (the run ends at 27.2 us), and
+the threshold bisection starts from a bracket of ±15 mV around the cancelled mid-code offset,
+so it makes 8 decisions at the same 0.12 mV resolution.
+
 Model gain law at the fast corners
 ----------------------------------
 
