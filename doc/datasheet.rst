@@ -20,7 +20,9 @@ The offset loop senses x3's outputs through an rppd and rhigh lowpass with one f
 cap_cmim (32 pF) and feeds a degenerated pair back into x1's outputs. Its high-pass corner
 sits below 1.4 MHz at maximum gain. FAST bypasses nine tenths of the rhigh arms so that the
 loop settles within a trim step. The trim DAC's units sink from XP or XN, in series with one
-arm, and move the output zero in steps near 2.3 mV over ±35 mV.
+arm, and move the output zero in steps of 2.4 to 2.9 mV over the corners, with a reach of
+±36 mV or more. The comparator reads VOUT through a 310 kHz prefilter, and a quarter-unit
+current from the DAC sets its threshold half a step above zero.
 
 ::
 
@@ -82,7 +84,7 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 727662d (23 December 2026). gain_cell
+The figures come from the clean-clone CI run of commit d24bc04 (24 December 2026). gain_cell
 and ofc_pair are simulated from their extracted layouts, every other block from its
 schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
@@ -106,7 +108,7 @@ seeds at tt, where the row says so.
    * - gain at 40 MHz, VCTL = VDD (dB)
      - −27.4
      - −19.2
-     - −14.5
+     - −14.6
      - ≤ −5
      - seeds up to −6.3
    * - continuous gain range (dB)
@@ -118,30 +120,30 @@ seeds at tt, where the row says so.
    * - gain lost with a 30 mV input offset, 35 dB (dB)
      - 0.18
      - 0.19
-     - 2.80
+     - 2.82
      - ≤ 1
      - missed at ff_hot
    * - offset before trim, 35 dB (mV)
-     - 0.4
-     - 12.3 (seed 1)
-     - 23.8
+     - 0.6
+     - 12.5 (seed 1)
+     - 23.6
      - ≤ 32 (reported)
      - 30 seeds
    * - offset after the search, 35 dB (mV)
-     - 0.12
-     - 2.1 (seed 1)
-     - 3.9
+     - 0.11
+     - 0.35 (seed 1)
+     - 3.0
      - ≤ 15
      - 30 seeds
    * - offset with the 27 °C code at −40 / 85 °C (mV)
      -
      -
-     - 5.3 / 4.9
+     - 3.9 / 3.1
      - ≤ 15
      - 30 seeds
    * - high-pass corner at VCTL = 0 (MHz)
      - 0.41
-     - 0.84
+     - 0.85
      - 1.40
      - ≤ 2
      -
@@ -165,14 +167,14 @@ seeds at tt, where the row says so.
      -
    * - offset loop peaking (dB)
      - 0.64
-     - 1.02
+     - 1.01
      - 1.48
      - ≤ 1
      - missed at tt, ff_cold, ff_hot
    * - CMFB phase margin, worst cell (deg)
-     - 55.1
-     - 62.6
-     - 78.3
+     - 55.3
+     - 62.8
+     - 78.6
      - ≥ 60
      - missed at ff_cold
    * - settling after a 10 us supply ramp (us)
@@ -182,17 +184,17 @@ seeds at tt, where the row says so.
      - ≤ 300
      -
    * - HD3 at 400 mVpp, 35 dB (dBc)
-     - −47.5
-     - −47.5
+     - −46.5
+     - −46.5
      - −23.0
      - ≤ −40 (stretch)
      - missed at ff_cold, ff_hot
    * - model against transistors, gain at 40 MHz (dB)
-     - 0.44
-     - 0.65
-     - 2.11
+     - 0.43
+     - 0.67
+     - 2.14
      - ≤ 1.5
-     - model, missed at ff_hot
+     - model, missed at ff_cold, ff_hot
    * - VCM (V)
      - 0.80
      - 0.84
@@ -251,9 +253,11 @@ design-rule violation, and with 0.28 ns of worst (hold) slack at the slow librar
 0.12 ns at the fast one, with a 5 % derate. The kit's density rules are not applied to the
 block, because the chip's fill meets them. These figures come from the same CI run.
 
-On the model, the search ends on the best code or the one below it for most offsets, but
-noise moves about 3 % of offsets a second code down (Trim search records), so the search
-row is missed by one step. The transistor-level search on the 30 seeds leaves at most 3.9 mV.
+On the model, with each corner's DAC weights, threshold and noise from the transistors, the
+search ends within one code of the best from every offset within ±32 mV at all five corners.
+In 28,000 drawn offsets at tt, ss_hot and ff_cold, about four in five ended on the best code
+and none two codes off (Trim search records). The transistor-level search on the 30 seeds
+leaves at most 3.0 mV.
 
 Model
 -----
@@ -261,8 +265,8 @@ Model
 ``model/pisvga_model.sv`` is a real-number model for the chip's simulations, with the macro's
 pins as ports and real values for the analog ones. Its gain law is fitted at each corner to
 block simulations of the cells and gain_ctrl, and agrees with the extracted macro within
-0.44 to 0.65 dB at tt, ss_cold, ss_hot and ff_cold, but only within 2.11 dB at ff_hot near the
-minimum gain (13 VCTL points; the model's notes hold the 121-point records). The fitted
+0.43 to 0.67 dB at tt, ss_cold and ss_hot, but only within 1.67 dB at ff_cold and 2.14 dB at
+ff_hot near the minimum gain (13 VCTL points; the model's notes hold the 121-point records). The fitted
 parameters reproduce the gain, not the internal VQS − VQC.
 
 Integration notes

@@ -433,8 +433,9 @@ add no block and change no level plan.
      - Covered by
    * - M1
      - The model's gain law, fitted to the three cells' gains, runs to nonphysical values at
-       ff_hot (a quad slope of 1,700 V) and misses the macro by 2.11 dB at VCTL = 1.1 V.
-     - blocks model_agreement at ff_hot
+       ff_hot (a quad slope of 1,700 V) and misses the macro by 2.11 dB at VCTL = 1.1 V. After
+       the trim path revision it also misses at ff_cold (1.67 dB at VCTL = 1.32 V).
+     - blocks model_agreement at ff_hot and ff_cold
      - None yet. Three fits are recorded in the design failure log; the row is pending.
      - model bench at five corners
    * - M2

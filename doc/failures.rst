@@ -499,6 +499,14 @@ balanced. And the fitted law runs off to a nonphysical corner there (a quad slop
 and a split ratio of 1.6 million), so it follows the cells only within 1.3 dB. The model
 keeps the three-start least-squares fit, and model_agreement stays pending at ff_hot.
 
+After the trim path revision, whose larger DAC current also flows in the block deck's x3 load,
+the clean-clone CI run of commit d24bc04 read 1.67 dB at ff_cold (0.54 dB before) and 2.14 dB
+at ff_hot, with 0.43 to 0.67 dB at the other corners. At ff_cold the worst point is the
+minimum gain (VCTL = 1.32 V, −15.6 dB in the model against −17.3 dB), and the fit ran off to a
+quad slope of 0.014 V and a split ratio of 4e29, far from physical values. We did not rerun
+the old netlists to separate the fit's move from the circuit's. It stays pending at both fast
+corners.
+
 Trim search two codes from the best
 -----------------------------------
 

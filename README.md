@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 727662d (`.ci/run`, 23 December
+The figures below come from the clean-clone CI run of commit d24bc04 (`.ci/run`, 24 December
 2026), with gain_cell and ofc_pair extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because seven blocks are still schematic. Corners are tt (1.2 V,
@@ -51,22 +51,22 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
 | gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met |
-| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.5 (ss_cold) | met |
+| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.6 (ss_cold) | met |
 | gain_range (dB) | ≥ 60 | 79.9 | 72.4 (ss_cold) to 89.0 | met |
-| offset_tolerance (dB) | ≤ 1 | 0.19 | 0.18 to 0.37, but 2.80 at ff_hot | missed at ff_hot, pending |
-| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.13 to 4.48 | | met |
-| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.12 to 3.90 | | met |
-| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.39 to 23.8 | | met |
-| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 5.31 and 4.93 | | met |
-| hp_corner (MHz) | ≤ 2 | 0.84 | 0.41 to 1.40 (ff_cold) | met |
+| offset_tolerance (dB) | ≤ 1 | 0.19 | 0.18 to 0.37, but 2.82 at ff_hot | missed at ff_hot, pending |
+| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.07 to 3.15 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.11 to 2.99 | | met |
+| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.57 to 23.6 | | met |
+| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 3.92 and 3.14 | | met |
+| hp_corner (MHz) | ≤ 2 | 0.85 | 0.41 to 1.40 (ff_cold) | met |
 | noise (nV/√Hz) | ≤ 15 | 8.1 | 6.9 to 9.2 (ss_hot) | met |
 | power (mW) | ≤ 3.6 | 2.15 | tt only | met |
 | loop_phase_margin (deg) | ≥ 60 | 82.1 | 78.2 (ff_cold) to 85.2 | met |
-| loop_peaking (dB) | ≤ 1 | 1.02 | 0.64 to 1.48 (ff_cold) | missed at tt, ff_cold and ff_hot, pending |
-| loop_gain_dc (own row) | ≥ 100 | 561 | 388 (ss_hot) to 726 | met |
-| cmfb_phase_margin (deg) | ≥ 60 | 62.6 | 55.1 (ff_cold) to 78.3 | missed at ff_cold, pending |
+| loop_peaking (dB) | ≤ 1 | 1.01 | 0.64 to 1.48 (ff_cold) | missed at tt, ff_cold and ff_hot, pending |
+| loop_gain_dc (own row) | ≥ 100 | 560 | 386 (ss_hot) to 725 | met |
+| cmfb_phase_margin (deg) | ≥ 60 | 62.8 | 55.3 (ff_cold) to 78.6 | missed at ff_cold, pending |
 | startup (us) | ≤ 300 | 16.6 | 16.6 at every corner | met |
-| main_gain (dB) | ≥ 55 | 60.5 | 57.0 (ss_hot) to 63.1 | met |
+| main_gain (dB) | ≥ 55 | 60.4 | 56.9 (ss_hot) to 63.0 | met |
 | stack_margin (mV, own row) | ≥ 50 | 78 | −14 (ff_hot) to 79 | missed at ss_hot and ff_hot, pending |
 | cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 (ss_hot) | missed, pending |
 | bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.57 | 0.40 to 0.84 | met |
@@ -74,22 +74,22 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.9 to 61.4 | | met |
 | gain_min_seeds (dB, own row) | ≤ −5 | −59.6 to −6.3 | | met |
 | gain_range_seeds (dB, own row) | ≥ 60 | 67.2 to 120.3 | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −47.5 | −43.5 to −23.1 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.65 | 0.44 to 2.11 (ff_hot) | missed at ff_hot, pending |
-| search_model (steps, model and RTL) | ≤ 1 | 2 | 2 at every corner | missed, pending |
+| hd3 (dBc, stretch) | ≤ −40 | −46.5 | −43.2 to −23.0 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.67 | 0.43 to 2.14 (ff_hot) | missed at ff_cold and ff_hot, pending |
+| search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
 | logic_bench, failures (tt) | 0 | 0 | | met |
 | logic_reset, unknown outputs (tt) | 0 | 0 | | met |
 | flow_violations (tt) | 0 | 0 | | met |
 | flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.278, 0.117 | | met |
 
-Three of the four planted faults are caught: the swapped feedback gates (loop_gain_dc), the
-layout's misplaced pair drain (LVS of gain_cell) and the majority threshold off by one
-(logic_bench). The trim DAC's MSB at half width moves the search row from 2 to 9 steps, but
-that row already misses without it, so signoff's faults check lists it as open.
+The four planted faults are caught: the swapped feedback gates (loop_gain_dc), the layout's
+misplaced pair drain (LVS of gain_cell), the majority threshold off by one (logic_bench) and
+the trim DAC's MSB at half width (search_model).
 
 The crossing runs (outside CI) are recorded in `doc/crossings.rst`, the level plan in
-`doc/level_plan.rst`, and every miss with its cause and attempts in `doc/failures.rst`. What is
-not met or not built yet is listed in `signoff/pending`, which `make check` prints.
+`doc/level_plan.rst`, the trim path in `doc/trim_plan.rst`, and every miss with its cause and
+attempts in `doc/failures.rst`. What is not met or not built yet is listed in
+`signoff/pending`, which `make check` prints.
 
 ## Layout
 
@@ -122,7 +122,7 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
 all five corners. The benches take bias and the quad gate voltages from the schematics of
 bias and gain_ctrl, which are not drawn. The table below comes from the clean-clone CI run of
-commit 7d9e68e, with the rows simulated on the extracted cells.
+commit d24bc04, with the rows simulated on the extracted cells.
 
 | cell | size (um) | DRC | LVS | row | tt | worst corner |
 |---|---|---|---|---|---|---|
@@ -147,11 +147,10 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-`.ci/run` took 28 minutes 55 seconds (1735 s) on a clean clone of commit 7d9e68e with an empty
-HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running (1767 s on
-727662d, whose figures are above). The run on 6a1f818, which changed no bench's output, took
-1817 s, over the 30-minute aim, so the margin is gone. The 30 trim seeds take about half of it, at about 5
-minutes a seed. The datasheet is `doc/datasheet.rst`.
+`.ci/run` took 1796 s (29 minutes 56 seconds) on a clean clone of commit d24bc04 with an
+empty HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running. That is
+just under the 30-minute aim, so there is no margin. The 30 trim seeds take about half of it,
+at about 5 minutes a seed.
 
 ## Pins
 
