@@ -214,16 +214,11 @@ def main(argv=None):
         vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
         points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
         _, weights = trim_bench.points_to_weights(points)
-        prefilter_sigma, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
-        density = trim_bench.equivalent_density(prefilter_sigma)
+        density, prefilter_sigma, impedance = trim_bench.read_noise(folder)
 
         # COMPARATOR THRESHOLD ON THE TRANSISTORS
-        bracket = trim_bench.bisection_bracket(points[MID_CODE], impedance)
-        trim_bench.run_deck(folder, "trim_threshold",
-                            trim_bench.threshold_deck(root, header, netlist, vdd, vctl, bracket))
-        decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
-        threshold = trim_bench.comparator_threshold([row[1] for row in decisions],
-                                                    [row[2] > vdd / 2 for row in decisions])
+        threshold = trim_bench.measure_threshold(folder, root, header, netlist, vdd, vctl, points[MID_CODE],
+                                                 impedance)
 
         # SEARCHES ON THE MODEL
         grid, codes = read_points(simulate(root, folder, weights, threshold, density), POINTS)

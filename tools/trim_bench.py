@@ -320,6 +320,21 @@ def run_deck(folder, name, text):
         raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or 'exit ' + str(result.returncode)}")
 
 
+def read_noise(folder):
+    """Equivalent output density, rms behind the prefilter and output impedance from the
+    operating-point deck's noise table."""
+    prefilter_sigma, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
+    return equivalent_density(prefilter_sigma), prefilter_sigma, impedance
+
+
+def measure_threshold(folder, root, header, netlist, vdd, vctl, mid_output, impedance):
+    """Comparator threshold at the outputs, by bisection on the transistors."""
+    bracket = bisection_bracket(mid_output, impedance)
+    run_deck(folder, "trim_threshold", threshold_deck(root, header, netlist, vdd, vctl, bracket))
+    decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
+    return comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
+
+
 def decode_bits(levels, vdd):
     if any(not (-0.1 * vdd < level < 1.1 * vdd) for level in levels):
         raise MeasureError("DAC pins are not at logic levels after the search")
@@ -350,14 +365,10 @@ def main():
         vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
         points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
         zero, weights = points_to_weights(points)
-        prefilter_sigma, impedance = read_table(os.path.join(folder, "trim_noise.txt"), 2)[0]
-        density = equivalent_density(prefilter_sigma)
+        density, prefilter_sigma, impedance = read_noise(folder)
 
         # COMPARATOR THRESHOLD
-        bracket = bisection_bracket(points[MID_CODE], impedance)
-        run_deck(folder, "trim_threshold", threshold_deck(root, header, netlist, vdd, vctl, bracket))
-        decisions = read_table(os.path.join(folder, "trim_threshold.txt"), 3)
-        threshold = comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
+        threshold = measure_threshold(folder, root, header, netlist, vdd, vctl, points[MID_CODE], impedance)
 
         # IDEAL SEARCH
         ideal = ideal_search(zero, weights, threshold)
