@@ -54,9 +54,11 @@ Results
 
 The gain law (``gain_law``, the gain bench without its stack figures, whose saturation
 voltages are tabled for the five corners only) and the offset loop (``loop``) were run at all
-seven crossings, once, with ``signoff sim crossings/crossings.toml gain_law loop --samples 0`` on
-commit 3860859. gain_cell and ofc_pair are the extracted layouts, every other block is
-schematic. Newton's method converged in every run.
+seven crossings with ``make crossings`` on 24 December 2026, on commit 3731ea2 (after the trim
+path revision). signoff exits non-zero on the crossings' misses, so make stopped before the
+trim part, which was run on its own (below). gain_cell and ofc_pair are the extracted layouts, every other block is
+schematic. Newton's method converged in every run. The earlier run on commit 3860859 gave
+the same figures within 2 in the loop gain, 0.1 in the margin and 0.01 dB in the peaking.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +80,8 @@ schematic. Newton's method converged in every run.
      - 0.891
      - 0.408
      - 0.500
-     - 734
-     - 81.5
+     - 732
+     - 81.6
      - 1.07 (miss)
    * - ff_hot_lv
      - 59.2
@@ -88,9 +90,9 @@ schematic. Newton's method converged in every run.
      - 0.777
      - 0.355
      - 0.488
-     - 402
+     - 401
      - 82.7
-     - 0.95
+     - 0.94
    * - ss_hot_bcs
      - 57.7
      - −18.9
@@ -98,18 +100,18 @@ schematic. Newton's method converged in every run.
      - 0.834
      - 0.311
      - 0.454
-     - 368
+     - 367
      - 83.2
-     - 0.89
+     - 0.88
    * - ss_cold_bcs
      - 57.9
-     - −15.2
+     - −15.1
      - 73.0
      - 0.827
      - 0.270
      - 0.427
-     - 397
-     - 83.7
+     - 395
+     - 83.8
      - 0.82
    * - ff_hot_wcs
      - 59.8
@@ -118,8 +120,8 @@ schematic. Newton's method converged in every run.
      - 0.849
      - 0.466
      - 0.584
-     - 451
-     - 84.4
+     - 450
+     - 84.5
      - 0.73
    * - ff_cold_wcs
      - 63.3
@@ -128,9 +130,9 @@ schematic. Newton's method converged in every run.
      - 0.815
      - 0.467
      - 0.515
-     - 832
-     - 80.4
-     - 1.20 (miss)
+     - 830
+     - 80.5
+     - 1.19 (miss)
    * - ff_hot_lv_wcs
      - 58.5
      - −24.4
@@ -138,7 +140,7 @@ schematic. Newton's method converged in every run.
      - 0.791
      - 0.326
      - 0.512
-     - 415
+     - 414
      - 84.9
      - 0.67
 
@@ -147,10 +149,11 @@ review's expected triode loads there (design review S1) did not occur on this de
 loop's peaking misses at the two cold crossings with a high loop gain, as at the ff corners.
 
 The high-pass corner, the common-mode loops, the input noise, the bias start-up and the
-buffer levels were run at the seven crossings on 23 December 2026 with ``signoff sim
-crossings/crossings.toml hp cmfb noise startup buffer --samples 0`` on the design of commit
-f19af44 (the same netlists as 3860859). gain_cell and ofc_pair are the extracted layouts,
-every other block is schematic. signoff printed no note of a transient operating point.
+buffer levels come from the same ``make crossings`` run on commit 3731ea2. gain_cell and
+ofc_pair are the extracted layouts, every other block is schematic. signoff printed no note of
+a transient operating point. Against the run on f19af44, before the trim path revision, the
+CMFB margins rose by up to 0.4 degrees and the buffer poles fell by up to 7 MHz. We did not
+trace the cause of either shift.
 
 .. list-table::
    :header-rows: 1
@@ -168,25 +171,25 @@ every other block is schematic. signoff printed no note of a transient operating
    * - ss_cold_hv
      - 0.70
      - 7.35
-     - 56.9 (x3, miss)
+     - 57.1 (x3, miss)
      - 0.79
-     - 978
+     - 979
      - −6
      - 0.500
      - 0.254
-     - 652
+     - 647
    * - ff_hot_lv
-     - 1.01
+     - 1.02
      - 8.59
-     - 77.8 (x3)
-     - 0.39
+     - 78.2 (x3)
+     - 0.40
      - 984
      - −66
      - 0.488
      - 0.243
-     - 491
+     - 486
    * - ss_hot_bcs
-     - 0.92
+     - 0.93
      - 8.87
      - 82.0 (x2)
      - 0.44
@@ -194,47 +197,47 @@ every other block is schematic. signoff printed no note of a transient operating
      - −78
      - 0.454
      - 0.209
-     - 438
+     - 434
    * - ss_cold_bcs
      - 0.75
      - 7.47
-     - 65.7 (x3)
+     - 66.1 (x3)
      - 0.57
      - 979
      - −23
      - 0.427
      - 0.181
-     - 582
+     - 577
    * - ff_hot_wcs
      - 0.56
      - 8.56
-     - 62.8 (x3)
-     - 0.59
+     - 63.0 (x3)
+     - 0.60
      - 981
      - −33
      - 0.584
      - 0.338
-     - 532
+     - 527
    * - ff_cold_wcs
      - 0.79
      - 7.21
-     - 53.9 (x3, miss)
+     - 54.1 (x3, miss)
      - 0.70
-     - 980
+     - 979
      - +1
      - 0.515
-     - 0.270
-     - 725
+     - 0.269
+     - 718
    * - ff_hot_lv_wcs
      - 0.51
      - 8.93
-     - 71.3 (x3)
+     - 71.7 (x3)
      - 0.59
      - 984
      - −53
      - 0.512
      - 0.266
-     - 495
+     - 490
 
 The high-pass corner (at most 2 MHz), the noise (at most 15 nV/√Hz) and both start-up rows
 hold at every crossing. The follower stays at least 0.43 V and its sinks keep at least 0.18 V
@@ -303,7 +306,9 @@ half of code 31 less code 0.
      - 1.29
      - 0.59 / 2.30
 
-Every trim row holds at both corners. The comparator's threshold is the half step (1.4 mV)
+Every trim row holds at both corners on these figures. In that run signoff printed trim_search
+as not measured, because values so far below 15 mV looked to it like a unit slip; the trim
+bench now declares search_mv as printed in mV, and CI judges it. The comparator's threshold is the half step (1.4 mV)
 plus seed 1's comparator offset of about +0.7 to +1.1 mV, and at 0.75 to 0.9 step it ends
 seed 1's search one code above the best, as the computed search does. The offset after the
 search is averaged over 1 us in test mode with the injected noise in it (about 0.9 mV rms in

@@ -106,7 +106,9 @@ Expected result
 
 Before the netlists changed, we ran the search on the model (the logic in Icarus) from drawn
 offsets within ±32 mV with the ss_hot step and noise, where noise against step is worst, and
-with the threshold and prefilter set in the model:
+with the threshold and prefilter set in the model (24 December 2026, a scratch copy of the
+search testbench with those as parameters; the step and noise are the search bench's figures
+at ss_hot before the revision):
 
 .. list-table::
    :header-rows: 1

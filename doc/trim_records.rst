@@ -32,9 +32,9 @@ code, and the best code's residual, both in nominal 2 mV steps.
 Results
 -------
 
-We ran ``make trim-records`` with ``TRIM_RECORDS=4000``, offsets drawn uniformly within
-±32 mV, and the corner's figures in ``TRIM_WEIGHTS``, ``TRIM_THRESHOLD`` and ``TRIM_NOISE``, on
-the revised model:
+We ran ``make trim-records`` on 24 December 2026 with ``TRIM_RECORDS=4000``, offsets drawn
+uniformly within ±32 mV, and the corner's figures in ``TRIM_WEIGHTS``, ``TRIM_THRESHOLD`` and
+``TRIM_NOISE``, on the revised model:
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,11 @@ Search bench at the corners
 The ``search`` bench takes the weights, the comparator's threshold and the noise from the
 transistors at each corner (test mode, 35 dB gain) and searches from every offset within
 ±32 mV in 0.25 mV steps. We ran it with ``signoff sim signoff/pisvga.toml search --corner
-CORNER`` on the revised netlists.
+CORNER`` on the revised netlists (24 December 2026, gain_cell and ofc_pair extracted from
+their layouts, every other block schematic). The clean-clone CI run of commit d24bc04 gave the
+same figures, with thresholds of 1.35 mV at every corner but ss_hot (1.46 mV), within about
+one bisection step (0.12 mV) of the values below, because its bisection starts from a
+different bracket.
 
 .. list-table::
    :header-rows: 1
