@@ -147,10 +147,11 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-`.ci/run` took 1796 s (29 minutes 56 seconds) on a clean clone of commit d24bc04 with an
-empty HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running. That is
-just under the 30-minute aim, so there is no margin. The 30 trim seeds take about half of it,
-at about 5 minutes a seed.
+`.ci/run` took 1796 s on a clean clone of commit d24bc04 and 1892 s on commit 444a232, each
+with an empty HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running. The
+two runs gave the same figures. The second is 92 s over the 30-minute aim, so CI time is at
+its limit and needs a real cut. The 30 trim seeds take about half of it, at about 5 minutes a
+seed.
 
 ## Pins
 
