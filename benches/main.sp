@@ -15,9 +15,19 @@ vfuse fuse_a 0 0
 * TONE
 vin vin_d 0 dc 0 sin(0 0.1m 40meg 45u)
 
-.save v(voutp) v(voutn) v(vin_d) v(vinp) v(vinn) v(fast)
+* CLOCK ONLY WHILE THE LOGIC NEEDS IT
+* The logic sits in reset until 12 us and, with TEST low, does nothing once FAST has fallen,
+* but each clock edge is a breakpoint, and those kept the steps near 2 ns over the whole run.
+* The clock runs from 11.5 us for 120 cycles (to 17.5 us, about 18 cycles after FAST falls),
+* on the same edges as a free-running clock.
+.csparam clock_high = {vdd}
+
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(fast)
 .control
-tran 5n 47u
+alter @vclk[pulse] = [ 0 $&clock_high 11.5u 5n 5n 20n 50n 120 ]
+* Steps of at most 50 ns once the clock stops. The tone's steps stay set by the truncation
+* error (about 1 ns).
+tran 5n 46u 0 50n
 
 * LOGIC ALIVE
 * FAST falls START cycles after reset only if the RTL loaded and runs. A failed measure here
@@ -32,6 +42,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata main_wave.txt common differential source
 echo "frequency final_start tone_start tone_stop common_tolerance differential_tolerance" > main_window.txt
-echo "40e6 35e-6 45e-6 47e-6 5e-3 2e-3" >> main_window.txt
+* The gain is read over the tone's second half, 45.5 to 46 us (20 cycles).
+echo "40e6 35e-6 45e-6 46e-6 5e-3 2e-3" >> main_window.txt
 .endc
 .end
