@@ -10,9 +10,12 @@ vin vin_d 0 dc 0 ac 1 sin(0 0 40meg)
 
 .control
 * TONE FOR 400 MVPP DIFFERENTIAL
-* The small-signal gain sets the first amplitude. The chain compresses near 400 mVpp, so
-* each rerun scales the amplitude by the swing it reached, at most four times in all, and a
-* swing within 2 mV of 400 mVpp ends the search.
+* The small-signal gain sets the first amplitude. The chain compresses near 400 mVpp, so the
+* amplitude is searched on short passes: 100 ns with steps of 0.1 ns, the swing read over
+* 75 to 100 ns. At tt such a pass read within 0.01 mV the swing that a 300 ns pass with 50 ps
+* steps read at the same amplitude, in a fifth of its time. Each rerun scales the amplitude by
+* the swing it reached, with the swing's slope against the amplitude from the last two passes,
+* at most six times, and a swing within 1 mV of 400 mVpp ends the search.
 op
 ac lin 1 40meg 40meg
 let gain = real(mag((v(voutp) - v(voutn)) / (v(vin_d))))
@@ -20,14 +23,57 @@ let amplitude = 0.2 / gain
 set tone = "$&amplitude"
 destroy all
 let pass = 0
-while pass < 4
+let slope = 1
+let last_amplitude = 0
+let last_swing = 0
+while pass < 6
+  alter @vin[sin] = [ 0 $tone 40e6 ]
+  tran 0.1n 100n 0 0.1n
+  let vout_diff = v(voutp) - v(voutn)
+  * The swing over 75 to 100 ns, without a printed measure: points before 75 ns are moved
+  * 10 V out of the way.
+  let early = time lt 75e-9
+  let short_vpp = vecmax(vout_diff - 10 * early) - vecmin(vout_diff + 10 * early)
+  set swing_now = "$&short_vpp"
+  echo "short pass at $tone V: $swing_now Vpp"
+  destroy all
+  let swing = $swing_now
+  let amplitude = $tone
+  if abs(swing - 0.4) lt 1e-3
+    break
+  end
+  * The slope of ln(swing) against ln(amplitude), 1 until two passes are known, held
+  * between 0.3 and 1.2.
+  if pass > 0
+    let slope = ln(swing / last_swing) / ln(amplitude / last_amplitude)
+    if slope gt 1.2
+      let slope = 1.2
+    end
+    if slope lt 0.3
+      let slope = 0.3
+    end
+  end
+  let last_amplitude = amplitude
+  let last_swing = swing
+  let amplitude = amplitude * exp(ln(0.4 / swing) / slope)
+  set tone = "$&amplitude"
+  let pass = pass + 1
+end
+
+* The full pass at the amplitude found, 150 ns long, read over its last 100 ns. In 300 ns
+* passes at the five corners, the swing over 50 to 150 ns was within 0.5 mV of the swing over
+* 200 to 300 ns (1.9 mV at ff_hot, where it still falls), and HD3 from a fit of the harmonics
+* within 0.04 dB. A swing within 2 mV of 400 mVpp ends it; otherwise the amplitude is scaled
+* by the swing reached, and the pass is run once more.
+let pass = 0
+while pass < 2
   alter @vin[sin] = [ 0 $tone 40e6 ]
   * Steps of at most 50 ps, 166 a period of the third harmonic. With the extracted core this
   * read -47.9 dBc at tt and -23.0 dBc at ff_hot, against -48.1 and -23.1 dBc with 20 ps steps,
   * in half the time.
-  tran 0.05n 300n 0 0.05n
+  tran 0.05n 150n 0 0.05n
   let vout_diff = v(voutp) - v(voutn)
-  meas tran swing_vpp pp vout_diff from=200n to=300n
+  meas tran swing_vpp pp vout_diff from=50n to=150n
   set tran_plot = $curplot
   let settled = abs(swing_vpp - 0.4) lt 2e-3
   if settled
@@ -44,6 +90,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata hd3_wave.txt vout_diff source
 echo "frequency start stop" > hd3_window.txt
-echo "40e6 200e-9 300e-9" >> hd3_window.txt
+echo "40e6 50e-9 150e-9" >> hd3_window.txt
 .endc
 .end
