@@ -4,7 +4,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 include rtl/cosim.mk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SHORT_BENCHES := gain offset hp noise power loop cmfb hd3 main
+SHORT_BENCHES := gain offset hp noise power loop cmfb startup buffer hd3 main
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,ff_hot_lv_wcs
 CROSSING_BENCHES := gain_law hp loop cmfb noise startup buffer
@@ -41,13 +41,10 @@ pending:
 	@cat signoff/pending
 
 # DESIGN RUNS
+# make run prints every short bench's figures at CORNER and the rows that miss there. It fails
+# only where a bench cannot run.
 run: build
-	@for bench in $(SHORT_BENCHES); do \
-	  signoff sim signoff/pisvga.toml $$bench --corner $(CORNER) > build/run_$$bench.log 2>&1 \
-	    || { cat build/run_$$bench.log; exit 1; }; \
-	done
-	@head -n 2 build/signoff/pisvga.sim.gain/spec/table.md
-	@for bench in $(SHORT_BENCHES); do tail -n +3 build/signoff/pisvga.sim.$$bench/spec/table.md; done
+	@bash tools/short_run.sh $(CORNER) $(SHORT_BENCHES)
 
 sim: build
 	signoff sim signoff/pisvga.toml $(BENCH) --corner $(CORNER)

@@ -20,6 +20,8 @@ xckn2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small, restores polarity
 xckp2 CK2 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ twice the NMOS
 xckn3 CKB CK2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the tail and four reset gates
 xckp3 CKB CK2 VDD VDD sg13_lv_pmos w=3u l=0.13u $ twice the NMOS
+cw_ck1 CK1 VSS 1f
+cw_ck2 CK2 VSS 1f
 cw_ckb CKB VSS 3f
 
 * STRONGARM CORE
@@ -55,6 +57,12 @@ xqb1p QB RB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NAND of RB and Q, minimum
 xqb2p QB Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
 xqb1n QB RB NQB VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked
 xqb2n NQB Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked
+cw_sb SB VSS 1f
+cw_rb RB VSS 1f
+cw_q Q VSS 1f
+cw_qb QB VSS 1f
+cw_nq NQ VSS 0.5f $ between stacked devices
+cw_nqb NQB VSS 0.5f
 
 * OUTPUT DRIVER
 xon CMPO QB VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the bridge and the wire

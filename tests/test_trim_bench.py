@@ -155,6 +155,20 @@ class InjectedNoise(unittest.TestCase):
             trim_bench.injected_sigma(1e-6, -1.0, 1e-8)
 
 
+# SEARCH TIMING
+
+class Done(unittest.TestCase):
+    def test_on_time_passes(self):
+        trim_bench.check_done(24.9052e-6)
+        trim_bench.check_done(24.9061e-6)
+
+    def test_a_clock_late_or_early_fails(self):
+        with self.assertRaises(MeasureError):
+            trim_bench.check_done(24.955e-6)
+        with self.assertRaises(MeasureError):
+            trim_bench.check_done(24.855e-6)
+
+
 # DAC PINS
 
 class DecodeBits(unittest.TestCase):

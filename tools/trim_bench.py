@@ -16,8 +16,9 @@ BISECTION_SPAN = 15e-3      # threshold sought within +-15 mV of a zero differen
 BISECTION_STEPS = 8         # 0.12 mV at the outputs
 NOISE_STEP = 50e-9          # hold time of the injected noise samples, well above the prefilter corner
 RESET_END = 0.2e-6          # the logic leaves reset here
-AVERAGE = 1e-6              # the searched code's output, averaged after 1.3 us more
-SEARCH_END = 27.2e-6        # the search ends 24.7 us after reset
+DONE_AT = 24.905e-6         # done rises 494 clocks after reset, one after the last decision
+SEARCH_END = 25.0e-6        # the pins are read 20 ns before this
+NOISE_WINDOW = (3.85e-6, 4.85e-6)  # the last microsecond of START, with the comparator idle
 
 
 # OFFSET ARITHMETIC
@@ -99,11 +100,19 @@ def alter_code_lines(code, vdd):
     return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
 
 
-def deck_head(title, root, header, netlist):
+SOURCE_STEPPING = """
+* OPERATING POINTS
+* Source stepping reaches each operating point here in about a third of the Newton iterations
+* of gmin stepping, and moves the outputs by a few microvolts (seed 1 at tt).
+.options gminsteps=0
+"""
+
+
+def deck_head(title, root, header, netlist, source_stepping=True):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {root}/netlist/pisvga.spice", f".include {root}/benches/supply.inc",
              f".include {root}/benches/fixture.inc"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + (SOURCE_STEPPING if source_stepping else "")
 
 
 def points_deck(root, header, netlist, vdd):
@@ -174,6 +183,7 @@ vfast fast 0 {vdd}
 * DRIVE AND CLOCK
 * Current at the outputs moves their difference while the loop, which senses x3, holds
 * still. Each step starts settled, so the prefilter adds no lag, and one clock decides.
+* Steps of up to 25 ns between the clock's edges, as in the search deck.
 idrive_p 0 voutp dc 0
 idrive_n voutn 0 dc 0
 vclkc clkc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -189,7 +199,7 @@ while step < {BISECTION_STEPS}
   let middle = (low + high) / 2
   alter idrive_p dc = $&middle
   alter idrive_n dc = $&middle
-  tran 1n 150n
+  tran 1n 150n 0 25n
   let differential = v(voutp) - v(voutn)
   meas tran input find differential at=45n
   meas tran decision find v(cmpo) at=140n
@@ -228,7 +238,7 @@ def logic_lines(root, folder):
 
 
 def search_deck(root, folder, header, netlist, vdd, vctl, sigma):
-    return deck_head("pisvga trim search from reset", root, header, netlist) + f"""
+    return deck_head("pisvga trim search from reset", root, header, netlist, source_stepping=False) + f"""
 {logic_lines(root, folder)}
 .param vctl={vctl} sigma={sigma}
 vin vin_d 0 dc 0
@@ -249,45 +259,61 @@ inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 
 * ACCURACY
 * ngspice's default relative tolerance here, against 1e-4 in every other deck: this deck
-* judges a code and an offset averaged over 2 us against 15 mV, and its run sets CI's time
-* (about a third less with it; on seeds 1 and 2 at tt the search found the same codes as at
-* 1e-4, see Design failures, "CI time of the trim search"). Steps up to 25 ns between the
-* clock edges.
+* judges a code against 15 mV, and its run sets CI's time (about a third less with it; on
+* seeds 1 and 2 at tt the search found the same codes as at 1e-4, see Design failures, "CI
+* time of the trim search"). Steps up to 25 ns between the clock edges.
+* ngspice drops the truncation-error tolerance trtol from 7 to 1 in any deck with XSPICE
+* devices, which cost this run 1.6 times the Newton iterations. xtrtol restores the 7 that
+* every analog deck runs with.
 .options reltol=1e-3
 
+* The run ends once the pins hold the searched code. Its offset comes from an operating
+* point in the trimmed-offset deck, free of the injected noise.
 .save v(voutp) v(voutn) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .control
+set xtrtol=7
 tran 25n {SEARCH_END:.4g}
 let differential = v(voutp) - v(voutn)
 meas tran done_at when v(done)={vdd / 2} rise=1
-meas tran search_out avg differential from={SEARCH_END - AVERAGE:.4g} to={SEARCH_END:.4g}
-meas tran search_rms rms differential from={SEARCH_END - AVERAGE:.4g} to={SEARCH_END:.4g}
-meas tran d4_end find v(d4) at={SEARCH_END - 0.1e-6:.4g}
-meas tran d3_end find v(d3) at={SEARCH_END - 0.1e-6:.4g}
-meas tran d2_end find v(d2) at={SEARCH_END - 0.1e-6:.4g}
-meas tran d1_end find v(d1) at={SEARCH_END - 0.1e-6:.4g}
-meas tran d0_end find v(d0) at={SEARCH_END - 0.1e-6:.4g}
-echo "done_at search_out search_rms d4 d3 d2 d1 d0" > trim_search.txt
-echo "$&done_at $&search_out $&search_rms $&d4_end $&d3_end $&d2_end $&d1_end $&d0_end" >> trim_search.txt
+meas tran noise_mean avg differential from={NOISE_WINDOW[0]:.4g} to={NOISE_WINDOW[1]:.4g}
+meas tran noise_rms rms differential from={NOISE_WINDOW[0]:.4g} to={NOISE_WINDOW[1]:.4g}
+meas tran d4_end find v(d4) at={SEARCH_END - 20e-9:.4g}
+meas tran d3_end find v(d3) at={SEARCH_END - 20e-9:.4g}
+meas tran d2_end find v(d2) at={SEARCH_END - 20e-9:.4g}
+meas tran d1_end find v(d1) at={SEARCH_END - 20e-9:.4g}
+meas tran d0_end find v(d0) at={SEARCH_END - 20e-9:.4g}
+echo "done_at noise_mean noise_rms d4 d3 d2 d1 d0" > trim_search.txt
+echo "$&done_at $&noise_mean $&noise_rms $&d4_end $&d3_end $&d2_end $&d1_end $&d0_end" >> trim_search.txt
 .endc
 .end
 """
 
 
-def maxgain_deck(root, header, netlist, vdd, vctl, code):
-    return deck_head("pisvga trimmed offset at maximum gain and at the temperature ends", root, header, netlist) + f"""
-.param vctl=0
+def trimmed_deck(root, header, netlist, vdd, vctl, code):
+    return deck_head("pisvga trimmed offset in test mode, at maximum gain and at the temperature ends",
+                     root, header, netlist) + f"""
+.param vctl={vctl}
 vin vin_d 0 dc 0
 vshort short 0 {vdd}
-vfast fast 0 0
+vfast fast 0 {vdd}
 vclkc clkc 0 0
 {bit_lines(code)}
 
 .control
+* SEARCH CONDITIONS
 op
 let out = v(voutp) - v(voutn)
 echo "case out_v" > trim_trimmed.txt
+echo "0 $&out" >> trim_trimmed.txt
+
+* MAXIMUM GAIN, FAST OFF
+alter vctl_source dc = 0
+alter vfast dc = 0
+op
+let out = v(voutp) - v(voutn)
 echo "1 $&out" >> trim_trimmed.txt
+
+* TEMPERATURE ENDS AT 35 DB
 alter vctl_source dc = {vctl}
 option temp = -40
 op
@@ -335,6 +361,13 @@ def measure_threshold(folder, root, header, netlist, vdd, vctl, mid_output, impe
     return comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
 
 
+def check_done(done_at):
+    """The logic's timing is fixed by its clock, so a clock edge lost or gained between the
+    bridges and the logic shows as a moved done."""
+    if abs(done_at - DONE_AT) > 10e-9:
+        raise MeasureError(f"the search was done at {done_at * 1e6:.3f} us, not at {DONE_AT * 1e6:.3f} us")
+
+
 def decode_bits(levels, vdd):
     if any(not (-0.1 * vdd < level < 1.1 * vdd) for level in levels):
         raise MeasureError("DAC pins are not at logic levels after the search")
@@ -377,13 +410,16 @@ def main():
         # LOGIC SEARCH ON THE MACRO
         sigma = injected_sigma(density, impedance, NOISE_STEP)
         run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma))
-        done_at, search_out, search_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
+        done_at, noise_mean, noise_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
+        check_done(done_at)
         searched = decode_bits(levels, vdd)
-        noise_rms = math.sqrt(max(search_rms ** 2 - search_out ** 2, 0.0))
+        noise_ac = math.sqrt(max(noise_rms ** 2 - noise_mean ** 2, 0.0))
 
-        # TRIMMED OFFSET ELSEWHERE
-        run_deck(folder, "trim_trimmed", maxgain_deck(root, header, netlist, vdd, vctl, searched))
+        # TRIMMED OFFSET
+        run_deck(folder, "trim_trimmed", trimmed_deck(root, header, netlist, vdd, vctl, searched))
         trimmed = {int(case): out for case, out in read_table(os.path.join(folder, "trim_trimmed.txt"), 2)}
+        if sorted(trimmed) != [0, 1, 2, 3]:
+            raise MeasureError(f"trimmed offsets for cases {sorted(trimmed)}, expected 0 to 3")
     except MeasureError as error:
         print(f"trim_bench.py: {error}", file=sys.stderr)
         return 1
@@ -394,7 +430,7 @@ def main():
         "reach_mv": sum(weights) / 2 * 1e3,
         "cmp_offset_mv": threshold * 1e3,
         "residual_mv": abs(residual) * 1e3,
-        "search_mv": abs(search_out) * 1e3,
+        "search_mv": abs(trimmed[0]) * 1e3,
         "maxgain_mv": abs(trimmed[1]) * 1e3,
         "cold_mv": abs(trimmed[2]) * 1e3,
         "hot_mv": abs(trimmed[3]) * 1e3,
@@ -404,7 +440,7 @@ def main():
         "done_us": done_at * 1e6,
         "noise_density_nv": density * 1e9,
         "prefilter_noise_mv": prefilter_sigma * 1e3,
-        "noise_rms_mv": noise_rms * 1e3,
+        "noise_rms_mv": noise_ac * 1e3,
         "vctl_35db": vctl,
     }
     for name, value in figures.items():
