@@ -6,6 +6,10 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* OPERATING POINTS
+* Source stepping, for the reasons given in the gain bench.
+.options gminsteps=0
+
 .control
 * LEVELS
 * The sinks' VDSAT is held at 0.145 V, the largest of PSP's vdss for them over the five corners

@@ -69,6 +69,10 @@ iout2n 0 o2n dc 0 ac 0
 iout3p 0 o3p dc 0 ac 0
 iout3n 0 o3n dc 0 ac 0
 
+* OPERATING POINTS
+* Source stepping, for the reasons given in the gain bench.
+.options gminsteps=0
+
 .control
 op
 let supply = v(vdd)

@@ -6,6 +6,15 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* OPERATING POINTS
+* Source stepping reaches each operating point in about a fifth of the Newton iterations that
+* gmin stepping takes, which loses a hundred at a time to a NaN near gmin = 1e-7. A point that
+* source stepping misses falls to ngspice's transient stand-in, which the post script refuses.
+* Note that under source stepping the first analysis after parsing lands on a slightly different
+* operating point from the later ones (tens of uV on floating comparator and loop filter nodes,
+* 0.0005 dB of gain), so the op below also puts every AC point of the sweep on the same footing.
+.options gminsteps=0
+
 .control
 * HEADROOM AT MAXIMUM GAIN
 op

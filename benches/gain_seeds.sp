@@ -6,6 +6,10 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* OPERATING POINTS
+* Source stepping, for the reasons given in the gain bench.
+.options gminsteps=0
+
 .control
 op
 let supply = v(vdd)

@@ -6,8 +6,14 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* OPERATING POINTS
+* Source stepping, for the reasons given in the gain bench.
+.options gminsteps=0
+
 .control
 * CLOSED LOOP
+* The op is not read. It makes both AC runs later analyses than the first, which under source
+* stepping lands on a slightly different operating point, and T needs the two runs on the same one.
 op
 ac dec 20 10 10g
 let closed = (v(voutp) - v(voutn)) / v(vin_d)

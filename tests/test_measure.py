@@ -358,6 +358,33 @@ class Waveforms(unittest.TestCase):
             measure.settle_time(time, [t * 1e3 for t in time], 1e-3, 5e-6)
 
 
+# OPERATING POINTS
+
+class TransientFallback(unittest.TestCase):
+    def test_clean_or_missing_log_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
+            write(folder, "run.log", "Note: Starting source stepping\nNote: Source stepping completed\n")
+            measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
+
+    def test_fallback_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "run.log", "Warning: source stepping failed\nNote: Transient op started\n"
+                                     "Note: Transient op finished successfully\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
+
+    def test_command_refuses_fallback(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            write(folder, "run.log", "Note: Transient op started\n")
+            result = subprocess.run([sys.executable, MEASURE, "gain_law"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 1)
+            self.assertEqual(result.stdout, "")
+            self.assertIn("transient fallback", result.stderr)
+
+
 # FILES AND COMMAND LINE
 
 class Files(unittest.TestCase):

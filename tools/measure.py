@@ -215,6 +215,21 @@ def settle_to(time, values, final, share):
     return last_outside
 
 
+# OPERATING POINTS
+
+TRANSIENT_FALLBACK = "Transient op started"
+
+
+def refuse_transient_fallback(log_path):
+    """Fail when ngspice's log shows a transient run standing in for an operating point that it
+    could not solve, because the figures on it are not trusted. A missing log passes."""
+    if not os.path.isfile(log_path):
+        return
+    with open(log_path, errors="replace") as handle:
+        if any(TRANSIENT_FALLBACK in line for line in handle):
+            raise MeasureError(f"{log_path}: an operating point came from ngspice's transient fallback")
+
+
 # BENCHES
 
 def run_folder():
@@ -386,7 +401,9 @@ def main(argv):
         print(f"usage: measure.py {{{','.join(sorted(BENCHES))}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](run_folder())
+        folder = run_folder()
+        refuse_transient_fallback(os.path.join(folder, "run.log"))
+        figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
