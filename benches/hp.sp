@@ -11,7 +11,6 @@ vin vin_d 0 dc 0 ac 1
 .options gminsteps=0
 
 .control
-op
 ac dec 20 10 1g
 let response = (v(voutp) - v(voutn)) / (v(vinp) - v(vinn))
 let response_re = real(response)

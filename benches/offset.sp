@@ -14,29 +14,31 @@ vin vin_d 0 dc 0 ac 1
 
 .control
 * GAIN WITH AND WITHOUT OFFSET
-op
+* The AC runs under offset keep their operating points for the output offset, so no op of their
+* own is solved.
 ac lin 1 40meg 40meg
 let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 set gain_clean = "$&gain"
 echo "gain_35_db = $gain_clean"
 destroy all
 
+option keepopinfo
 alter vin dc = 0.03
-op
-let offset_out = v(voutp) - v(voutn)
-set out_plus = "$&offset_out"
 ac lin 1 40meg 40meg
 let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 set gain_plus = "$&gain"
+setplot previous
+let offset_out = v(voutp) - v(voutn)
+set out_plus = "$&offset_out"
 destroy all
 
 alter vin dc = -0.03
-op
-let offset_out = v(voutp) - v(voutn)
-set out_minus = "$&offset_out"
 ac lin 1 40meg 40meg
 let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 set gain_minus = "$&gain"
+setplot previous
+let offset_out = v(voutp) - v(voutn)
+set out_minus = "$&offset_out"
 
 setplot const
 let loss_plus = $gain_clean - $gain_plus

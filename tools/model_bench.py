@@ -345,7 +345,6 @@ destroy all""")
 vin vin_d 0 dc 0 ac 1
 
 .control
-op
 echo "vctl gain_db" > model_macro.txt
 {chr(10).join(sweep)}
 .endc
