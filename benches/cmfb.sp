@@ -73,6 +73,11 @@ iout3n 0 o3n dc 0 ac 0
 * Source stepping, for the reasons given in the gain bench.
 .options gminsteps=0
 
+* SAVED NODES
+* Only the nodes read below are kept, which saves writing every node of 141 frequencies in each of
+* the 30 AC runs.
+.save v(vdd) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(xdut.xg1.pb) v(xdut.xg2.pb) v(xdut.xg3.pb)
+
 .control
 op
 let supply = v(vdd)

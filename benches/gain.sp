@@ -15,6 +15,14 @@ vin vin_d 0 dc 0 ac 1
 * 0.0005 dB of gain), so the op below also puts every AC point of the sweep on the same footing.
 .options gminsteps=0
 
+* SAVED NODES
+* Only the nodes read below are kept. Writing every node of 62 analyses takes a tenth of the run.
+.save v(vdd) v(vcm) v(vinp) v(vinn) v(voutp) v(voutn)
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
+.save v(xdut.xg1.tail) v(xdut.xg1.dp) v(xdut.xg1.dn)
+.save v(xdut.xg2.tail) v(xdut.xg2.dp) v(xdut.xg2.dn)
+.save v(xdut.xg3.tail) v(xdut.xg3.dp) v(xdut.xg3.dn)
+
 .control
 * HEADROOM AT MAXIMUM GAIN
 op

@@ -10,6 +10,10 @@ vin vin_d 0 dc 0 ac 1
 * Source stepping, for the reasons given in the gain bench.
 .options gminsteps=0
 
+* SAVED NODES
+* Only the nodes read here and in the search are kept, as in the gain bench.
+.save v(vdd) v(vinp) v(vinn) v(voutp) v(voutn)
+
 .include benches/find_35db.ctl
 
 .control

@@ -238,6 +238,7 @@ let level = v(fp, fn) - v(o3p, o3n)
 echo "{code} $&level" >> model_dac.txt
 destroy all""")
     return deck_head("pisvga model parameters from its blocks", header, netlist) + f"""
+.save v(vqs) v(vqc) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(voutp) v(voutn) v(fp) v(fn)
 .include {root}/benches/supply.inc
 xbias iref vcm nbg nbi nci vdd 0 bias
 vctl_source vctl 0 dc 0
@@ -337,6 +338,7 @@ let gain = db(mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 echo "{control:.6g} $&gain" >> model_macro.txt
 destroy all""")
     return deck_head("pisvga gain at 40 MHz on the macro, at the model's VCTL points", header, netlist) + f"""
+.save v(vinp) v(vinn) v(voutp) v(voutn)
 .include {root}/netlist/pisvga.spice
 .include {root}/benches/supply.inc
 .include {root}/benches/fixture.inc
