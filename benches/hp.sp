@@ -6,8 +6,11 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* OPERATING POINTS
+* Source stepping, for the reasons given in the gain bench.
+.options gminsteps=0
+
 .control
-op
 ac dec 20 10 1g
 let response = (v(voutp) - v(voutn)) / (v(vinp) - v(vinn))
 let response_re = real(response)
