@@ -361,11 +361,15 @@ class Waveforms(unittest.TestCase):
 # OPERATING POINTS
 
 class TransientFallback(unittest.TestCase):
-    def test_clean_or_missing_log_passes(self):
+    def test_clean_log_passes(self):
         with tempfile.TemporaryDirectory() as folder:
-            measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
             write(folder, "run.log", "Note: Starting source stepping\nNote: Source stepping completed\n")
             measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
+
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.refuse_transient_fallback(os.path.join(folder, "run.log"))
 
     def test_fallback_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -408,6 +412,7 @@ class Files(unittest.TestCase):
     def test_command_prints_figures(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            write(folder, "run.log", "")
             result = subprocess.run([sys.executable, MEASURE, "gain_law"], capture_output=True, text=True,
                                     env=dict(os.environ, SIGNOFF_DIR=folder))
             self.assertEqual(result.returncode, 0, result.stderr)
@@ -418,6 +423,7 @@ class Files(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
             write(folder, "levels.txt", LEVELS)
+            write(folder, "run.log", "")
             result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
                                     env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt"))
             self.assertEqual(result.returncode, 0, result.stderr)

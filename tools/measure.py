@@ -222,9 +222,9 @@ TRANSIENT_FALLBACK = "Transient op started"
 
 def refuse_transient_fallback(log_path):
     """Fail when ngspice's log shows a transient run standing in for an operating point that it
-    could not solve, because the figures on it are not trusted. A missing log passes."""
+    could not solve, because the figures on it are not trusted, or when there is no log."""
     if not os.path.isfile(log_path):
-        return
+        raise MeasureError(f"{log_path}: no ngspice log to check for a transient fallback")
     with open(log_path, errors="replace") as handle:
         if any(TRANSIENT_FALLBACK in line for line in handle):
             raise MeasureError(f"{log_path}: an operating point came from ngspice's transient fallback")

@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_table, refuse_transient_fallback  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
 from trim_bench import alter_code_lines, bit_lines, run_deck, signoff_environment  # noqa: E402
 
 BITS = 5
@@ -212,11 +212,6 @@ def worst_error(control, model_db, transistor_db):
 # Source stepping, for the reasons given in the gain bench
 def deck_head(title, header, netlist):
     return f"* {title}\n.include {header}\n.include {netlist}\n.options gminsteps=0\n"
-
-
-def run_checked_deck(folder, name, text):
-    run_deck(folder, name, text)
-    refuse_transient_fallback(os.path.join(folder, name + ".log"))
 
 
 def blocks_deck(root, header, netlist, vdd, controls):
@@ -486,7 +481,7 @@ def write_overrides(folder, parameters):
 
 
 def measure_parameters(root, folder, header, netlist, vdd, controls):
-    run_checked_deck(folder, "model_blocks", blocks_deck(root, header, netlist, vdd, controls))
+    run_deck(folder, "model_blocks", blocks_deck(root, header, netlist, vdd, controls))
     rows = read_table(os.path.join(folder, "model_cells.txt"), 4)
     swept, dv = read_wrdata(os.path.join(folder, "model_control.txt"))
     matched(rows, controls, "model_cells.txt")
@@ -533,7 +528,7 @@ def main():
         parameters, dv_error = measure_parameters(root, folder, header, netlist, vdd, controls)
         write_overrides(folder, parameters)
         model_db = run_model(root, folder, controls)
-        run_checked_deck(folder, "model_macro", macro_deck(root, header, netlist, controls))
+        run_deck(folder, "model_macro", macro_deck(root, header, netlist, controls))
         macro = read_table(os.path.join(folder, "model_macro.txt"), 2)
         if len(macro) != len(controls):
             raise MeasureError(f"model_macro.txt holds {len(macro)} points, expected {len(controls)}")

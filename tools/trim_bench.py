@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, read_table, refuse_transient_fallback  # noqa: E402
 
 BITS = 5
 MID_CODE = 16
@@ -344,6 +344,7 @@ def run_deck(folder, name, text):
                   or "mismatched xspice" in line.lower() or line.rstrip().endswith("failed!")]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or 'exit ' + str(result.returncode)}")
+    refuse_transient_fallback(log_path)
 
 
 def read_noise(folder):
