@@ -472,6 +472,298 @@ searched code's output is averaged over 1 us instead of 2 us (the run ends at 27
 the threshold bisection starts from a bracket of ±15 mV around the cancelled mid-code offset,
 so it makes 8 decisions at the same 0.12 mV resolution.
 
+The clean-clone CI run of commit 76cd3c8 took 4,495 s and 543 CPU-minutes on an 8-core
+machine, 371 of them in the 30 trim runs, so we profiled the search deck by phase. The deck of
+seed 1 at tt was run alone on one core with ngspice stopped at each phase boundary, and
+``rusage`` read the counts there (signoff sim of the trim bench, 24 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - time points
+     - rejected
+     - Newton iterations
+   * - reset, 0.2 us
+     - 160
+     - 22
+     - 497
+   * - START, 4.7 us
+     - 2,670
+     - 259
+     - 6,974
+   * - each SETTLE, 2.4 us
+     - 1,316 to 1,378
+     - 115 to 130
+     - 3,409 to 3,607
+   * - each burst of 16 decisions, 1.6 us
+     - 3,159 to 3,288
+     - 686 to 755
+     - 10,738 to 11,268
+   * - after done, 2.3 us
+     - 1,227
+     - 96
+     - 3,208
+   * - whole search
+     - 26,725
+     - 4,492
+     - 82,471
+
+Loading the devices takes 82 % of the time (10.2 s of 12.4 s over the first 1.2 us), so the
+time follows the Newton iterations. KLU in place of Sparse changed the factor and solve time
+from 0.85 s to 0.49 s and the total by under 1 %. Newton's step cuts do not set the steps: with
+itl4 at 5, 20 or 40 a comparator deck gave the same counts to the iteration, so no step needed
+more than 5 iterations and every rejection is a truncation-error rejection. Between bursts,
+the logic clock's four breakpoints set about 28 steps a 50 ns period, because ngspice restarts
+after each at first order and a tenth of the previous step. In a burst a decision takes about
+200 steps, against 90 in a deck with the comparator alone.
+
+The difference is ngspice's own: in a deck with any XSPICE device it prints "Reducing trtol to
+1 for xspice 'A' devices" and ignores ``.options trtol``. The search deck (bridges and
+d_cosim) therefore ran with a truncation-error tolerance seven times tighter than every analog
+deck, and the earlier finding that trtol of 30 changed nothing came from this override. In the
+comparator deck, one adc_bridge on an unused node raised the iterations from 7,117 to 10,453
+and made trtol ineffective. ``set xtrtol=7`` restores the analog decks' tolerance. Variants of
+the search deck on seed 1 at tt, counted in Newton iterations over the whole search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - iterations
+     - effect on the search
+     - taken
+   * - before
+     - 82,471
+     - code 12, done at 24.905 us
+     -
+   * - ``set xtrtol=7``
+     - 57,145 (−31 %)
+     - code 12 and done as before. The five trials' mean outputs moved by at most 7 uV. Bit
+       0's trial lay 0.98 mV above the threshold, with 0.91 mV rms of noise behind the
+       prefilter, and 12 of its 16 votes read high instead of 16.
+     - yes
+   * - the run ends at 25.0 us, and the searched code's offset comes from an operating point
+     - 2,535 fewer
+     - the offset is free of the injected noise (below)
+     - yes
+   * - noise samples held 200 ns instead of 50 ns
+     - −6 % alone, −2 % with xtrtol
+     - code 12, other votes within the noise
+     - no, a new noise realisation for little
+   * - a sawtooth clock (5 ns rise, 45 ns fall) with the same rising crossings, and 200 ns noise
+       samples
+     - −35 % between bursts
+     - the logic lost clock edges and done never rose
+     - no
+   * - a 10 ns triangle clock (three corners a period) with xtrtol
+     - 41,294 (−50 %)
+     - the logic lost clock edges: the first burst came four clocks late, the bursts held 78
+       decisions in all instead of 80, and done did not rise by 25 us
+     - no
+   * - trapezoidal integration (comparator deck)
+     - −41 %
+     - the latch nodes ring by ±3 mV from point to point after each decision, and CKB
+       overshoots to 1.26 V
+     - no
+   * - itl4 of 5, 20 and 40 (comparator deck)
+     - no change
+     -
+     - no
+   * - the comparator's estimated wire loads on CK1, CK2, SB, RB, Q, QB, NQ and NQB
+       (comparator deck)
+     - −4 % and +21 % on two inputs
+     - the schematic carries them now for fidelity, not for time
+     - yes
+
+Both clock shapes that lost edges kept every rising crossing where it was, so the logic
+acts on the analog clock's shape through the bridge's events, not only through its rising
+edges. The trim command now fails a run whose done does not rise 494 clocks after reset.
+The threshold bisection's transients now take steps of up to 25 ns (8,601 to 7,120 transient
+iterations, the same eight decisions on seed 1). The trim decks' operating points use source
+stepping (``gminsteps=0``), which took the points deck from 7,076 to 2,259 Newton iterations,
+the threshold deck from 9,558 to 8,347 and the trimmed-offset deck from 1,407 to 380 on seed 1,
+and moved the outputs by at most 2 uV. The search deck keeps its operating point as it was.
+
+The comparator's wire loads moved its threshold on some seeds by one step of the bisection's
+0.12 mV resolution (seed 1: 2.30 to 2.42 mV), and source stepping moved it back on seed 1: its
+last bisection decision falls at 2.36 mV, within microvolts of the threshold.
+
+The old searched-code offset was the output averaged over 1 us with the injected noise. On the
+26 seeds of the 76cd3c8 CI run whose search ended on the noiseless search's code, it differed
+from that code's offset by 0.79 mV rms (1.6 mV at most). The operating point at the searched
+code in the search's own conditions now gives the offset, within 0.08 mV of the residual
+computed from the points on seeds 1 and 2. The noise check reads the last microsecond of START,
+where the comparator is idle: the last burst's window read about 1 mV more from the
+comparator's kickback.
+
+CI time of the main and hd3 benches
+-----------------------------------
+
+The main bench and the hd3 bench were the next largest runs in the 76cd3c8 CI run (38 and 34
+CPU-minutes on that machine). Both were profiled at tt on one core, by phase, while the CI run
+of 76cd3c8 loaded the machine, so the Newton iterations are the firm figures (signoff sim of
+each bench, 24 December 2026).
+
+The main bench took 60,019 iterations. The logic clock's four breakpoints a period held its
+steps near 2 ns for the whole 47 us, and the loop's settling from 16.6 to 35 us alone took
+20,625 iterations. The logic is held in reset until 12 us and, with TEST low, does nothing
+once FAST has fallen at 16.56 us, so the clock now runs for 120 cycles from 11.5 us, on the
+same edges as a free-running clock, and the steps may reach 50 ns once it stops. The tone is
+read over 45.5 to 46 us, and the run ends at 46 us. That took the run to 13,397 iterations.
+KLU made it slower (the matrix solve is 6 % of the time), and ``set xtrtol=7`` moved the gain
+by −0.94 dB, so neither was taken. The gain read 0.23 dB higher (0.33 dB at ss_hot) with an
+eighth of the relative tolerance, so we take that as the gain's numerical noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - main_gain (dB), before and after
+     - startup (us), before and after
+     - FAST falls (us), before and after
+   * - tt
+     - 60.413, 60.367
+     - 16.5707, 16.5731
+     - 16.5561, 16.5564
+   * - ss_cold
+     - 57.565, 57.505
+     - 16.5741, 16.5712
+     - 16.556, 16.5564
+   * - ss_hot
+     - 56.898, 56.808
+     - 16.5707, 16.569
+     - 16.556, 16.5564
+   * - ff_cold
+     - 63.019, 62.987
+     - 16.573, 16.5723
+     - 16.5561, 16.5565
+   * - ff_hot
+     - 61.136, 61.085
+     - 16.5696, 16.5672
+     - 16.5561, 16.5565
+
+The hd3 bench spent 110 of its 123 s at tt in 300 ns passes at 50 ps steps, two to four of them
+while it searched the amplitude for 400 mVpp. The amplitude is now searched on 100 ns passes
+at 0.1 ns steps, whose swing over 75 to 100 ns read within 0.01 mV of a full pass at tt, with
+the swing's slope against amplitude from the last two passes. One full pass of 150 ns at 50 ps
+steps then gives HD3 over its last 100 ns. On the old 300 ns passes at the five corners the
+swing over 50 to 150 ns was within 0.5 mV of the swing over 200 to 300 ns (1.9 mV at ff_hot,
+where it still falls), and HD3 from a fit of the harmonics within 0.04 dB. KLU was slower, and
+saving fewer vectors changed nothing. The run at tt fell from 122.6 to 48.6 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hd3 (dBc), before and after
+     - swing (mVpp), before and after
+   * - tt
+     - −46.492, −46.479
+     - 399.18, 399.25
+   * - ss_cold
+     - −43.215, −43.024
+     - 399.70, 400.12
+   * - ss_hot
+     - −42.846, −42.849
+     - 399.74, 400.23
+   * - ff_cold
+     - −38.796, −38.793
+     - 399.33, 399.95
+   * - ff_hot
+     - −23.046, −22.591
+     - 390.58, 400.23
+
+At ff_hot the old search ran out of passes at 390.6 mVpp, so its −23.0 dBc was read below the
+row's swing. The new search reaches 400 mVpp there, and the old 300 ns pass at that amplitude
+reads −22.63 dBc. At ss_cold the 0.19 dB change comes from the window's edge (below), and a fit
+of the harmonics moved by 0.017 dB.
+
+The hd3 figure has an error of its own. ``tone_amplitude`` in tools/measure.py starts its
+sums at the first sample inside the window, so up to one step of the 200 mV fundamental leaks
+into the third harmonic. At tt hd3 reads −46.5 dBc where a fit and a Hann-windowed transform
+both give −48.4 dBc, and a 29 ps shift of the time grid moved the reading by 1.1 dB. Summing
+over exactly the window would move hd3 by up to about −1.9 dB, so it is left to a change of its
+own and listed in the pending list.
+
+CI time of the operating-point benches
+--------------------------------------
+
+In the gain, seed, model, offset, loop, hp, cmfb and buffer benches almost all of the time
+goes into operating points, and most of that into device evaluation; the AC solves are tiny.
+With noopiter, each operating point starts with gmin stepping, which reaches a NaN near
+gmin = 1e-7 (reported at node iref), loses about a hundred iterations to it and creeps on in
+small steps: 451 Newton iterations at VCTL = 0 against 117 at VDD (gain bench at tt, one core,
+24 December 2026). Source stepping (``gminsteps=0``) reaches the same points in about 89.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - effect on counts
+     - effect on the figures
+     - taken
+   * - source stepping
+     - Newton iterations at tt: gain 19,010 to 5,523, a seed 5,400 to 1,264, loop 1,353 to 267,
+       cmfb 9,979 to 2,759, the model's block deck 4,022 to 2,602
+     - gains within 0.001 dB, levels within 7 uV, margins within 0.002 mV, loop gain within
+       1e-4, phases within 0.001 degree, at every corner and on seeds 1 and 2. The model's
+       gain_error moved by up to 0.009 dB (ff_cold), but its fitted law's parameters moved by
+       orders of magnitude, as they do between any two runs (below)
+     - yes, except power
+   * - source stepping in the power deck
+     - 2,865 to 2,497
+     - core_mw moved by up to −0.111 mW (ff_cold), because the comparator's latch starts in a
+       different state (below)
+     - no
+   * - gminfactor of 3, 5 or 100
+     - better or worse by point, worse than source stepping
+     - none
+     - no
+   * - plain Newton first, with or without source stepping
+     - 101 more iterations an operating point; Newton from zero still fails
+     -
+     - no
+   * - KLU
+     - factor time 0.16 to 0.11 s a seed, user time unchanged within noise
+     - 2e-6 dB
+     - no
+   * - a DC sweep of VCTL, or a nodeset from the previous point
+     - not possible: each ``ac`` solves its own operating point from zero, and nodesets are
+       fixed when the deck is read
+     -
+     - no
+   * - no operating point that no figure reads, and the AC run's own where it serves
+       (``keepopinfo``)
+     - hp and buffer one of two, offset 20 of 23, the model's macro deck 13 of 14
+     - none
+     - yes
+   * - saving only the nodes read
+     - the gain bench's AC time from 1.68 to 0.06 s at tt
+     - none
+     - yes in gain, the seeds, cmfb, offset and the model's decks
+
+Under source stepping the first analysis after a deck is read lands on an operating point a
+few tens of microvolts from the later ones, on nodes that only leakage sets in normal mode
+(the comparator's tail and the loop filter's common mode). The gain, seed, cmfb and loop decks
+keep an operating point first, so that every figure comes from a later one. Every post script
+and the trim and model commands now fail a deck whose log shows ngspice's transient stand-in
+for an operating point, or that left no log.
+
+The power deck showed a fault of its own. The fixture's start value for the comparator's SR
+latch never holds: under noopiter the nodeset acts only in gmin stepping's first step, and
+source stepping scales it to zero. In the normal-mode operating points of the 76cd3c8 benches
+the latch sat metastable (q = qb ≈ 0.59 V) at every corner but ss_hot, and in the power
+deck's transient it stays there, which raises core_mw at ff_cold to 2.56 mW against 2.45 mW
+with the latch at rest. It is listed in the pending list until the comparator has a defined
+rest state.
+
+The model's fitted gain law is degenerate, as finding 18 of the review of the built macro says.
+Noise at the solver's tolerance on the block tables (3e-5 of a cell's gain, 10 uV on VQS − VQC)
+swung gain_error at ff_cold between 0.51 and 2.44 dB over six perturbed fits, and two of them
+at ff_cold (one at ff_hot) ended in a non-finite model output. So the model bench can fail by
+chance, with or without this change, and its pending row says so.
+
 Model gain law at the fast corners
 ----------------------------------
 
