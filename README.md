@@ -138,11 +138,13 @@ line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that e
 that failed stands in `signoff/pending`, each with its reason.
 
     make check      # build, run the measurement tests, then signoff run on every configuration
-    make run        # the short benches at tt, with their figures
+    make run        # the short benches at CORNER (tt), their figures and the rows they miss
 
-`make check` is the test command that CI runs. `make sim BENCH=gain CORNER=ss_cold` runs
-one bench at one corner while designing. Runs too long for CI are make targets whose results
-are recorded in `doc/`: `make crossings` (Crossing runs), `make model-law` and `make
+`make check` is the test command that CI runs. `make run` runs the short benches side by
+side, one core each, and fails only where a bench cannot run (a crash, or a missing table or
+figure), so a missed row is listed rather than ending the run. `make sim BENCH=gain
+CORNER=ss_cold` runs one bench at one corner while designing. Runs too long for CI are make
+targets whose results are recorded in `doc/`: `make crossings` (Crossing runs), `make model-law` and `make
 model-step` (Real-number model), and `make trim-records` (Trim search records). `make plots`
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
