@@ -589,6 +589,11 @@ The comparator's wire loads moved its threshold on some seeds by one step of the
 0.12 mV resolution (seed 1: 2.30 to 2.42 mV), and source stepping moved it back on seed 1: its
 last bisection decision falls at 2.36 mV, within microvolts of the threshold.
 
+signoff starts the runs in the order of the rows, and the locked limits fix that order, so the
+project's files cannot move a long run. The 30 trim runs already start third, after gain and
+offset, and in the 76cd3c8 run the last runs to start were the flow, the 30 gain seeds (about
+a minute each), start-up and the faults.
+
 The old searched-code offset was the output averaged over 1 us with the injected noise. On the
 26 seeds of the 76cd3c8 CI run whose search ended on the noiseless search's code, it differed
 from that code's offset by 0.79 mV rms (1.6 mV at most). The operating point at the searched
