@@ -17,11 +17,19 @@ all: build
 build: $(PISVGA_TRIM_VVP) layout
 
 # LAYOUT
+# The kit's PCell library writes and deletes a file of one fixed name in the temporary folder
+# while it loads, so KLayout runs that overlap (a fault's rebuild beside another's) can break
+# each other's load and leave the old GDS in place. Each run gets its own temporary folder, and
+# the GDS is removed first, so that a failed load fails the target.
+DRAWN_GDS := build/gds/gain_cell.gds build/gds/ofc_pair.gds
+
 layout:
-	$(KLAYOUT) -zz -r layout/core.py
+	rm -f $(DRAWN_GDS)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+	@for gds in $(DRAWN_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/png.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/png.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # MEASUREMENT TESTS
 test:

@@ -576,6 +576,14 @@ the search deck on seed 1 at tt, counted in Newton iterations over the whole sea
      - the schematic carries them now for fidelity, not for time
      - yes
 
+In the first clean-clone CI run with xtrtol (commit 18cc650), two of the 30 seeds stopped with
+a time step too small: seed 13 at 19.81 us and seed 27 at 15.36 us ("trouble with node iref"),
+both in a burst of decisions. At xtrtol 4 both searches finished (60,411 and 59,855 Newton
+iterations). The trim command now runs the deck at trtol 7, and where ngspice stops it runs the
+deck again at 4 and then at 1, keeps the stopped run's log, and prints the trtol of the run
+that finished as search_trtol. The threshold deck's transient now ends at 99 ns, with the
+decision read at 98 ns before the clock falls, instead of at 140 ns after it.
+
 Both clock shapes that lost edges kept every rising crossing where it was, so the logic
 acts on the analog clock's shape through the bridge's events, not only through its rising
 edges. The trim command now fails a run whose done does not rise 494 clocks after reset.
@@ -768,6 +776,18 @@ Noise at the solver's tolerance on the block tables (3e-5 of a cell's gain, 10 u
 swung gain_error at ff_cold between 0.51 and 2.44 dB over six perturbed fits, and two of them
 at ff_cold (one at ff_hot) ended in a non-finite model output. So the model bench can fail by
 chance, with or without this change, and its pending row says so.
+
+Layout rebuilt under a fault
+----------------------------
+
+In the same CI run, the planted fault ofc_gates_swapped was not caught: its copy's loop gain
+equalled the clean run's at every corner. Its rebuild, ``make layout``, had run beside the
+other fault's ``make build``, and the kit's PCell library, which writes and deletes a file of
+one fixed name in the temporary folder while it loads, failed in one of the two KLayout runs
+with "No such file or directory: '/tmp/bondpad_code_pre.py'". KLayout still ended without an
+error, so the fault was simulated on the old GDS. Each KLayout run now gets a temporary folder
+of its own, and ``make layout`` removes the drawn GDS first and fails when a file is not
+written again.
 
 Model gain law at the fast corners
 ----------------------------------

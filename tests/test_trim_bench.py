@@ -3,6 +3,7 @@ import os
 import random
 import re
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -153,6 +154,47 @@ class InjectedNoise(unittest.TestCase):
             trim_bench.injected_sigma(0.0, 270.0, 1e-8)
         with self.assertRaises(MeasureError):
             trim_bench.injected_sigma(1e-6, -1.0, 1e-8)
+
+
+# SEARCH RETRIES
+
+class SearchRetries(unittest.TestCase):
+    def run_with(self, logs):
+        calls = []
+
+        def fake_run_deck(folder, name, text):
+            calls.append(re.search(r"set xtrtol=(\d+)", text).group(1))
+            log = logs[len(calls) - 1]
+            with open(os.path.join(folder, name + ".log"), "w") as handle:
+                handle.write(log)
+            if log:
+                raise MeasureError("trim_search: ngspice failed")
+
+        original = trim_bench.run_deck, trim_bench.logic_lines
+        trim_bench.run_deck = fake_run_deck
+        trim_bench.logic_lines = lambda root, folder: ""
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                result = trim_bench.run_search(folder, "root", "h", "n", 1.2, 0.7, 1e-5)
+                kept = sorted(os.listdir(folder))
+        finally:
+            trim_bench.run_deck, trim_bench.logic_lines = original
+        return result, calls, kept
+
+    def test_a_stopped_run_is_run_again_tighter(self):
+        result, calls, kept = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1.98e-05\n", ""])
+        self.assertEqual(result, 4)
+        self.assertEqual(calls, ["7", "4"])
+        self.assertIn("trim_search_trtol7.log", kept)
+
+    def test_other_failures_are_not_retried(self):
+        with self.assertRaises(MeasureError):
+            self.run_with(["Error: measure done_at failed\n", ""])
+
+    def test_the_last_tolerance_failing_fails(self):
+        stopped = "Timestep too small\n"
+        with self.assertRaises(MeasureError):
+            self.run_with([stopped, stopped, stopped])
 
 
 # SEARCH TIMING

@@ -19,6 +19,7 @@ RESET_END = 0.2e-6          # the logic leaves reset here
 DONE_AT = 24.905e-6         # done rises 494 clocks after reset, one after the last decision
 SEARCH_END = 25.0e-6        # the pins are read 20 ns before this
 NOISE_WINDOW = (3.85e-6, 4.85e-6)  # the last microsecond of START, with the comparator idle
+XTRTOL_TRIES = (7, 4, 1)     # the search deck's trtol, tightened where a run stops
 
 
 # OFFSET ARITHMETIC
@@ -182,8 +183,9 @@ vfast fast 0 {vdd}
 
 * DRIVE AND CLOCK
 * Current at the outputs moves their difference while the loop, which senses x3, holds
-* still. Each step starts settled, so the prefilter adds no lag, and one clock decides.
-* Steps of up to 25 ns between the clock's edges, as in the search deck.
+* still. Each step starts settled, so the prefilter adds no lag, and one clock decides. The
+* latch holds the decision from a few nanoseconds after the clock rises, so it is read just
+* before the clock falls. Steps of up to 25 ns between the clock's edges, as in the search deck.
 idrive_p 0 voutp dc 0
 idrive_n voutn 0 dc 0
 vclkc clkc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -199,10 +201,10 @@ while step < {BISECTION_STEPS}
   let middle = (low + high) / 2
   alter idrive_p dc = $&middle
   alter idrive_n dc = $&middle
-  tran 1n 150n 0 25n
+  tran 1n 99n 0 25n
   let differential = v(voutp) - v(voutn)
   meas tran input find differential at=45n
-  meas tran decision find v(cmpo) at=140n
+  meas tran decision find v(cmpo) at=98n
   set decided = "$&decision"
   echo "$&const.middle $&input $&decision" >> trim_threshold.txt
   destroy all
@@ -237,7 +239,7 @@ def logic_lines(root, folder):
     return text.replace(LOGIC_PATH, path)
 
 
-def search_deck(root, folder, header, netlist, vdd, vctl, sigma):
+def search_deck(root, folder, header, netlist, vdd, vctl, sigma, xtrtol=7):
     return deck_head("pisvga trim search from reset", root, header, netlist, source_stepping=False) + f"""
 {logic_lines(root, folder)}
 .param vctl={vctl} sigma={sigma}
@@ -264,14 +266,15 @@ inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 * time of the trim search"). Steps up to 25 ns between the clock edges.
 * ngspice drops the truncation-error tolerance trtol from 7 to 1 in any deck with XSPICE
 * devices, which cost this run 1.6 times the Newton iterations. xtrtol restores the 7 that
-* every analog deck runs with.
+* every analog deck runs with. Where that stops with a time step too small, the trim command
+* runs the deck again at a tighter tolerance.
 .options reltol=1e-3
 
 * The run ends once the pins hold the searched code. Its offset comes from an operating
 * point in the trimmed-offset deck, free of the injected noise.
 .save v(voutp) v(voutn) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .control
-set xtrtol=7
+set xtrtol={xtrtol}
 tran 25n {SEARCH_END:.4g}
 let differential = v(voutp) - v(voutn)
 meas tran done_at when v(done)={vdd / 2} rise=1
@@ -362,6 +365,23 @@ def measure_threshold(folder, root, header, netlist, vdd, vctl, mid_output, impe
     return comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
 
 
+def run_search(folder, root, header, netlist, vdd, vctl, sigma):
+    """Run the search deck at each truncation-error tolerance in turn until ngspice does not stop
+    with a time step too small, and return the tolerance of the run that finished. The log of
+    a stopped run is kept beside the next."""
+    for attempt, xtrtol in enumerate(XTRTOL_TRIES):
+        try:
+            run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma, xtrtol))
+            return xtrtol
+        except MeasureError:
+            log_path = os.path.join(folder, "trim_search.log")
+            with open(log_path, errors="replace") as handle:
+                stopped = any("Timestep too small" in line for line in handle)
+            if not stopped or attempt == len(XTRTOL_TRIES) - 1:
+                raise
+            os.replace(log_path, os.path.join(folder, f"trim_search_trtol{xtrtol}.log"))
+
+
 def check_done(done_at):
     """The logic's timing is fixed by its clock, so a clock edge lost or gained between the
     bridges and the logic shows as a moved done."""
@@ -410,7 +430,7 @@ def main():
 
         # LOGIC SEARCH ON THE MACRO
         sigma = injected_sigma(density, impedance, NOISE_STEP)
-        run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma))
+        xtrtol = run_search(folder, root, header, netlist, vdd, vctl, sigma)
         done_at, noise_mean, noise_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
         check_done(done_at)
         searched = decode_bits(levels, vdd)
@@ -442,6 +462,7 @@ def main():
         "noise_density_nv": density * 1e9,
         "prefilter_noise_mv": prefilter_sigma * 1e3,
         "noise_rms_mv": noise_ac * 1e3,
+        "search_trtol": xtrtol,
         "vctl_35db": vctl,
     }
     for name, value in figures.items():
