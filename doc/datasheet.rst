@@ -130,9 +130,9 @@ seeds at tt, where the row says so.
      - ≤ 32 (reported)
      - 30 seeds
    * - offset after the search, 35 dB (mV)
-     - 0.11
-     - 0.35 (seed 1)
-     - 3.0
+     - 0.07
+     - 1.40 (seed 1)
+     - 2.9
      - ≤ 15
      - 30 seeds
    * - offset with the 27 °C code at −40 / 85 °C (mV)
@@ -257,7 +257,8 @@ On the model, with each corner's DAC weights, threshold and noise from the trans
 search ends within one code of the best from every offset within ±32 mV at all five corners.
 In 28,000 drawn offsets at tt, ss_hot and ff_cold, about four in five ended on the best code
 and none two codes off (Trim search records). The transistor-level search on the 30 seeds
-leaves at most 3.0 mV.
+leaves at most 2.9 mV (clean-clone CI run of commit b245007, from an operating point at the
+searched code).
 
 Model
 -----

@@ -519,3 +519,39 @@ with a behavioural Monte Carlo of the search that reproduced the plan's model ta
      - Kept and recorded in the plan. At the old 0.625 uA unit the ff_cold reach is −29.8 mV,
        short of −32 mV, and noise against step at ss_hot sets the miss rate.
      - search bench figures step_mv, reach_low_mv
+
+Review of the built macro
+-------------------------
+
+The first complete build (every block, the drawn core extracted, the model, the logic and its
+flow, the datasheet) was read as netlists, benches and a clean-clone CI run. Finding 19 of that
+review concerns CI's time and is covered here. The other findings of that review stand in
+``signoff/pending`` until the gain-cell re-plan and the model work that follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 19
+     - CI took 4,495 s and 543 CPU-minutes on a clean clone of commit 76cd3c8, 371 of them in
+       the 30 trim runs, against an aim of 30 minutes and a landing limit of 120.
+     - every change waits on it, and a slower machine would not land
+     - The trim search deck was profiled by phase (Design failures, "CI time of the trim
+       search"). ngspice had cut the truncation-error tolerance to 1 in it because of its
+       XSPICE devices, and ``set xtrtol=7`` restores the analog decks' 7. Where a seed's run
+       stops with a time step too small, it is run again at trtol 4 and then 1. The run ends
+       when the search is done, the threshold transients are shorter and take larger steps,
+       and the trim decks' operating points use source stepping. The main bench's clock runs
+       only while the logic acts, and the hd3 bench searches its amplitude on short passes
+       (Design failures, "CI time of the main and hd3 benches"). The
+       operating-point benches use source stepping and solve no operating point that no figure
+       reads (Design failures, "CI time of the operating-point benches"). No row lost
+       a corner, a seed or a sample.
+     - clean-clone ``.ci/run`` of 76cd3c8 and of this change one after the other on one
+       machine (README, Use): 234 CPU-minutes for 76cd3c8 and 120 for commit 18cc650, whose run
+       was red, and 205 for b245007 on a host that ran every deck about 1.8 times slower. Half
+       is not shown, and the row stays open

@@ -584,6 +584,42 @@ deck again at 4 and then at 1, keeps the stopped run's log, and prints the trtol
 that finished as search_trtol. The threshold deck's transient now ends at 99 ns, with the
 decision read at 98 ns before the clock falls, instead of at 140 ns after it.
 
+In the clean-clone CI run of commit b245007 the noiseless search's code was the same as in the
+run of 76cd3c8 on all 30 seeds, and every done rose 494 clocks after reset. The searched code
+moved on five seeds, each at a trial whose output lay within 0.63 mV of the comparator's
+threshold, against 0.9 mV rms of noise behind the prefilter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - searched code, before and after
+     - trial that decided differently
+     - its output less the threshold (mV)
+   * - 3
+     - 8, 7
+     - bit 3
+     - −0.63
+   * - 15
+     - 13, 14
+     - bit 1
+     - +0.51
+   * - 21
+     - 14, 15
+     - bit 0
+     - +0.23
+   * - 25
+     - 15, 14 (the noiseless code)
+     - bit 0
+     - +0.14
+   * - 29
+     - 18, 17
+     - bit 1
+     - −0.56
+
+Seeds 13 and 27 finished at trtol 4. The comparator threshold moved by one 0.12 mV step of the
+bisection on 10 seeds, from the comparator's wire loads.
+
 Both clock shapes that lost edges kept every rising crossing where it was, so the logic
 acts on the analog clock's shape through the bridge's events, not only through its rising
 edges. The trim command now fails a run whose done does not rise 494 clocks after reset.

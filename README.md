@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit d24bc04 (`.ci/run`, 24 December
+The figures below come from the clean-clone CI run of commit b245007 (`.ci/run`, 24 December
 2026), with gain_cell and ofc_pair extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because seven blocks are still schematic. Corners are tt (1.2 V,
@@ -55,7 +55,7 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | gain_range (dB) | ≥ 60 | 79.9 | 72.4 (ss_cold) to 89.0 | met |
 | offset_tolerance (dB) | ≤ 1 | 0.19 | 0.18 to 0.37, but 2.82 at ff_hot | missed at ff_hot, pending |
 | trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.07 to 3.15 | | met |
-| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.11 to 2.99 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.07 to 2.87 | | met |
 | trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.57 to 23.6 | | met |
 | trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 3.92 and 3.14 | | met |
 | hp_corner (MHz) | ≤ 2 | 0.85 | 0.41 to 1.40 (ff_cold) | met |
@@ -66,7 +66,7 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | loop_gain_dc (own row) | ≥ 100 | 560 | 386 (ss_hot) to 725 | met |
 | cmfb_phase_margin (deg) | ≥ 60 | 62.8 | 55.3 (ff_cold) to 78.6 | missed at ff_cold, pending |
 | startup (us) | ≤ 300 | 16.6 | 16.6 at every corner | met |
-| main_gain (dB) | ≥ 55 | 60.4 | 56.9 (ss_hot) to 63.0 | met |
+| main_gain (dB) | ≥ 55 | 60.4 | 56.8 (ss_hot) to 63.0 | met |
 | stack_margin (mV, own row) | ≥ 50 | 78 | −14 (ff_hot) to 79 | missed at ss_hot and ff_hot, pending |
 | cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 (ss_hot) | missed, pending |
 | bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.57 | 0.40 to 0.84 | met |
@@ -74,8 +74,8 @@ schematic" for every row because seven blocks are still schematic. Corners are t
 | gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.9 to 61.4 | | met |
 | gain_min_seeds (dB, own row) | ≤ −5 | −59.6 to −6.3 | | met |
 | gain_range_seeds (dB, own row) | ≥ 60 | 67.2 to 120.3 | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −46.5 | −43.2 to −23.0 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.67 | 0.43 to 2.14 (ff_hot) | missed at ff_cold and ff_hot, pending |
+| hd3 (dBc, stretch) | ≤ −40 | −47.2 | −42.9 to −22.6 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.68 | 0.43 to 2.14 (ff_hot) | missed at ff_cold and ff_hot, pending |
 | search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
 | logic_bench, failures (tt) | 0 | 0 | | met |
 | logic_reset, unknown outputs (tt) | 0 | 0 | | met |
@@ -149,11 +149,26 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-`.ci/run` took 1796 s on a clean clone of commit d24bc04 and 1892 s on commit 444a232, each
-with an empty HOME and no PDK_ROOT or FLOW_HOME set, on 8 cores with nothing else running. The
-two runs gave the same figures. The second is 92 s over the 30-minute aim, so CI time is at
-its limit and needs a real cut. The 30 trim seeds take about half of it, at about 5 minutes a
-seed.
+The trim_search figure is now the searched code's offset from an operating point, where it was
+the output averaged over 1 us with the injected noise (Design failures, "CI time of the trim
+search"). hd3 moved by up to 0.7 dB, mostly from its window's edge (pending hd3_window).
+
+CI times, each on a clean clone with an empty HOME and no PDK_ROOT or FLOW_HOME set, on this
+project's 8-core machine:
+
+| commit | wall (s) | user CPU (min) | conditions |
+|---|---|---|---|
+| 76cd3c8 | 3858 | 291 | beside this change's profiling runs, load 11 to 14 |
+| 76cd3c8 | 2157 | 234 | one single-core run beside it for its first half |
+| 18cc650 | 1075 | 120 | nothing beside it, red: two trim seeds stopped at trtol 7 and a fault's layout was not rebuilt |
+| b245007 | 1809 | 205 | nothing beside it; the same trim deck of seed 1 took 273 s against 147 s in the run of 18cc650 |
+
+The runs were made one after the other on 24 December 2026, and the host's speed changed
+between them: in the last run every deck took about 1.8 times its time in the run before it,
+so its user time is not comparable with the others. The firm measure is the trim search's
+Newton iterations on seed 1, 82,471 before and 54,151 after (Design failures). Halving the
+user CPU time is not shown: 120 CPU-minutes for the failed run against 234 is 51 %, before the
+retries that the red run needed.
 
 ## Pins
 
