@@ -22,14 +22,15 @@ build: $(PISVGA_TRIM_VVP) layout
 # each other's load and leave the old GDS in place. Each run gets its own temporary folder, and
 # the GDS is removed first, so that a failed load fails the target.
 DRAWN_GDS := build/gds/gain_cell.gds build/gds/ofc_pair.gds
+KLAYOUT_ALONE = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout:
 	rm -f $(DRAWN_GDS)
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(call KLAYOUT_ALONE,layout/core.py)
 	@for gds in $(DRAWN_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 
 layout-png: layout
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/png.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(call KLAYOUT_ALONE,layout/png.py)
 
 # MEASUREMENT TESTS
 test:
