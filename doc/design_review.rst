@@ -552,6 +552,7 @@ review concerns CI's time and is covered here. The other findings of that review
        reads (Design failures, "CI time of the operating-point benches"). No row lost
        a corner, a seed or a sample.
      - clean-clone ``.ci/run`` of 76cd3c8 and of this change one after the other on one
-       machine (README, Use): 234 CPU-minutes for 76cd3c8 and 120 for commit 18cc650, whose run
-       was red, and 205 for b245007 on a host that ran every deck about 1.8 times slower. Half
-       is not shown, and the row stays open
+       machine (README, Use): 496 CPU-minutes for 76cd3c8 and 294 for 49999de, both green,
+       which is 59 %. Half is missed, and the pending row ci_time stays open. A digital logic
+       clock in the search deck took 31 % off its iterations but let Icarus's time run back
+       (Design failures, "CI time of the trim search")

@@ -646,6 +646,94 @@ computed from the points on seeds 1 and 2. The noise check reads the last micros
 where the comparator is idle: the last burst's window read about 1 mV more from the
 comparator's kickback.
 
+The clean-clone CI runs of 76cd3c8 and 49999de, one after the other on the same machine on
+24 December 2026 with nothing beside them, took 496 and 294 CPU-minutes of user time (4,111 and
+2,536 s wall). That is 59 %, not the half that the review of the built macro asks for. CPU-minutes
+of the specification runs, from the run folders' file times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - 76cd3c8
+     - 49999de
+   * - trim
+     - 30
+     - 327
+     - 219
+   * - hd3
+     - 5
+     - 33
+     - 15
+   * - search
+     - 5
+     - 17
+     - 11
+   * - main
+     - 5
+     - 35
+     - 9
+   * - gain_seeds
+     - 30
+     - 19
+     - 6
+   * - model
+     - 5
+     - 11
+     - 5
+   * - startup
+     - 5
+     - 5
+     - 5
+   * - gain
+     - 5
+     - 16
+     - 4
+   * - the rest
+     -
+     - 21
+     - 9
+
+Seed 1's trim run took 406 s, of which the search transient took 351 s, the threshold bisection
+34 s, the operating points 17 s and the trimmed offsets 4 s. Seeds 13 and 27 stopped at trtol 7
+again and finished at 4, at 11 and 12 minutes against about 7 for the others. The searched,
+noiseless and best codes of all 30 seeds were those of the b245007 run.
+
+The profile put about half of each decision's steps and most of the steps between bursts on
+the analog logic clock's four breakpoints a period, so we tried a digital clock on seed 1 at tt
+(the search deck alone on one core, with one other run beside it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - transient iterations
+     - effect on the search
+     - taken
+   * - the deck of 49999de
+     - 54,163
+     - code 12, done at 24.9061 us
+     -
+   * - the clock from a d_source, its edges where the bridge put them (3.5 and 28.5 ns into each
+       period)
+     - 37,306 (−31 %)
+     - code 12, done at 24.9045 us, but Icarus printed 63 time reversals, 61 of them in the
+       bursts: ngspice rejected a step after Icarus had taken the clock edge, and Icarus cannot
+       go back, so the logic's inputs and outputs are no longer tied to the analog time
+     - no
+   * - the d_source clock's edges 0.2 ns after the noise source's steps, with the noise held
+       25 ns and its sigma raised by √2 for the same density
+     - 46,966 (−13 %)
+     - no time reversal and code 12, but done rose at 24.9517 us, a clock later than the 494
+       clocks after reset
+     - no
+
+benches/logic.inc already records the time reversals met with a digital oscillator. The analog
+clock stays. Why the second variant's done came a clock late was not traced, and no further
+lever was tried in this change; the search's time stays in the StrongARM's regeneration in the
+bursts and in the logic clock's breakpoints.
+
 CI time of the main and hd3 benches
 -----------------------------------
 

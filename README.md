@@ -154,7 +154,9 @@ the output averaged over 1 us with the injected noise (Design failures, "CI time
 search"). hd3 moved by up to 0.7 dB, mostly from its window's edge (pending hd3_window).
 
 CI times, each on a clean clone with an empty HOME and no PDK_ROOT or FLOW_HOME set, on this
-project's 8-core machine:
+project's 8-core machine. The last two rows are the pair that compares the commits: both ran
+on the same machine one after the other on 24 December 2026, with nothing beside them, and
+both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the figure to compare.
 
 | commit | wall (s) | user CPU (min) | conditions |
 |---|---|---|---|
@@ -162,13 +164,16 @@ project's 8-core machine:
 | 76cd3c8 | 2157 | 234 | one single-core run beside it for its first half |
 | 18cc650 | 1075 | 120 | nothing beside it, red: two trim seeds stopped at trtol 7 and a fault's layout was not rebuilt |
 | b245007 | 1809 | 205 | nothing beside it; the same trim deck of seed 1 took 273 s against 147 s in the run of 18cc650 |
+| 76cd3c8 | 4111 | 496 | first of the pair |
+| 49999de | 2536 | 294 | second of the pair, started as the first ended |
 
-The runs were made one after the other on 24 December 2026, and the host's speed changed
-between them: in the last run every deck took about 1.8 times its time in the run before it,
-so its user time is not comparable with the others. The firm measure is the trim search's
-Newton iterations on seed 1, 82,471 before and 54,151 after (Design failures). Halving the
-user CPU time is not shown: 120 CPU-minutes for the failed run against 234 is 51 %, before the
-retries that the red run needed.
+The host's speed changed between the earlier runs (in the b245007 run every deck took about
+1.8 times its time in the run before it), so only the pair is compared. 49999de took 59 % of 76cd3c8's
+user CPU time and 62 % of its wall time: the halving is not reached, and the pending list says
+so (ci_time). The 30 trim runs still take 219 of the 283 CPU-minutes that the specification
+runs' folders account for (327 of 484 in 76cd3c8), and in each the search transient takes 86 %
+(351 of 406 s on seed 1). Design failures, "CI time of the trim search", gives the profile and
+every lever tried.
 
 ## Pins
 
