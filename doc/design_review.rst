@@ -554,5 +554,6 @@ review concerns CI's time and is covered here. The other findings of that review
      - clean-clone ``.ci/run`` of 76cd3c8 and of this change one after the other on one
        machine (README, Use): 496 CPU-minutes for 76cd3c8 and 294 for 49999de, both green,
        which is 59 %. Half is missed, and the pending row ci_time stays open. A digital logic
-       clock in the search deck took 31 % off its iterations but let Icarus's time run back
-       (Design failures, "CI time of the trim search")
+       clock in the search deck (01e2d8e, 245 CPU-minutes) moved six seeds' codes through the
+       comparator's decisions on the same input and was reverted (Design failures, "CI time of
+       the trim search")

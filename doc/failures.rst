@@ -725,14 +725,82 @@ the analog logic clock's four breakpoints a period, so we tried a digital clock 
    * - the d_source clock's edges 0.2 ns after the noise source's steps, with the noise held
        25 ns and its sigma raised by √2 for the same density
      - 46,966 (−13 %)
-     - no time reversal and code 12, but done rose at 24.9517 us, a clock later than the 494
-       clocks after reset
+     - no time reversal and code 12; done rose at 24.9517 us, 494 clocks after the first rising
+       edge after reset, which now fell at 250.2 ns instead of 203.5 ns (no edge was lost)
+     - no
+   * - the d_source clock's rising edges 0.2 ns after the noise source's 50 ns steps, falling
+       edges half a period later, the noise as before, and reset released at 0.15 us so that
+       the first counted edge falls at 200.2 ns
+     - 38,558 (−29 %)
+     - no time reversal, code 12, done at 24.9017 us, the noise check's mean and rms within
+       0.03 mV of the deck of 49999de
+     - in 01e2d8e, reverted (below)
+   * - the same with the falling edges 1.2 ns after the rising ones
+     - 38,558
+     - the same to the iteration: the falling edges cost nothing, because the logic acts only
+       on rising edges
      - no
 
-benches/logic.inc already records the time reversals met with a digital oscillator. The analog
-clock stays. Why the second variant's done came a clock late was not traced, and no further
-lever was tried in this change; the search's time stays in the StrongARM's regeneration in the
-bursts and in the logic clock's breakpoints.
+The first variant's reversals came where a clock edge fell inside a step that ngspice then
+rejected for its truncation error. Right after a breakpoint ngspice restarts at first order
+with a tenth of the step, and those steps are almost never rejected; the injected noise already
+sets a breakpoint every 50 ns, so a clock that rises 0.2 ns after each of them adds no
+breakpoint of its own. Commit 01e2d8e ran the search with this digital clock, read the log for
+Icarus's "time reversal" and ngspice's "XSPICE time is behind", ran the deck again with the
+main bench's analog clock where it found either, and moved the clock out of benches/logic.inc
+into each deck (the main bench's gain and start-up time at tt were unchanged to the last
+printed digit, 60.3672 dB and 16.5731 us).
+
+Its clean-clone CI run, started as the run of a2ca905 (docs only) was stopped, took 245
+CPU-minutes of user time and 2,159 s wall, 49 % of 76cd3c8's 496, and was green. All 30
+searches finished with the digital clock and no reversal, seed 13 at trtol 4. The trim runs
+took 171 CPU-minutes against 219. But the searched code moved against the run of 76cd3c8 on six
+seeds, and five of the six moves dropped a trial that lay below the comparator's threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - searched code, 76cd3c8 and 01e2d8e
+     - trial that decided differently
+     - its output less the threshold (mV)
+   * - 2
+     - 22, 21
+     - bit 1 dropped
+     - −2.00
+   * - 6
+     - 15, 14
+     - bit 0 dropped
+     - −0.29
+   * - 10
+     - 19, 18
+     - bit 0 dropped
+     - −0.94
+   * - 18
+     - 20, 19
+     - bit 2 dropped
+     - −0.91
+   * - 21
+     - 14, 15
+     - bit 0 kept
+     - +0.23
+   * - 24
+     - 24, 23
+     - bit 3 dropped
+     - −0.07
+
+The margins come from the operating points and the bisected threshold of each run. Seed 2's
+decks of 49999de and 01e2d8e were run again with the comparator's prefiltered input and its
+decisions written out (scratch copies, one core each, 24 December 2026). In the burst of bit 1
+the prefiltered input at the clock's rising edges averaged −2.151 mV (0.40 mV rms) with the
+analog clock and −2.153 mV (0.41 mV rms) with the digital one, yet 3 of 16 decisions read high
+with the analog clock and 9 of 16 with the digital one; in bit 3's burst, with the same input,
+13 and 16. The comparator therefore decides differently on the same input, by a few tenths of
+a millivolt at its input, with the simulator's steps as the only difference, and one way more
+often than the other. That is a change of decisions beyond the injected noise, so the digital
+clock is not taken: the commit after 01e2d8e reverts it, and the search deck is again that of
+49999de. Which of the two step patterns is nearer a tight-tolerance run was not checked, and
+the comparator's sensitivity to the time steps stays with the pending row ci_time.
 
 CI time of the main and hd3 benches
 -----------------------------------

@@ -166,6 +166,7 @@ both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the fig
 | b245007 | 1809 | 205 | nothing beside it; the same trim deck of seed 1 took 273 s against 147 s in the run of 18cc650 |
 | 76cd3c8 | 4111 | 496 | first of the pair |
 | 49999de | 2536 | 294 | second of the pair, started as the first ended |
+| 01e2d8e | 2159 | 245 | 45 minutes after the pair, nothing beside it; a digital logic clock in the trim search, reverted in the next commit |
 
 The host's speed changed between the earlier runs (in the b245007 run every deck took about
 1.8 times its time in the run before it), so only the pair is compared. 49999de took 59 % of 76cd3c8's
@@ -173,7 +174,9 @@ user CPU time and 62 % of its wall time: the halving is not reached, and the pen
 so (ci_time). The 30 trim runs still take 219 of the 283 CPU-minutes that the specification
 runs' folders account for (327 of 484 in 76cd3c8), and in each the search transient takes 86 %
 (351 of 406 s on seed 1). Design failures, "CI time of the trim search", gives the profile and
-every lever tried.
+every lever tried. The run of 01e2d8e reached 49 % with a digital clock for the trim logic, but
+the transistor comparator then decided differently on the same input and moved six seeds' codes,
+so that clock was reverted; the current commit's code is that of 49999de.
 
 ## Pins
 
