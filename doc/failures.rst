@@ -795,9 +795,10 @@ decisions written out (scratch copies, one core each, 24 December 2026). In the 
 the prefiltered input at the clock's rising edges averaged −2.151 mV (0.40 mV rms) with the
 analog clock and −2.153 mV (0.41 mV rms) with the digital one, yet 3 of 16 decisions read high
 with the analog clock and 9 of 16 with the digital one; in bit 3's burst, with the same input,
-13 and 16. The comparator therefore decides differently on the same input, by a few tenths of
-a millivolt at its input, with the simulator's steps as the only difference, and one way more
-often than the other. That is a change of decisions beyond the injected noise, so the digital
+13 and 16. The comparator therefore decides differently on the same input, one way more often
+than the other. The two decks differ in the simulator's steps and in the clock's phase (the
+digital clock's edges and the reset release come 3.3 ns and 50 ns earlier); which of them moves
+the decisions was not separated. That is a change of decisions beyond the injected noise, so the digital
 clock is not taken: the commit after 01e2d8e reverts it, and the search deck is again that of
 49999de. Which of the two step patterns is nearer a tight-tolerance run was not checked, and
 the comparator's sensitivity to the time steps stays with the pending row ci_time.

@@ -154,9 +154,10 @@ the output averaged over 1 us with the injected noise (Design failures, "CI time
 search"). hd3 moved by up to 0.7 dB, mostly from its window's edge (pending hd3_window).
 
 CI times, each on a clean clone with an empty HOME and no PDK_ROOT or FLOW_HOME set, on this
-project's 8-core machine. The last two rows are the pair that compares the commits: both ran
-on the same machine one after the other on 24 December 2026, with nothing beside them, and
-both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the figure to compare.
+project's 8-core machine. The rows marked first and second of the pair compare the commits:
+both ran on the same machine one after the other on 24 December 2026, with nothing beside
+them, and both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the figure
+to compare.
 
 | commit | wall (s) | user CPU (min) | conditions |
 |---|---|---|---|
@@ -167,6 +168,7 @@ both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the fig
 | 76cd3c8 | 4111 | 496 | first of the pair |
 | 49999de | 2536 | 294 | second of the pair, started as the first ended |
 | 01e2d8e | 2159 | 245 | 45 minutes after the pair, nothing beside it; a digital logic clock in the trim search, reverted in the next commit |
+| 9abf2a2 | 2695 | 314 | nothing beside it, green; the same code as 49999de, so the 7 % between them is the host's own variation |
 
 The host's speed changed between the earlier runs (in the b245007 run every deck took about
 1.8 times its time in the run before it), so only the pair is compared. 49999de took 59 % of 76cd3c8's
