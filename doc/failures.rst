@@ -542,7 +542,7 @@ the search deck on seed 1 at tt, counted in Newton iterations over the whole sea
      - code 12 and done as before. The five trials' mean outputs moved by at most 7 uV. Bit
        0's trial lay 0.98 mV above the threshold, with 0.91 mV rms of noise behind the
        prefilter, and 12 of its 16 votes read high instead of 16.
-     - yes
+     - yes, and undone later: those four votes were the tolerance's (below)
    * - the run ends at 25.0 us, and the searched code's offset comes from an operating point
      - 2,535 fewer
      - the offset is free of the injected noise (below)
@@ -802,6 +802,88 @@ the decisions was not separated. That is a change of decisions beyond the inject
 clock is not taken: the commit after 01e2d8e reverts it, and the search deck is again that of
 49999de. Which of the two step patterns is nearer a tight-tolerance run was not checked, and
 the comparator's sensitivity to the time steps stays with the pending row ci_time.
+
+We then ran seed 2's two search decks against tight-tolerance references, with the
+comparator's prefiltered input and its decisions written out (scratch copies of the decks of
+49999de and 01e2d8e, seed 2 at tt, 24 December 2026). Votes that read high in the five bursts,
+bit 4 first, and the user CPU time of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - reltol
+     - trtol
+     - votes high, bits 4 to 0
+     - user CPU (s)
+   * - analog (49999de)
+     - 1e-3
+     - 7
+     - 0, 13, 0, 3, 10
+     - 371
+   * - digital (01e2d8e)
+     - 1e-3
+     - 7
+     - 0, 16, 0, 9, 0
+     - not timed alone
+   * - digital
+     - 3e-4
+     - 7
+     - 0, 15, 0, 0, 16
+     - 361
+   * - analog
+     - 1e-3
+     - 1
+     - 0, 16, 0, 0, 16
+     - 523
+   * - digital
+     - 1e-3
+     - 1
+     - 0, 16, 0, 0, 16
+     - 408
+   * - analog
+     - 1e-4
+     - 7
+     - 0, 16, 0, 0, 16
+     - 586
+   * - digital
+     - 1e-4
+     - 7
+     - 0, 16, 0, 0, 16
+     - 471
+   * - analog and digital
+     - 1e-4
+     - 1
+     - 0, 16, 0, 0, 16
+     - not timed: these two ran with ngspice's device threads on
+
+The timed runs each ran on one thread, six at once on the eight cores. The prefiltered input
+was the same in every run to within 0.01 mV a burst (bit 1's burst: −2.15 mV mean, 0.40 mV
+rms), and every run ended on code 22, the code of 76cd3c8. So the comparator does not decide
+differently by its clock: at trtol 7 and reltol 1e-3 the truncation-error tolerance lets
+ngspice integrate the latch's regeneration loosely enough to turn decisions on inputs a few
+millivolts from the threshold, with either clock. At trtol 1, or at reltol 1e-4 with either
+trtol, both clocks give the same unanimous votes. ``set xtrtol=7`` (taken in 18cc650, above)
+therefore made the search's marginal decisions the simulator's rather than the circuit's:
+bit 0's 12 of 16 votes on seed 1 and the five codes that moved in the b245007 run were put
+down to the injected noise then, and the six moves of 01e2d8e to its clock, but each came at
+trtol 7. Those seeds were not rerun one by one; the clean-clone CI run of this change compares
+all 30 codes with the run of 76cd3c8, whose search deck ran at trtol 1.
+
+The search deck now runs at trtol 1 again, which ngspice sets for a deck with XSPICE devices,
+and with the digital clock of 01e2d8e, run again with the analog clock where Icarus's time ran
+back or ngspice stopped. The stops at trtol 7 on seeds 13 and 27, with their reruns at trtol 4,
+go with it. On seeds 1 and 2 at tt (signoff sim of the trim bench, two runs at once) the search
+found codes 12 and 22, those of 76cd3c8, with the digital clock and no time reversal, and its
+transient took 403 and 406 s, against 351 s for seed 1 in the CI run of 49999de at trtol 7.
+Correct decisions cost this time back: the halving moves further off.
+
+In the digital run at trtol 1, 71 % of the accepted time points lie in the five bursts, 131 a
+decision: 31 in the nanosecond after the comparator's clock rises, where the latch regenerates,
+and 32 in the one after it falls, where the StrongARM's nodes precharge. Between the bursts the
+steps average 12.5 ns, set by the injected noise's breakpoint every 50 ns. Both edges' points
+are the comparator's own dynamics, so no further lever on the search deck was found that keeps
+its decisions.
 
 CI time of the main and hd3 benches
 -----------------------------------

@@ -163,11 +163,12 @@ class SearchRetries(unittest.TestCase):
         calls = []
 
         def fake_run_deck(folder, name, text):
-            calls.append(re.search(r"set xtrtol=(\d+)", text).group(1))
+            clock = "digital" if "d_source" in text else "analog"
+            calls.append(re.search(r"set xtrtol=(\d+)", text).group(1) + " " + clock)
             log = logs[len(calls) - 1]
             with open(os.path.join(folder, name + ".log"), "w") as handle:
                 handle.write(log)
-            if log:
+            if log.startswith(("Error", "doAnalyses", "Timestep")):
                 raise MeasureError("trim_search: ngspice failed")
 
         original = trim_bench.run_deck, trim_bench.logic_lines
@@ -181,20 +182,37 @@ class SearchRetries(unittest.TestCase):
             trim_bench.run_deck, trim_bench.logic_lines = original
         return result, calls, kept
 
-    def test_a_stopped_run_is_run_again_tighter(self):
+    def test_a_clean_run_takes_the_digital_clock(self):
+        result, calls, kept = self.run_with([""])
+        self.assertEqual(result, "digital")
+        self.assertEqual(calls, ["1 digital"])
+
+    def test_a_stopped_run_is_run_again_with_the_analog_clock(self):
         result, calls, kept = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1.98e-05\n", ""])
-        self.assertEqual(result, 4)
-        self.assertEqual(calls, ["7", "4"])
-        self.assertIn("trim_search_trtol7.log", kept)
+        self.assertEqual(result, "analog")
+        self.assertEqual(calls, ["1 digital", "1 analog"])
+        self.assertIn("trim_search_digital.log", kept)
+
+    def test_time_run_back_is_run_again_with_the_analog_clock(self):
+        reversed_time = " Reference value :  7.4e-06Error: time reversal (7.4035e-06->7.40212e-06) in Icarus Shim VPI!\n"
+        result, calls, kept = self.run_with([reversed_time, ""])
+        self.assertEqual(result, "analog")
+        self.assertEqual(calls, ["1 digital", "1 analog"])
+        self.assertIn("trim_search_digital.log", kept)
+
+    def test_time_run_back_with_the_analog_clock_fails(self):
+        reversed_time = "XSPICE time is behind vtime:\n"
+        with self.assertRaises(MeasureError):
+            self.run_with([reversed_time, reversed_time])
 
     def test_other_failures_are_not_retried(self):
         with self.assertRaises(MeasureError):
             self.run_with(["Error: measure done_at failed\n", ""])
 
-    def test_the_last_tolerance_failing_fails(self):
+    def test_the_analog_clock_stopping_fails(self):
         stopped = "Timestep too small\n"
         with self.assertRaises(MeasureError):
-            self.run_with([stopped, stopped, stopped])
+            self.run_with([stopped, stopped])
 
 
 # SEARCH TIMING
