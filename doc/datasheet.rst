@@ -257,8 +257,9 @@ On the model, with each corner's DAC weights, threshold and noise from the trans
 search ends within one code of the best from every offset within ±32 mV at all five corners.
 In 28,000 drawn offsets at tt, ss_hot and ff_cold, about four in five ended on the best code
 and none two codes off (Trim search records). The transistor-level search on the 30 seeds
-leaves at most 2.9 mV (clean-clone CI run of commit b245007, from an operating point at the
-searched code).
+leaves at most 2.9 mV (schematic with the drawn core extracted, clean-clone CI run of commit
+971baf3, from an operating point at the searched code), on the same codes as the run of
+76cd3c8.
 
 Model
 -----

@@ -541,9 +541,11 @@ review concerns CI's time and is covered here. The other findings of that review
        the 30 trim runs, against an aim of 30 minutes and a landing limit of 120.
      - every change waits on it, and a slower machine would not land
      - The trim search deck was profiled by phase (Design failures, "CI time of the trim
-       search"). ngspice had cut the truncation-error tolerance to 1 in it because of its
-       XSPICE devices, and ``set xtrtol=7`` restores the analog decks' 7. Where a seed's run
-       stops with a time step too small, it is run again at trtol 4 and then 1. The run ends
+       search"). ngspice cuts the truncation-error tolerance to 1 in it because of its
+       XSPICE devices; ``set xtrtol=7`` restored the analog decks' 7 for a time, until a
+       reference run showed that at 7 the comparator's marginal decisions were the
+       simulator's, so the deck runs at 1 again with a digital logic clock, and with the
+       analog clock where Icarus's time runs back or ngspice stops. The run ends
        when the search is done, the threshold transients are shorter and take larger steps,
        and the trim decks' operating points use source stepping. The main bench's clock runs
        only while the logic acts, and the hd3 bench searches its amplitude on short passes
@@ -551,9 +553,9 @@ review concerns CI's time and is covered here. The other findings of that review
        operating-point benches use source stepping and solve no operating point that no figure
        reads (Design failures, "CI time of the operating-point benches"). No row lost
        a corner, a seed or a sample.
-     - clean-clone ``.ci/run`` of 76cd3c8 and of this change one after the other on one
-       machine (README, Use): 496 CPU-minutes for 76cd3c8 and 294 for 49999de, both green,
-       which is 59 %. Half is missed, and the pending row ci_time stays open. A digital logic
-       clock in the search deck (01e2d8e, 245 CPU-minutes) moved six seeds' codes through the
-       comparator's decisions on the same input and was reverted (Design failures, "CI time of
-       the trim search")
+     - clean-clone ``.ci/run`` of 76cd3c8 and of 49999de one after the other on one machine
+       (README, Use): 496 and 294 CPU-minutes, both green, which is 59 %. 49999de's search
+       ran at trtol 7; the clean-clone run of 971baf3, at trtol 1 with the digital clock, was
+       green and took 369 CPU-minutes (74 %), its 30 codes equal to 76cd3c8's. Half is
+       missed, and the pending row ci_time stays open (Design failures, "CI time of the trim
+       search")

@@ -885,6 +885,17 @@ steps average 12.5 ns, set by the injected noise's breakpoint every 50 ns. Both 
 are the comparator's own dynamics, so no further lever on the search deck was found that keeps
 its decisions.
 
+The clean-clone CI run of commit 971baf3 (24 December 2026, nothing beside it, green, SIGNOFF
+OPEN) took 3,170 s wall and 369 CPU-minutes of user time, 74 % of 76cd3c8's 496. The searched
+code equals that of the 76cd3c8 run on all 30 seeds, so the five seeds that moved in the runs
+of b245007 and 49999de (3, 15, 21, 25 and 29) are back, and with them the trim_search figures of
+those seeds (seed 21: 0.16 mV against 2.57 mV). All 30 searches finished on the digital clock,
+with no time reversal and no stop, done at 24.9017 us. Every figure that signoff reports for
+the macro equals that of the 49999de run. The trim runs took 283.5 CPU-minutes against 218.6,
+and the other benches 74 against 65. Their decks did not change (the main bench's clock moved
+into its deck, with the same figures), so that seventh is the host's own variation, as the 7 %
+between the runs of 49999de and 9abf2a2 on the same code was.
+
 CI time of the main and hd3 benches
 -----------------------------------
 

@@ -169,16 +169,20 @@ to compare.
 | 49999de | 2536 | 294 | second of the pair, started as the first ended |
 | 01e2d8e | 2159 | 245 | 45 minutes after the pair, nothing beside it; a digital logic clock in the trim search, reverted in the next commit |
 | 9abf2a2 | 2695 | 314 | nothing beside it, green; the same code as 49999de, so the 7 % between them is the host's own variation |
+| 971baf3 | 3170 | 369 | nothing beside it, green; the trim search at trtol 1 with a digital logic clock, so that its decisions are the circuit's |
 
 The host's speed changed between the earlier runs (in the b245007 run every deck took about
 1.8 times its time in the run before it), so only the pair is compared. 49999de took 59 % of 76cd3c8's
-user CPU time and 62 % of its wall time: the halving is not reached, and the pending list says
-so (ci_time). The 30 trim runs still take 219 of the 283 CPU-minutes that the specification
-runs' folders account for (327 of 484 in 76cd3c8), and in each the search transient takes 86 %
-(351 of 406 s on seed 1). Design failures, "CI time of the trim search", gives the profile and
-every lever tried. The run of 01e2d8e reached 49 % with a digital clock for the trim logic, but
-the transistor comparator then decided differently on the same input and moved six seeds' codes,
-so that clock was reverted; the current commit's code is that of 49999de.
+user CPU time and 62 % of its wall time. Its trim search ran at a truncation-error tolerance
+(trtol) of 7, and a reference run of seed 2 then showed that at 7 the comparator's decisions
+on inputs a few millivolts from its threshold are the simulator's, not the circuit's (Design
+failures, "CI time of the trim search"). 971baf3 runs the search at trtol 1 again, with a
+digital logic clock that took a fifth off that deck: its searched codes equal those of 76cd3c8
+on all 30 seeds, and it took 74 % of 76cd3c8's user CPU time. That run was not paired with a
+new run of 76cd3c8, and its benches other than trim took a seventh longer than in the run of
+49999de, so part of the rise is the host's. The halving is not reached, and
+the pending list says so (ci_time). The 30 trim runs took 284 of the 357 CPU-minutes that the
+specification runs' folders account for in that run.
 
 ## Pins
 
