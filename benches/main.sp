@@ -16,12 +16,7 @@ vfuse fuse_a 0 0
 vin vin_d 0 dc 0 sin(0 0.1m 40meg 45u)
 
 * CLOCK
-* An analog source through a bridge. Its breakpoints keep the analog steps on the logic's
-* edges, because a step that ngspice rejects after Icarus has moved on reverses Icarus's
-* time (seen with a digital oscillator). Edges of 5 ns (a tenth of the 20 MHz period) let the
-* steps after each breakpoint start larger than 1 ns edges do.
-vclk clk_a 0 pulse(0 {vdd} 0 5n 5n 20n 50n)
-abridge_clk [clk_a] [clk] to_logic
+.include benches/clock.inc
 
 * CLOCK ONLY WHILE THE LOGIC NEEDS IT
 * The logic sits in reset until 12 us and, with TEST low, does nothing once FAST has fallen,

@@ -262,7 +262,7 @@ def write_clock(folder, end=SEARCH_END):
         handle.write("\n".join(lines) + "\n")
 
 
-def clock_lines(folder, vdd, clock):
+def clock_lines(root, folder, clock):
     """The logic clock onto the digital node clk.
 
     digital: a d_source whose rising edges sit 0.2 ns after the injected noise's steps, where
@@ -270,22 +270,21 @@ def clock_lines(folder, vdd, clock):
     took 22 % off the search's time on seed 2 at tt. Icarus cannot go back in time, so an
     edge taken in a step that ngspice then rejects reverses its time; the trim command runs
     the deck again with the analog clock where the log shows that or ngspice stopped.
-    analog: the pulse through a bridge that the main bench uses, whose four breakpoints a
-    period hold the analog steps on the logic's edges."""
+    analog: the main bench's pulse through a bridge (benches/clock.inc), whose four
+    breakpoints a period hold the analog steps on the logic's edges."""
     if clock == "digital":
         write_clock(folder)
         return f"""aclk [clk] logic_clock
 .model logic_clock d_source(input_file="{CLOCK_FILE}")"""
     if clock == "analog":
-        return f"""vclk clk_a 0 pulse(0 {vdd} 0 5n 5n 20n 50n)
-abridge_clk [clk_a] [clk] to_logic"""
+        return f".include {root}/benches/clock.inc"
     raise MeasureError(f"unknown search clock '{clock}'")
 
 
 def search_deck(root, folder, header, netlist, vdd, vctl, sigma, clock="digital"):
     return deck_head("pisvga trim search from reset", root, header, netlist, source_stepping=False) + f"""
 {logic_lines(root, folder)}
-{clock_lines(folder, vdd, clock)}
+{clock_lines(root, folder, clock)}
 .param vctl={vctl} sigma={sigma}
 vin vin_d 0 dc 0
 
