@@ -285,3 +285,265 @@ Open points of this revision, each recorded in the failure log:
   gain holds 1 dB but then a 30 mV input offset costs 1.6 dB of gain at ff_hot.
 - The replica quads in gain_ctrl are 4 and 5 um². Their mismatch is shared by every cell, so
   the minimum gain on the seeds carries it three times.
+
+Third revision: bandwidth and common-mode control
+-------------------------------------------------
+
+The extracted cell of the second revision had its pole at 43 to 48 MHz, so the chain's gain at
+40 MHz was gm over the outputs' capacitance, and its response peaked at 2.5 to 5 MHz, 9 dB above
+the IF. Each output carried about 82 fF of PMOS load (144 um at L = 0.8 um), 77 fF of quad, the
+followers' 100 fF at x3, the feedback pair's returns at x1 and about 190 fF of wiring. The cells'
+output common mode sat 24 to 61 mV off VCM, because the CMFB was a single pair into a diode at
+pb with about 1 pF of load gates on it, which held its low-frequency gain to a few tens.
+
+This revision sets the cell's gain at 40 MHz by gm·Ro with the pole well above the IF, and
+gives the common-mode loop its gain from a second stage that loads no output.
+
+Cell at a glance
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - second revision
+     - third revision, and why
+   * - tail
+     - 13 NBG fingers, 240 uA
+     - 16 NBG fingers, about 300 uA, for gm1 near 2.5 mS at tt
+   * - input pair
+     - four 4.5/0.13 um units a side, 6.7 uA/um
+     - four 8.25/0.13 um units a side, 4.5 uA/um. The lower density takes about 12 mV off
+       VCM at ss_hot, where the loads and the tail share 100 mV of slack
+   * - quad
+     - 64/0.5 um, ng = 8
+     - unchanged. A 48 um quad gives 12 % more bandwidth but leaves the quad 8 mV short at
+       ff_hot, where VGS_pair − VDSAT_pair − VDSAT_quad is about 105 mV
+   * - loads
+     - 48/0.8 um fixed and 96/0.8 um controlled a side, 0.8 uA/um
+     - 22.5/0.3 um fixed (five fingers, mirrored from one tail finger) and 22.5/0.3 um
+       controlled a side, 3.3 uA/um. VDSAT is about 0.22 V at ss_hot, inside the 0.28 V that
+       1.08 V leaves
+   * - sense resistors
+     - 15.5 kohm rppd
+     - about 5.5 kohm rppd in series with about 3 kohm rsil a side. The rsil share rises
+       3100 ppm/K and makes up for gm1/ID falling at 85 °C (about 1 dB of chain gain between
+       −40 °C and 85 °C). Its length sets the gain at tt, trimmed on the extracted cell
+   * - CMFB
+     - 2/2 um pair at 20 uA into a pb diode, 4x mirror to the loads, 0.2 pF pb to VDD
+     - two stages: a tailless 1/20 um NMOS pair (sense and VCM at the gates, about 3 uA a
+       side) into a 4/4 um PMOS mirror, whose output pb drives the controlled loads. A
+       0.5 pF cap_cmim from pb to the sense node compensates it
+
+Bandwidth
+~~~~~~~~~
+
+Capacitance on one output at tt (PSP's junction and overlap figures, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - second revision (fF)
+     - third revision (fF)
+   * - quad drains (two devices)
+     - 77
+     - 77
+   * - PMOS loads
+     - 82
+     - 27
+   * - next cell's input pair
+     - 5
+     - 9
+   * - followers (x3 only, Cgd, Cgb and the share of Cgs that the follower does not bootstrap)
+     - 81
+     - 17
+   * - feedback pair and its returns (x1 only)
+     - 36
+     - 17
+   * - wiring of the drawn cell (extracted, second revision)
+     - about 190
+     - budget 40
+
+The followers go to 80/0.25 um (four 20 um fingers) from 160/0.5 um, which keeps their pole
+above 500 MHz into 1 pF and their output level at 0.41 V at ss_cold. The feedback pair's
+returns go to 13.5/0.3 um from 48/0.8 um, at the loads' density.
+
+Cell poles and chain gain (schematic with estimated wire loads, ``signoff sim`` of a pole bench
+on a scratch copy, 25 December 2026, with the sense resistors at 21 um rppd and 220 um rsil).
+The pole is the −3 dB point of each stage's own response, relative to 10 MHz, with its real
+loads in the macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - x1 pole (MHz)
+     - x2 pole
+     - x3 pole
+     - chain gain at 1 MHz / 40 MHz (dB)
+     - rise above 40 MHz (dB)
+   * - tt
+     - 137
+     - 138
+     - 141
+     - 63.8 / 63.0
+     - 1.52
+   * - ss_cold
+     - 151
+     - 146
+     - 149
+     - 61.0 / 59.9
+     - 1.25
+   * - ss_hot
+     - 154
+     - 145
+     - 146
+     - 59.4 / 58.3
+     - 1.22
+   * - ff_cold
+     - 142
+     - 152
+     - 148
+     - 64.0 / 64.0
+     - 1.48
+   * - ff_hot
+     - 132
+     - 141
+     - 137
+     - 63.8 / 64.4
+     - 1.62
+
+The extracted cell will add its wiring, so the pole there is planned at 110 to 130 MHz, above
+the 100 MHz floor and below the 150 MHz aim. The quad carries 60 % of the output's device
+capacitance, and it cannot shrink while the ff_hot stack needs its width.
+
+The chain's spread over the corners is 6 dB, mostly gm1 (2.3 mS at ss_hot against 2.8 mS at
+ff_cold). The sense resistors are set on the extracted cell for 61 dB at tt, which puts the
+corners at about 56.5 to 62.5 dB. The gain window therefore becomes 56 to 63 dB. Its top no
+longer comes from the high-pass row, because the DC gain is now within 1 dB of the 40 MHz gain
+(it was 9 dB above), so the loop gain is a third of the second revision's at the same 40 MHz
+gain. The minimum gain still rises one for one with the maximum at tt, so tt stays at 61 dB.
+
+The feedback pair's degeneration goes from 4 to 2 kohm to restore the loop gain. Schematic
+figures at the five corners: loop gain at 10 Hz 183 (ss_hot) to 415 (ff_cold), phase margin
+85 to 89°, peaking 0.22 to 0.60 dB, high-pass corner 0.22 to 0.96 MHz, and a 30 mV input offset
+costs 0.11 to 0.64 dB at 35 dB.
+
+Stack at 1.08 V
+~~~~~~~~~~~~~~~
+
+Margins VDS − VDSAT at rest and maximum gain, VDSAT read from PSP in the same run (schematic,
+x2, millivolts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail
+     - pair
+     - quad
+     - fixed load
+     - controlled load
+   * - tt
+     - 86
+     - 72
+     - 153
+     - 221
+     - 260
+   * - ss_cold
+     - 83
+     - 90
+     - 268
+     - 128
+     - 152
+   * - ss_hot
+     - 64 (58 at x1)
+     - 46
+     - 174
+     - 55
+     - 83
+   * - ff_cold
+     - 101
+     - 105
+     - 140
+     - 399
+     - 451
+   * - ff_hot
+     - 95
+     - 52
+     - 50
+     - 306
+     - 358
+
+The VCM generator's tail drop falls from 13.5 to about 12 kohm of rppd, which takes about 30 mV
+off VCM at every corner, so that the loads keep their margin at ss_hot.
+
+The pair's drain level comes from gain_ctrl's replica as before, with two changes. The pair
+replica's drain is held at the cells' own pair drain level by a quad-density cascode gated by
+VQS, where it sat at VDD and missed the cells' drain-induced threshold shift. The replica pair
+runs at 24 uA, five times its old current, because its current is the difference of the level
+resistor's and the sinks' currents, and at 4.8 uA a 3 uA error of that difference moved its
+VGS by tens of millivolts. The replica quads run at twice their old currents, so that they sit
+at the new quads' density with 7 and 8 um² a device.
+
+The pair at ss_hot and the quad at ff_hot are the open point, 4 mV and 0 mV short. Their sum at
+ff_hot is 102 mV, so no level suits both corners. The attempts are in the failure log (Pair drain
+level at ff_hot).
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The first stage compares the sense node with VCM on two 1/20 um NMOS devices whose sources
+sit at VSS. A tail would put the pair's source near VCM − VGS, and at ss_hot, where pb is
+VDD − VSG of the controlled loads (0.56 V), no input pair kept 50 mV of VDS. Without a tail the
+pair's current follows VCM − VT, which the VCM generator holds near the pair's tail level plus
+its overdrive, so it stays at 2 to 4 uA over the corners. The long devices set both its
+matching and its current.
+
+pb is the mirror's output, so its swing covers the whole copy error of the fixed loads and the
+currents of the feedback pair and the DAC. The compensation capacitor runs from pb to the
+sense node, which the outputs drive through half a sense resistor. It splits the poles around
+the controlled loads, and the sense resistors act as its nulling resistor, which puts the zero
+in the left half plane. The sense node is a virtual ground for the differential signal, so the
+capacitor loads no output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain at 1 kHz
+     - phase margin, worst cell and VCTL (deg)
+     - output common mode against VCM, at rest (mV)
+   * - tt
+     - about 440
+     - 76
+     - 3.2 to 3.5
+   * - ss_cold
+     -
+     - 80
+     - 6.5
+   * - ss_hot
+     -
+     - 81
+     - 7.4 to 7.5
+   * - ff_cold
+     -
+     - 79
+     - 3.5 to 4.1
+   * - ff_hot
+     -
+     - 74
+     - 2.8 to 3.3
+
+On the 30 seeds at tt the three cells sit −2.2 to +11.6 mV from VCM (σ 2.6 to 3.2 mV), from the
+first stage's own mismatch. The rest of the error is systematic, the first stage's mirror at
+two different source-drain voltages.
+
+Current and power
+~~~~~~~~~~~~~~~~~
+
+A cell takes 300 uA of tail, 20 uA of fixed-load diode and about 6 uA of CMFB. gain_ctrl takes
+about 45 uA more than before (the 24 uA pair replica and the doubled replica quads). The
+power bench reads 2.28 mW at tt against 2.15 mW before and 3.6 mW allowed. Input noise at
+ss_hot is 7.1 nV/√Hz.
