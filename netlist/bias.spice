@@ -42,9 +42,9 @@ xc_nci NCI VSS cap_cmim w=26u l=26u $ 1 pF
 * The tail drop adds a fixed IREF share to the core share. The core current falls by 40 %
 * at ss_cold, and without the fixed share VCM would drop to 0.62 V there, too low for the buffer.
 xmv_src VCM PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ 10 uA from the core
-xmv_pair VCM VCM VS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ input pair replica, 6.7 uA/um
+xmv_pair VCM VCM VS VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 $ input pair replica, 4.5 uA/um
 xmv_fixed VS PI VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ 10 uA from IREF
-xrv_tail VS VSS VSS rppd w=0.5u l=33u $ 13.5 kohm, tail Vdsat + 100 mV
+xrv_tail VS VSS VSS rppd w=0.5u l=30u $ 12.3 kohm, tail Vdsat + 60 mV at ss_hot
 xc_vcm VCM VSS cap_cmim w=45u l=45u $ 3 pF
 
 .ends bias

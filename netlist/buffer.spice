@@ -1,8 +1,8 @@
 .subckt buffer INP INN OUTP OUTN NBI NCI VDD VSS
 
 * FOLLOWERS
-xm_follow_p VDD INP OUTP VSS sg13_lv_nmos w=160u l=0.5u ng=8 $ 1 uA/um for 400 MHz into 1 pF at ss_hot, 20 um fingers for a low threshold
-xm_follow_n VDD INN OUTN VSS sg13_lv_nmos w=160u l=0.5u ng=8 $ matched to xm_follow_p
+xm_follow_p VDD INP OUTP VSS sg13_lv_nmos w=80u l=0.25u ng=4 $ 2 uA/um, short for a small input capacitance on x3, 20 um fingers for a low threshold
+xm_follow_n VDD INN OUTN VSS sg13_lv_nmos w=80u l=0.25u ng=4 $ matched to xm_follow_p
 
 * SINK BIAS
 * The sinks run at a tenth of the NBI density for a low VDSAT, so their gate comes from a

@@ -2,43 +2,53 @@
 
 * INPUT PAIR
 * Four separate units a side, because the kit draws its length error once an instance.
-xm1p_a dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u $ 6.7 uA/um, gm/ID 14, short for a high threshold
-xm1p_b dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xm1p_c dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xm1p_d dp INP tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xm1n_a dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u $ matched to xm1p_a
-xm1n_b dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xm1n_c dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xm1n_d dn INN tail VSS sg13_lv_nmos w=4.5u l=0.13u
-xtail tail NBG VSS VSS sg13_lv_nmos w=52u l=1u ng=13 $ 13 NBG fingers, 240 uA at low VDS
+xm1p_a dp INP tail VSS sg13_lv_nmos w=8.25u l=0.13u $ 4.5 uA/um, low VGS for the loads' room at ss_hot
+xm1p_b dp INP tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xm1p_c dp INP tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xm1p_d dp INP tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xm1n_a dn INN tail VSS sg13_lv_nmos w=8.25u l=0.13u $ matched to xm1p_a
+xm1n_b dn INN tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xm1n_c dn INN tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xm1n_d dn INN tail VSS sg13_lv_nmos w=8.25u l=0.13u
+xtail tail NBG VSS VSS sg13_lv_nmos w=64u l=1u ng=16 $ 16 NBG fingers, 300 uA
 
 * QUAD
 * The straight device of the INP side drives OUTN so that the cell is non-inverting.
-xqs1 OUTN VQS dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ 1.9 uA/um at max gain, gm/ID 16 hot, 32 um2
+xqs1 OUTN VQS dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ 2.3 uA/um at max gain, wide for its VDSAT at ff_hot
 xqc1 OUTP VQC dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
 xqs2 OUTP VQS dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
 xqc2 OUTN VQC dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
 
 * FIXED LOADS
-xbf pf NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger, 1/13 of the tail
-xpf pf pf VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ 0.8 uA/um diode
-xlfp OUTP pf VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 2x diode, 2/13 of the tail
-xlfn OUTN pf VDD VDD sg13_lv_pmos w=48u l=0.8u ng=6 $ 2x diode, 2/13 of the tail
+xbf pf NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger
+xpf pf pf VDD VDD sg13_lv_pmos w=4.5u l=0.3u $ one load finger
+xlfp OUTP pf VDD VDD sg13_lv_pmos w=22.5u l=0.3u ng=5 $ 3.3 uA/um, short for a small drain
+xlfn OUTN pf VDD VDD sg13_lv_pmos w=22.5u l=0.3u ng=5 $ matched to xlfp
 
 * CONTROLLED LOADS
-xlcp OUTP pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, most of the load
-xlcn OUTN pb VDD VDD sg13_lv_pmos w=96u l=0.8u ng=12 $ 4x CMFB diode, 85 uA, most of the load
+xlcp OUTP pb VDD VDD sg13_lv_pmos w=22.5u l=0.3u ng=5 $ same fingers as the fixed loads
+xlcn OUTN pb VDD VDD sg13_lv_pmos w=22.5u l=0.3u ng=5 $ matched to xlcp
 
-* COMMON-MODE SENSE
-xrsp OUTP sense VSS rppd w=1u l=60u $ 15.5 kohm, sets Ro with the loads
-xrsn OUTN sense VSS rppd w=1u l=60u $ matched to xrsp
+* SENSE RESISTORS
+* A third of each arm is rsil, whose resistance rises with temperature as gm1 falls.
+xrsp OUTP sp VSS rppd w=1u l=21u $ 5.5 kohm
+xrsp_a sp sp1 VSS rsil w=0.5u l=55u $ 0.77 kohm a segment
+xrsp_b sp1 sp2 VSS rsil w=0.5u l=55u
+xrsp_c sp2 sp3 VSS rsil w=0.5u l=55u
+xrsp_d sp3 sense VSS rsil w=0.5u l=55u
+xrsn OUTN sn VSS rppd w=1u l=21u $ matched to xrsp
+xrsn_a sn sn1 VSS rsil w=0.5u l=55u
+xrsn_b sn1 sn2 VSS rsil w=0.5u l=55u
+xrsn_c sn2 sn3 VSS rsil w=0.5u l=55u
+xrsn_d sn3 sense VSS rsil w=0.5u l=55u
 
 * CMFB AMPLIFIER
-xcs pd sense ctail VSS sg13_lv_nmos w=2u l=2u $ 20 uA in strong inversion, low gm for the CM loop margin
-xcr pb VCM ctail VSS sg13_lv_nmos w=2u l=2u $ matched to xcs
-xct ctail NBG VSS VSS sg13_lv_nmos w=8u l=1u ng=2 $ two NBG units, 40 uA
-xpd pd pd VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ dummy diode for drain symmetry
-xcpb pb VDD cap_cmim w=11u l=11u $ 0.2 pF, common-mode loop compensation
-xpb pb pb VDD VDD sg13_lv_pmos w=24u l=0.8u ng=3 $ 20 uA diode
+* The pair has no tail, because at 1.08 V a tail node leaves it no drain room under pb. Its
+* current follows VCM less the threshold, a few microamperes at every corner.
+xcs pd sense VSS VSS sg13_lv_nmos w=1u l=20u $ long for matching
+xcr pb VCM VSS VSS sg13_lv_nmos w=1u l=20u $ matched to xcs
+xpd pd pd VDD VDD sg13_lv_pmos w=4u l=4u $ mirror diode
+xpm pb pd VDD VDD sg13_lv_pmos w=4u l=4u $ mirror output, drives the controlled loads
+xcpb pb sense cap_cmim w=18u l=18u $ 0.49 pF Miller capacitor, the sense resistors null its zero
 
 .ends gain_cell

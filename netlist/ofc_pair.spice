@@ -1,18 +1,18 @@
 .subckt ofc_pair FP FN SP SN NBG VDD VSS
 
 * PAIR
-* A split tail with a source resistor sets the loop gain near 450 and widens the linear
+* A split tail with a source resistor sets the loop gain near 350 and widens the linear
 * range past a 30 mV input offset.
 xmp SP FP srcp VSS sg13_lv_nmos w=12u l=1u ng=3 $ 5 uA/um, long for matching
 xmn SN FN srcn VSS sg13_lv_nmos w=12u l=1u ng=3 $ matched to xmp
-xrdeg srcp srcn VSS rppd w=1u l=15.2u $ 4 kohm, loop gain near 450
+xrdeg srcp srcn VSS rppd w=1u l=7.6u $ 2 kohm, loop gain near 350
 xtailp srcp NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ 3 NBG fingers, 60 uA
 xtailn srcn NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ matched to xtailp
 
 * COMMON-MODE RETURN
 * PMOS sources hand the tail current back to x1's outputs so its CMFB only absorbs mismatch.
 xbr pr NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger, 20 uA
-xpr pr pr VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ mirror diode at the sources' density
-xpp SP pr VDD VDD sg13_lv_pmos w=48u l=0.8u ng=12 $ 3x diode, 60 uA at 1.25 uA/um, saturated at ss_hot
-xpn SN pr VDD VDD sg13_lv_pmos w=48u l=0.8u ng=12 $ as xpp
+xpr pr pr VDD VDD sg13_lv_pmos w=4.5u l=0.3u $ mirror diode at the sources' density
+xpp SP pr VDD VDD sg13_lv_pmos w=13.5u l=0.3u ng=3 $ 3x diode, 60 uA at the gain cells' load density
+xpn SN pr VDD VDD sg13_lv_pmos w=13.5u l=0.3u ng=3 $ as xpp
 .ends ofc_pair
