@@ -6,6 +6,50 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* STACK DEVICE COPIES
+* PSP's vdss of the tail, one pair unit and the straight quad device of each cell is read from
+* copies held at that cell's own node voltages, because the devices inside an extracted cell are
+* renumbered. The copies must keep the cell's sizes, which a unit test holds.
+
+* x1
+etail_d_x1 tail_d_x1 0 xdut.xg1.tail 0 1
+etail_g_x1 tail_g_x1 0 xdut.nbg 0 1
+xtail_x1 tail_d_x1 tail_g_x1 0 0 sg13_lv_nmos w=52u l=1u ng=13
+epair_d_x1 pair_d_x1 0 xdut.xg1.dp 0 1
+epair_g_x1 pair_g_x1 0 xdut.i1p 0 1
+epair_s_x1 pair_s_x1 0 xdut.xg1.tail 0 1
+xm1p_a_x1 pair_d_x1 pair_g_x1 pair_s_x1 0 sg13_lv_nmos w=4.5u l=0.13u
+equad_d_x1 quad_d_x1 0 xdut.o1n 0 1
+equad_g_x1 quad_g_x1 0 xdut.vqs 0 1
+equad_s_x1 quad_s_x1 0 xdut.xg1.dp 0 1
+xqs1_x1 quad_d_x1 quad_g_x1 quad_s_x1 0 sg13_lv_nmos w=64u l=0.5u ng=8
+
+* x2
+etail_d_x2 tail_d_x2 0 xdut.xg2.tail 0 1
+etail_g_x2 tail_g_x2 0 xdut.nbg 0 1
+xtail_x2 tail_d_x2 tail_g_x2 0 0 sg13_lv_nmos w=52u l=1u ng=13
+epair_d_x2 pair_d_x2 0 xdut.xg2.dp 0 1
+epair_g_x2 pair_g_x2 0 xdut.o1p 0 1
+epair_s_x2 pair_s_x2 0 xdut.xg2.tail 0 1
+xm1p_a_x2 pair_d_x2 pair_g_x2 pair_s_x2 0 sg13_lv_nmos w=4.5u l=0.13u
+equad_d_x2 quad_d_x2 0 xdut.o2n 0 1
+equad_g_x2 quad_g_x2 0 xdut.vqs 0 1
+equad_s_x2 quad_s_x2 0 xdut.xg2.dp 0 1
+xqs1_x2 quad_d_x2 quad_g_x2 quad_s_x2 0 sg13_lv_nmos w=64u l=0.5u ng=8
+
+* x3
+etail_d_x3 tail_d_x3 0 xdut.xg3.tail 0 1
+etail_g_x3 tail_g_x3 0 xdut.nbg 0 1
+xtail_x3 tail_d_x3 tail_g_x3 0 0 sg13_lv_nmos w=52u l=1u ng=13
+epair_d_x3 pair_d_x3 0 xdut.xg3.dp 0 1
+epair_g_x3 pair_g_x3 0 xdut.o2p 0 1
+epair_s_x3 pair_s_x3 0 xdut.xg3.tail 0 1
+xm1p_a_x3 pair_d_x3 pair_g_x3 pair_s_x3 0 sg13_lv_nmos w=4.5u l=0.13u
+equad_d_x3 quad_d_x3 0 xdut.o3n 0 1
+equad_g_x3 quad_g_x3 0 xdut.vqs 0 1
+equad_s_x3 quad_s_x3 0 xdut.xg3.dp 0 1
+xqs1_x3 quad_d_x3 quad_g_x3 quad_s_x3 0 sg13_lv_nmos w=64u l=0.5u ng=8
+
 * OPERATING POINTS
 * Source stepping reaches each operating point in about a fifth of the Newton iterations that
 * gmin stepping takes, which loses a hundred at a time to a NaN near gmin = 1e-7. A point that
@@ -19,9 +63,9 @@ vin vin_d 0 dc 0 ac 1
 * Only the nodes read below are kept. Writing every node of 62 analyses takes a tenth of the run.
 .save v(vdd) v(vcm) v(vinp) v(vinn) v(voutp) v(voutn)
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-.save v(xdut.xg1.tail) v(xdut.xg1.dp) v(xdut.xg1.dn)
-.save v(xdut.xg2.tail) v(xdut.xg2.dp) v(xdut.xg2.dn)
-.save v(xdut.xg3.tail) v(xdut.xg3.dp) v(xdut.xg3.dn)
+.save v(tail_d_x1) v(pair_d_x1) v(pair_s_x1) v(quad_d_x1) v(quad_s_x1)
+.save v(tail_d_x2) v(pair_d_x2) v(pair_s_x2) v(quad_d_x2) v(quad_s_x2)
+.save v(tail_d_x3) v(pair_d_x3) v(pair_s_x3) v(quad_d_x3) v(quad_s_x3)
 
 .control
 * HEADROOM AT MAXIMUM GAIN
@@ -39,22 +83,31 @@ echo "load_vsd_v = $&load_vsd_v"
 echo "follower_cm_v = $&follower_cm_v"
 
 * STACK AND COMMON MODE OF EACH CELL
-echo "cell tail_v pair_v quad_v cm_v" > levels.txt
-let tail_1 = v(xdut.xg1.tail)
-let pair_1 = (v(xdut.xg1.dp) + v(xdut.xg1.dn)) / 2 - tail_1
-let quad_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - (v(xdut.xg1.dp) + v(xdut.xg1.dn)) / 2
+echo "cell tail_vds tail_vdsat pair_vds pair_vdsat quad_vds quad_vdsat cm_v" > levels.txt
+let tail_vds_1 = v(tail_d_x1)
+let tail_vdsat_1 = @n.xtail_x1.nsg13_lv_nmos[vdss]
+let pair_vds_1 = v(pair_d_x1) - v(pair_s_x1)
+let pair_vdsat_1 = @n.xm1p_a_x1.nsg13_lv_nmos[vdss]
+let quad_vds_1 = v(quad_d_x1) - v(quad_s_x1)
+let quad_vdsat_1 = @n.xqs1_x1.nsg13_lv_nmos[vdss]
 let cm_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(vcm)
-echo "1 $&tail_1 $&pair_1 $&quad_1 $&cm_1" >> levels.txt
-let tail_2 = v(xdut.xg2.tail)
-let pair_2 = (v(xdut.xg2.dp) + v(xdut.xg2.dn)) / 2 - tail_2
-let quad_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2 - (v(xdut.xg2.dp) + v(xdut.xg2.dn)) / 2
+echo "1 $&tail_vds_1 $&tail_vdsat_1 $&pair_vds_1 $&pair_vdsat_1 $&quad_vds_1 $&quad_vdsat_1 $&cm_1" >> levels.txt
+let tail_vds_2 = v(tail_d_x2)
+let tail_vdsat_2 = @n.xtail_x2.nsg13_lv_nmos[vdss]
+let pair_vds_2 = v(pair_d_x2) - v(pair_s_x2)
+let pair_vdsat_2 = @n.xm1p_a_x2.nsg13_lv_nmos[vdss]
+let quad_vds_2 = v(quad_d_x2) - v(quad_s_x2)
+let quad_vdsat_2 = @n.xqs1_x2.nsg13_lv_nmos[vdss]
 let cm_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2 - v(vcm)
-echo "2 $&tail_2 $&pair_2 $&quad_2 $&cm_2" >> levels.txt
-let tail_3 = v(xdut.xg3.tail)
-let pair_3 = (v(xdut.xg3.dp) + v(xdut.xg3.dn)) / 2 - tail_3
-let quad_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2 - (v(xdut.xg3.dp) + v(xdut.xg3.dn)) / 2
+echo "2 $&tail_vds_2 $&tail_vdsat_2 $&pair_vds_2 $&pair_vdsat_2 $&quad_vds_2 $&quad_vdsat_2 $&cm_2" >> levels.txt
+let tail_vds_3 = v(tail_d_x3)
+let tail_vdsat_3 = @n.xtail_x3.nsg13_lv_nmos[vdss]
+let pair_vds_3 = v(pair_d_x3) - v(pair_s_x3)
+let pair_vdsat_3 = @n.xm1p_a_x3.nsg13_lv_nmos[vdss]
+let quad_vds_3 = v(quad_d_x3) - v(quad_s_x3)
+let quad_vdsat_3 = @n.xqs1_x3.nsg13_lv_nmos[vdss]
 let cm_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2 - v(vcm)
-echo "3 $&tail_3 $&pair_3 $&quad_3 $&cm_3" >> levels.txt
+echo "3 $&tail_vds_3 $&tail_vdsat_3 $&pair_vds_3 $&pair_vdsat_3 $&quad_vds_3 $&quad_vdsat_3 $&cm_3" >> levels.txt
 
 * SWEEP VCTL
 setplot const

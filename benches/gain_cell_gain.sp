@@ -1,4 +1,4 @@
-* gain_cell differential gain at 40 MHz at maximum gain
+* gain_cell differential gain at 40 MHz and pole at maximum gain
 .include benches/supply.inc
 
 * BIAS AND MAXIMUM GAIN SETTING
@@ -25,5 +25,15 @@ op
 ac lin 1 40meg 40meg
 let gain = real(db(v(outp) - v(outn)))
 echo "gain_db = $&gain"
+
+* POLE
+* 100 points a decade, as in the macro's high-pass bench, for the reading between points.
+ac dec 100 1meg 1g
+let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let response_re = real(response)
+let response_im = imag(response)
+set wr_singlescale
+set wr_vecnames
+wrdata gain_cell_response.txt response_re response_im
 .endc
 .end

@@ -25,8 +25,11 @@ def write(folder, name, text):
 
 # GAIN LAW
 
-# tt saturation voltages are 0.185, 0.155 and 0.133 V; cell 2's pair has the least room
-LEVELS = "cell tail pair quad cm\n1 0.285 0.255 0.331 0.005\n2 0.285 0.200 0.331 -0.020\n3 0.285 0.255 0.331 0.010\n"
+# Cell 2's pair has the least room, 45 mV, and its output common mode the largest error.
+LEVELS = ("cell tail_vds tail_vdsat pair_vds pair_vdsat quad_vds quad_vdsat cm\n"
+          "1 0.285 0.185 0.255 0.155 0.331 0.133 0.005\n"
+          "2 0.285 0.185 0.200 0.155 0.331 0.133 -0.020\n"
+          "3 0.285 0.185 0.255 0.155 0.331 0.133 0.010\n")
 
 class GainFigures(unittest.TestCase):
     def test_linear_law_with_flat_end(self):
@@ -71,27 +74,91 @@ def cancelled_response(freq, low_gain, corner, zero, sign=1):
     return values
 
 
+def level_row(cell, tail, pair, quad, cm, vdsat=(0.15, 0.15, 0.15)):
+    return [cell, tail, vdsat[0], pair, vdsat[1], quad, vdsat[2], cm]
+
+
 class StackFigures(unittest.TestCase):
     def test_known_margins(self):
-        levels = [[1, 0.30, 0.25, 0.20, 0.004], [2, 0.28, 0.26, 0.21, -0.012]]
-        figures = measure.stack_figures(levels, (0.2, 0.15, 0.13))
+        vdsat = (0.2, 0.15, 0.13)
+        levels = [level_row(1, 0.30, 0.25, 0.20, 0.004, vdsat), level_row(2, 0.28, 0.26, 0.21, -0.012, vdsat),
+                  level_row(3, 0.29, 0.27, 0.22, 0.001, vdsat)]
+        figures = measure.stack_figures(levels)
         self.assertAlmostEqual(figures["tail_margin_mv"], 80)
         self.assertAlmostEqual(figures["pair_margin_mv"], 100)
         self.assertAlmostEqual(figures["quad_margin_mv"], 70)
         self.assertAlmostEqual(figures["stack_margin_mv"], 70)
         self.assertAlmostEqual(figures["cm_error_mv"], 12)
 
+    def test_margin_uses_each_rows_own_vdsat(self):
+        # Cell 1's quad has the lowest VDS and cell 3's the highest VDSAT, and cell 3 has the least room.
+        levels = [level_row(1, 0.3, 0.3, 0.25, 0, (0.15, 0.15, 0.10)), level_row(2, 0.3, 0.3, 0.3, 0),
+                  level_row(3, 0.3, 0.3, 0.35, 0, (0.15, 0.15, 0.27))]
+        figures = measure.stack_figures(levels)
+        self.assertAlmostEqual(figures["quad_margin_mv"], 80)
+        self.assertAlmostEqual(figures["tail_margin_mv"], 150)
+        self.assertAlmostEqual(figures["stack_margin_mv"], 80)
+
     def test_worst_cell_in_either_order(self):
-        low = [1, 0.20, 0.25, 0.25, 0.03]
-        high = [2, 0.30, 0.25, 0.25, -0.01]
-        for levels in ([low, high], [high, low]):
-            figures = measure.stack_figures(levels, (0.15, 0.15, 0.15))
+        low = level_row(1, 0.20, 0.25, 0.25, 0.03)
+        high = level_row(2, 0.30, 0.25, 0.25, -0.01)
+        middle = level_row(3, 0.25, 0.25, 0.25, 0.0)
+        for levels in ([low, high, middle], [middle, high, low]):
+            figures = measure.stack_figures(levels)
             self.assertAlmostEqual(figures["tail_margin_mv"], 50)
             self.assertAlmostEqual(figures["cm_error_mv"], 30)
 
-    def test_no_cells_fails(self):
+    def test_negative_margin_keeps_its_sign(self):
+        levels = [level_row(cell, 0.3, 0.3, 0.12, 0) for cell in (1, 2, 3)]
+        self.assertAlmostEqual(measure.stack_figures(levels)["stack_margin_mv"], -30)
+
+    def test_missing_or_repeated_cell_fails(self):
+        for cells in ((), (1, 2), (1, 2, 2), (1, 2, 3, 4)):
+            with self.assertRaises(measure.MeasureError):
+                measure.stack_figures([level_row(cell, 0.3, 0.3, 0.3, 0) for cell in cells])
+
+    def test_non_positive_vdsat_fails(self):
+        levels = [level_row(1, 0.3, 0.3, 0.3, 0), level_row(2, 0.3, 0.3, 0.3, 0),
+                  level_row(3, 0.3, 0.3, 0.3, 0, (0.15, 0.0, 0.15))]
         with self.assertRaises(measure.MeasureError):
-            measure.stack_figures([], (0.15, 0.15, 0.15))
+            measure.stack_figures(levels)
+
+
+class CommonModeSeeds(unittest.TestCase):
+    def test_largest_error_in_either_sign_and_order(self):
+        for table, expected in (("1 0.005\n2 -0.020\n3 0.010\n", 20), ("1 0.030\n2 -0.020\n3 0.010\n", 30),
+                                ("3 -0.004\n2 0.001\n1 -0.002\n", 4)):
+            with tempfile.TemporaryDirectory() as folder:
+                write(folder, "cm_levels.txt", "cell cm_v\n" + table)
+                self.assertAlmostEqual(measure.bench_cm_seeds(folder)["cm_error_mv"], expected)
+
+    def test_missing_cell_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "cm_levels.txt", "cell cm_v\n1 0.005\n2 -0.020\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cm_seeds(folder)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cm_seeds(folder)
+            write(folder, "cm_levels.txt", "cell cm_v\n1 0.005\n2 -0.020\n3 O.01\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_cm_seeds(folder)
+
+    def test_command_refuses_fallback(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "cm_levels.txt", "cell cm_v\n1 0.005\n2 -0.020\n3 0.010\n")
+            write(folder, "run.log", "Note: Transient op started\n")
+            result = subprocess.run([sys.executable, MEASURE, "cm_seeds"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 1)
+            self.assertEqual(result.stdout, "")
+            write(folder, "run.log", "")
+            result = subprocess.run([sys.executable, MEASURE, "cm_seeds"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("cm_error_mv = 20", result.stdout)
 
 
 class HighpassCorner(unittest.TestCase):
@@ -116,6 +183,194 @@ class HighpassCorner(unittest.TestCase):
         freq = log_sweep(1e3, 1e6)
         with self.assertRaises(measure.MeasureError):
             measure.highpass_corner(freq, [complex(10, 0)] * len(freq))
+
+
+# PASSBAND AND CELL POLES
+
+def single_pole(freq, gain, pole):
+    return [gain / (1 + 1j * f / pole) for f in freq]
+
+
+def resonance(freq, peak_frequency, quality):
+    return [1 / (1 + 1j * f / (peak_frequency * quality) - (f / peak_frequency) ** 2) for f in freq]
+
+
+THREE_DB = 10 ** (-3 / 20)
+
+
+def pole_from_10mhz(pole):
+    # Where |1 + jf/p| is 3 dB above its value at 10 MHz.
+    return pole * math.sqrt(10 ** 0.3 * (1 + (10e6 / pole) ** 2) - 1)
+
+
+def falls_3db(function, start, low, high):
+    """Bisection for where |function| falls 3 dB below its value at start, between low and high."""
+    target = abs(function(start)) * THREE_DB
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(function(middle)) > target:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def response_table(freq, values):
+    lines = ["frequency re im"] + [f"{f:.12g} {v.real:.12g} {v.imag:.12g}" for f, v in zip(freq, values)]
+    return "\n".join(lines) + "\n"
+
+
+def cells_table(freq, cells):
+    lines = ["frequency x1_re x1_im x2_re x2_im x3_re x3_im"]
+    for index, f in enumerate(freq):
+        fields = [f"{f:.12g}"] + [f"{cell[index].real:.12g} {cell[index].imag:.12g}" for cell in cells]
+        lines.append(" ".join(fields))
+    return "\n".join(lines) + "\n"
+
+
+class PassbandRise(unittest.TestCase):
+    def test_falling_response_rises_below_40_mhz(self):
+        # A pole at 20 MHz leaves 40 MHz 6.99 dB below the flat band.
+        freq = log_sweep(10, 1e9, 100)
+        rise = measure.passband_rise(freq, single_pole(freq, 30, 20e6))
+        self.assertAlmostEqual(rise, 10 * math.log10(5), delta=0.005)
+
+    def test_known_bump_above_40_mhz(self):
+        freq = log_sweep(1e6, 1e9, 100)
+        quality = 2.0
+        peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+        at_40 = 20 * math.log10(abs(resonance([40e6], 100e6, quality)[0]))
+        rise = measure.passband_rise(freq, resonance(freq, 100e6, quality))
+        self.assertAlmostEqual(rise, peak - at_40, delta=0.01)
+
+    def test_flat_response_has_no_rise(self):
+        freq = log_sweep(10, 1e9, 20)
+        self.assertAlmostEqual(measure.passband_rise(freq, [complex(-40, 3)] * len(freq)), 0, places=9)
+
+    def test_40_mhz_between_points_is_interpolated(self):
+        # 20 dB a decade falling from 30 to 50 MHz gives 40 MHz at log10(4/3) decades.
+        freq = [1e6, 30e6, 50e6]
+        response = [10 ** (0 / 20), 10 ** (-5 / 20), 10 ** (-5 / 20 - math.log10(5 / 3))]
+        expected = 5 + 20 * math.log10(4 / 3)
+        self.assertAlmostEqual(measure.passband_rise(freq, response), expected, places=6)
+
+    def test_sweep_short_of_40_mhz_fails(self):
+        freq = log_sweep(10, 10e6, 20)
+        with self.assertRaises(measure.MeasureError):
+            measure.passband_rise(freq, [complex(1, 0)] * len(freq))
+
+    def test_zero_response_fails(self):
+        freq = log_sweep(1e6, 1e9, 20)
+        response = [complex(1, 0)] * len(freq)
+        response[5] = 0j
+        with self.assertRaises(measure.MeasureError):
+            measure.passband_rise(freq, response)
+
+
+class PoleAbove(unittest.TestCase):
+    def test_known_pole(self):
+        freq = log_sweep(1e6, 1e9, 100)
+        for pole in (70e6, 140e6, 280e6):
+            found = measure.pole_above(freq, single_pole(freq, 12, pole))
+            self.assertAlmostEqual(found / pole_from_10mhz(pole), 1.0, delta=0.001)
+
+    def test_low_edge_is_not_the_pole(self):
+        # A high-pass edge at 1 MHz, like the first cell's with the loop, lies below the start.
+        freq = log_sweep(10, 1e9, 100)
+        function = lambda f: 1j * f / (1j * f + 1e6) / (1 + 1j * f / 140e6)
+        found = measure.pole_above(freq, [function(f) for f in freq])
+        self.assertAlmostEqual(found / falls_3db(function, 10e6, 10e6, 1e9), 1.0, delta=0.001)
+
+    def test_reference_is_the_10_mhz_magnitude_not_the_peak(self):
+        # A bump of Q = 2 at 100 MHz: 3 dB below the 10 MHz level lies near 148 MHz, and 3 dB
+        # below the peak near 117 MHz.
+        freq = log_sweep(1e6, 1e9, 200)
+        function = lambda f: resonance([f], 100e6, 2.0)[0]
+        found = measure.pole_above(freq, [function(f) for f in freq])
+        self.assertAlmostEqual(found / falls_3db(function, 10e6, 100e6, 1e9), 1.0, delta=0.001)
+        self.assertGreater(found, 140e6)
+
+    def test_fall_below_the_start_is_not_the_pole(self):
+        # A notch at 3 MHz falls more than 3 dB below the 10 MHz level before the start.
+        freq = log_sweep(1e5, 1e9, 100)
+        notch = 3e6
+        function = lambda f: (notch ** 2 - f ** 2) / (notch ** 2 - f ** 2 + 1j * f * notch / 0.5) / (1 + 1j * f / 140e6)
+        self.assertLess(abs(function(notch * 1.01)), abs(function(10e6)) * THREE_DB)
+        found = measure.pole_above(freq, [function(f) for f in freq])
+        self.assertAlmostEqual(found / falls_3db(function, 10e6, 10e6, 1e9), 1.0, delta=0.001)
+
+    def test_no_fall_fails(self):
+        freq = log_sweep(1e6, 1e9, 20)
+        with self.assertRaises(measure.MeasureError):
+            measure.pole_above(freq, single_pole(freq, 10, 5e9))
+
+    def test_start_outside_sweep_fails(self):
+        freq = log_sweep(20e6, 1e9, 20)
+        with self.assertRaises(measure.MeasureError):
+            measure.pole_above(freq, single_pole(freq, 10, 100e6))
+
+
+class HighpassBench(unittest.TestCase):
+    def setUp(self):
+        self.freq = log_sweep(10, 1e9, 40)
+
+    def write_run(self, folder, poles):
+        write(folder, "hp_response.txt", response_table(self.freq, cancelled_response(self.freq, 1.0, 1.5e6, 2.5e3)))
+        write(folder, "hp_cells.txt", cells_table(self.freq, [single_pole(self.freq, 10, pole) for pole in poles]))
+
+    def test_lowest_cell_pole_in_either_order(self):
+        for poles, worst in (((150e6, 120e6, 200e6), 2), ((200e6, 150e6, 120e6), 3), ((120e6, 200e6, 150e6), 1)):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_run(folder, poles)
+                figures = measure.bench_hp(folder)
+                self.assertAlmostEqual(figures["cell_pole_mhz"] / (pole_from_10mhz(120e6) / 1e6), 1.0, delta=0.002)
+                self.assertAlmostEqual(figures[f"pole_x{worst}_mhz"], figures["cell_pole_mhz"])
+                for cell, pole in zip((1, 2, 3), poles):
+                    self.assertAlmostEqual(figures[f"pole_x{cell}_mhz"] / (pole_from_10mhz(pole) / 1e6), 1.0,
+                                           delta=0.002)
+                self.assertAlmostEqual(figures["corner_mhz"] / 1.5, 1.0, delta=0.02)
+                self.assertGreater(figures["passband_rise_db"], 0)
+
+    def test_missing_or_garbled_cells_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, (150e6, 120e6, 200e6))
+            os.remove(os.path.join(folder, "hp_cells.txt"))
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_hp(folder)
+            write(folder, "hp_cells.txt", "frequency x1_re x1_im x2_re x2_im\n1e7 10 0 10 0\n1e9 1 0 1 0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_hp(folder)
+            write(folder, "hp_cells.txt", "frequency x1_re x1_im x2_re x2_im x3_re x3_im\n"
+                                          "1e7 10 0 10 0 10 0\n1e9 1 0 1 0 1 inf\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_hp(folder)
+
+
+class GainCellBench(unittest.TestCase):
+    def test_known_pole(self):
+        freq = log_sweep(1e6, 1e9, 100)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_cell_response.txt", response_table(freq, single_pole(freq, 14, 140e6)))
+            pole = measure.bench_gain_cell(folder)["pole_mhz"]
+            self.assertAlmostEqual(pole / (pole_from_10mhz(140e6) / 1e6), 1.0, delta=0.001)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain_cell(folder)
+            write(folder, "gain_cell_response.txt", "frequency re im\n1e6 14 0\n1e9 1,4 0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_gain_cell(folder)
+
+    def test_command_prints_pole(self):
+        freq = log_sweep(1e6, 1e9, 100)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_cell_response.txt", response_table(freq, single_pole(freq, 14, 140e6)))
+            write(folder, "run.log", "")
+            result = subprocess.run([sys.executable, MEASURE, "gain_cell"], capture_output=True, text=True,
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("pole_mhz = 140.", result.stdout)
 
 
 # LOOP GAIN
@@ -430,16 +685,38 @@ class Files(unittest.TestCase):
             self.assertIn("stack_margin_mv = 45", result.stdout)
             self.assertIn("cm_error_mv = 20", result.stdout)
 
-    def test_gain_command_fails_without_levels_or_corner(self):
+    def test_gain_command_fails_without_levels(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            write(folder, "run.log", "")
             result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
                                     env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt"))
             self.assertEqual(result.returncode, 1)
+            self.assertIn("levels.txt", result.stderr)
+
+    def test_gain_command_needs_no_corner_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
             write(folder, "levels.txt", LEVELS)
+            write(folder, "run.log", "")
+            environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
+            for corner in ("ss_cold_hv", None):
+                if corner:
+                    environment["SIGNOFF_CORNER"] = corner
+                result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
+                                        env=dict(environment, SIGNOFF_DIR=folder))
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertIn("stack_margin_mv = 45", result.stdout)
+
+    def test_gain_command_fails_on_old_levels_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
+            write(folder, "levels.txt", "cell tail pair quad cm\n1 0.285 0.255 0.331 0.005\n")
+            write(folder, "run.log", "")
             result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_CORNER="nocorner"))
+                                    env=dict(os.environ, SIGNOFF_DIR=folder))
             self.assertEqual(result.returncode, 1)
+            self.assertEqual(result.stdout, "")
 
     def test_command_fails_on_garbled_input(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -6,8 +6,9 @@ import re
 import sys
 
 
-CMFB_CELLS = (1, 2, 3)
+CELLS = (1, 2, 3)
 STARTUP_SHARE = 0.01
+STACK_DEVICES = ("tail", "pair", "quad")
 
 
 class MeasureError(Exception):
@@ -46,6 +47,23 @@ def read_response(path):
     """Frequencies and complex values from a table of frequency, real and imaginary parts."""
     rows = read_table(path, 3)
     return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
+
+
+def read_cell_responses(path):
+    """Frequencies and, per cell, complex values from a table of frequency and a real and an
+    imaginary column for each of the cells."""
+    rows = read_table(path, 1 + 2 * len(CELLS))
+    freq = [row[0] for row in rows]
+    responses = {}
+    for index, cell in enumerate(CELLS):
+        responses[cell] = [complex(row[1 + 2 * index], row[2 + 2 * index]) for row in rows]
+    return freq, responses
+
+
+def check_cells(rows, what):
+    """The first column must name each of the cells exactly once."""
+    if sorted(row[0] for row in rows) != list(CELLS):
+        raise MeasureError(f"{what}: cells {[row[0] for row in rows]}, expected each of {list(CELLS)} once")
 
 
 def strictly_rising(values, what):
@@ -107,6 +125,41 @@ def highpass_corner(freq, response):
             return log_interpolate(freq[index - 1], magnitude[index - 1],
                                    freq[index], magnitude[index], target)
     raise MeasureError("no -3 dB point below the passband peak")
+
+
+def magnitude_db(response):
+    if any(value == 0 for value in response):
+        raise MeasureError("the response is zero at some frequency")
+    return [20 * math.log10(abs(value)) for value in response]
+
+
+def magnitude_at(freq, magnitude, target):
+    """Magnitude in dB at target, linear in log frequency between the neighbouring points."""
+    for index in range(1, len(freq)):
+        if freq[index - 1] <= target <= freq[index]:
+            share = math.log(target / freq[index - 1]) / math.log(freq[index] / freq[index - 1])
+            return magnitude[index - 1] + share * (magnitude[index] - magnitude[index - 1])
+    raise MeasureError(f"{target:g} Hz lies outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+
+
+def passband_rise(freq, response, reference=40e6):
+    """Largest magnitude at any frequency in dB above the magnitude at the reference."""
+    strictly_rising(freq, "frequency")
+    magnitude = magnitude_db(response)
+    return max(magnitude) - magnitude_at(freq, magnitude, reference)
+
+
+def pole_above(freq, response, start=10e6):
+    """First frequency above start where the magnitude falls 3 dB below its value at start."""
+    strictly_rising(freq, "frequency")
+    magnitude = magnitude_db(response)
+    reference = magnitude_at(freq, magnitude, start)
+    target = reference - 3.0
+    points = [(start, reference)] + [(f, m) for f, m in zip(freq, magnitude) if f > start]
+    for (f1, m1), (f2, m2) in zip(points, points[1:]):
+        if m1 >= target > m2:
+            return log_interpolate(f1, m1, f2, m2, target)
+    raise MeasureError(f"no -3 dB point above {start:g} Hz within the sweep")
 
 
 def unwrapped_phase_deg(values):
@@ -239,30 +292,26 @@ def run_folder():
     return folder
 
 
-# Saturation voltages at rest and maximum gain: PSP's vdss of the tail, the input pair and the
-# straight quad device, the largest of the three cells, read from an operating point of the
-# schematic at each corner (signoff sim with --schematic on the design as committed after the
-# CMFB pair went to 2/2 um, NBG fed half from the core and half from IREF). An extracted cell
-# shows only node voltages, so its margins are taken against these.
-STACK_VDSAT = {
-    "tt": (0.185, 0.155, 0.133),
-    "ss_cold": (0.140, 0.123, 0.100),
-    "ss_hot": (0.215, 0.163, 0.152),
-    "ff_cold": (0.153, 0.141, 0.111),
-    "ff_hot": (0.234, 0.181, 0.166),
-}
+def cm_error_mv(rows, column):
+    """Largest output common-mode error of the cells, in mV, from rows of cell and levels."""
+    check_cells(rows, "common mode")
+    return 1e3 * max(abs(row[column]) for row in rows)
 
 
-def stack_figures(levels, vdsat):
+def stack_figures(levels):
     """Smallest VDS - VDSAT of tail, pair and quad over the cells, and the worst output
-    common-mode error, from rows of cell, tail, pair and quad VDS and common-mode error."""
-    if not levels:
-        raise MeasureError("no cell levels")
+    common-mode error, from rows of cell, the VDS and VDSAT of tail, pair and quad, and the
+    common-mode error."""
+    check_cells(levels, "cell levels")
+    for row in levels:
+        if any(vdsat <= 0 for vdsat in row[2:7:2]):
+            raise MeasureError(f"cell {row[0]:g}: a saturation voltage is not positive")
     figures = {}
-    for column, name in enumerate(("tail", "pair", "quad"), start=1):
-        figures[f"{name}_margin_mv"] = 1e3 * min(row[column] - vdsat[column - 1] for row in levels)
-    figures["stack_margin_mv"] = min(figures[f"{name}_margin_mv"] for name in ("tail", "pair", "quad"))
-    figures["cm_error_mv"] = 1e3 * max(abs(row[4]) for row in levels)
+    for index, name in enumerate(STACK_DEVICES):
+        column = 1 + 2 * index
+        figures[f"{name}_margin_mv"] = 1e3 * min(row[column] - row[column + 1] for row in levels)
+    figures["stack_margin_mv"] = min(figures[f"{name}_margin_mv"] for name in STACK_DEVICES)
+    figures["cm_error_mv"] = cm_error_mv(levels, 7)
     return figures
 
 
@@ -273,16 +322,28 @@ def bench_gain_law(folder):
 
 def bench_gain(folder):
     figures = bench_gain_law(folder)
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in STACK_VDSAT:
-        raise MeasureError(f"no saturation voltages for corner '{corner}'")
-    figures.update(stack_figures(read_table(os.path.join(folder, "levels.txt"), 5), STACK_VDSAT[corner]))
+    figures.update(stack_figures(read_table(os.path.join(folder, "levels.txt"), 8)))
     return figures
 
 
+def bench_cm_seeds(folder):
+    return {"cm_error_mv": cm_error_mv(read_table(os.path.join(folder, "cm_levels.txt"), 2), 1)}
+
+
 def bench_hp(folder):
-    corner = highpass_corner(*read_response(os.path.join(folder, "hp_response.txt")))
-    return {"corner_mhz": corner / 1e6}
+    freq, response = read_response(os.path.join(folder, "hp_response.txt"))
+    figures = {"corner_mhz": highpass_corner(freq, response) / 1e6,
+               "passband_rise_db": passband_rise(freq, response)}
+    cell_freq, cells = read_cell_responses(os.path.join(folder, "hp_cells.txt"))
+    poles = {cell: pole_above(cell_freq, cells[cell]) / 1e6 for cell in CELLS}
+    figures["cell_pole_mhz"] = min(poles.values())
+    for cell in CELLS:
+        figures[f"pole_x{cell}_mhz"] = poles[cell]
+    return figures
+
+
+def bench_gain_cell(folder):
+    return {"pole_mhz": pole_above(*read_response(os.path.join(folder, "gain_cell_response.txt"))) / 1e6}
 
 
 def bench_loop(folder):
@@ -303,13 +364,13 @@ def cmfb_margins(folder):
         match = re.fullmatch(r"cmfb_x(\d+)_(\d+)\.txt", name)
         if match:
             found[(int(match.group(1)), int(match.group(2)))] = name
-    settings = {cell: sorted(index for found_cell, index in found if found_cell == cell) for cell in CMFB_CELLS}
-    for cell in CMFB_CELLS:
+    settings = {cell: sorted(index for found_cell, index in found if found_cell == cell) for cell in CELLS}
+    for cell in CELLS:
         if not settings[cell]:
             raise MeasureError(f"no cmfb_x{cell}_N.txt files")
-        if settings[cell] != list(range(len(settings[cell]))) or settings[cell] != settings[CMFB_CELLS[0]]:
+        if settings[cell] != list(range(len(settings[cell]))) or settings[cell] != settings[CELLS[0]]:
             raise MeasureError(f"cmfb_x{cell}: VCTL settings {settings[cell]} do not match 0 to N-1 for every cell")
-    extra = sorted({cell for cell, _ in found} - set(CMFB_CELLS))
+    extra = sorted({cell for cell, _ in found} - set(CELLS))
     if extra:
         raise MeasureError(f"cmfb files for unknown cells {extra}")
     margins = {}
@@ -327,7 +388,7 @@ def bench_cmfb(folder):
     margins = cmfb_margins(folder)
     worst = min(margins, key=margins.get)
     figures = {"pm_deg": margins[worst]}
-    for cell in CMFB_CELLS:
+    for cell in CELLS:
         figures[f"pm_x{cell}_deg"] = min(value for (found_cell, _), value in margins.items() if found_cell == cell)
     figures["worst_cell"] = worst[0]
     figures["worst_vctl_index"] = worst[1]
@@ -387,6 +448,8 @@ def bench_startup(folder):
 BENCHES = {
     "gain": bench_gain,
     "gain_law": bench_gain_law,
+    "gain_cell": bench_gain_cell,
+    "cm_seeds": bench_cm_seeds,
     "hp": bench_hp,
     "loop": bench_loop,
     "cmfb": bench_cmfb,
