@@ -47,8 +47,8 @@ xrsn_d sn3 sense VSS rsil w=0.5u l=55u
 * current follows VCM less the threshold, a few microamperes at every corner.
 xcs pd sense VSS VSS sg13_lv_nmos w=1u l=20u $ long for matching
 xcr pb VCM VSS VSS sg13_lv_nmos w=1u l=20u $ matched to xcs
-xpd pd pd VDD VDD sg13_lv_pmos w=4u l=4u $ mirror diode
-xpm pb pd VDD VDD sg13_lv_pmos w=4u l=4u $ mirror output, drives the controlled loads
+xpd pd pd VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ mirror diode, low VSG for the pair's drain room at ss_hot
+xpm pb pd VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ mirror output, drives the controlled loads
 xcpb pb sense cap_cmim w=18u l=18u $ 0.49 pF Miller capacitor, the sense resistors null its zero
 
 .ends gain_cell
