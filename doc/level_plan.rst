@@ -332,41 +332,41 @@ Cell at a glance
    * - CMFB
      - 2/2 um pair at 20 uA into a pb diode, 4x mirror to the loads, 0.2 pF pb to VDD
      - two stages: a tailless 1/20 um NMOS pair (sense and VCM at the gates, about 3 uA a
-       side) into a 4/4 um PMOS mirror, whose output pb drives the controlled loads. A
+       side) into an 8/2 um PMOS mirror, whose output pb drives the controlled loads. A
        0.5 pF cap_cmim from pb to the sense node compensates it
 
 Bandwidth
 ~~~~~~~~~
 
-Capacitance on one output at tt (PSP's junction and overlap figures, schematic):
+Capacitance and conductance on one output at 40 MHz and tt, from the differential admittance
+that a current driven into each cell's outputs sees in the macro (schematic with the estimated
+wire loads, scratch ``signoff sim`` runs of 25 December 2026):
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - second revision (fF)
-     - third revision (fF)
-   * - quad drains (two devices)
-     - 77
-     - 77
-   * - PMOS loads
-     - 82
-     - 27
-   * - next cell's input pair
-     - 5
-     - 9
-   * - followers (x3 only, Cgd, Cgb and the share of Cgs that the follower does not bootstrap)
-     - 81
-     - 17
-   * - feedback pair and its returns (x1 only)
-     - 36
-     - 17
-   * - wiring of the drawn cell (extracted, second revision)
-     - about 190
-     - budget 40
+   * - cell
+     - second revision: C (fF), G (uS)
+     - third revision: C (fF), G (uS)
+   * - x1
+     - 263, 123
+     - 224, 209
+   * - x2
+     - 226, 104
+     - 213, 177
+   * - x3
+     - 374, 102
+     - 224, 178
+
+The devices' share, from AC sweeps of each part alone at its operating point (tt): the quad's
+two drains about 80 fF, the loads 46 fF, the next cell's input pair 40 fF, the followers 55 fF
+at x3, the sense arm 3 fF with its rppd end at the output. Most of the bandwidth therefore comes
+from the lower Ro (5.6 kohm against 9.6 kohm) with more gm1, and at x3 from the smaller
+followers. The quad is the largest single part, and it cannot shrink while the ff_hot stack
+needs its width.
 
 The followers go to 80/0.25 um (four 20 um fingers) from 160/0.5 um, which keeps their pole
-above 500 MHz into 1 pF and their output level at 0.41 V at ss_cold. The feedback pair's
+into 1 pF above 400 MHz at every corner and their output level at 0.37 V at ss_cold. The feedback pair's
 returns go to 13.5/0.3 um from 48/0.8 um, at the loads' density.
 
 Cell poles and chain gain (schematic with estimated wire loads, ``signoff sim`` of a pole bench
@@ -414,9 +414,9 @@ loads in the macro:
      - 63.8 / 64.4
      - 1.62
 
-The extracted cell will add its wiring, so the pole there is planned at 110 to 130 MHz, above
-the 100 MHz floor and below the 150 MHz aim. The quad carries 60 % of the output's device
-capacitance, and it cannot shrink while the ff_hot stack needs its width.
+The extracted cell adds its wiring. With the 40 fF budget an output the pole is planned at 110
+to 125 MHz, above the 100 MHz floor and below the 150 MHz aim. The floor holds at ff_hot up to
+about 110 fF of wiring at x2 and 95 fF at x3.
 
 The chain's spread over the corners is 6 dB, mostly gm1 (2.3 mS at ss_hot against 2.8 mS at
 ff_cold). The sense resistors are set on the extracted cell for 61 dB at tt, which puts the
@@ -425,7 +425,9 @@ longer comes from the high-pass row, because the DC gain is now within 1 dB of t
 (it was 9 dB above), so the loop gain is a third of the second revision's at the same 40 MHz
 gain. The minimum gain still rises one for one with the maximum at tt, so tt stays at 61 dB.
 
-The feedback pair's degeneration goes from 4 to 2 kohm to restore the loop gain. Schematic
+The feedback pair's degeneration goes from 4 to 1.2 kohm, so that a 30 mV input offset leaves a
+smaller swing at x3, where the loads have the least room (ss_hot, and fast hot at 1.08 V with
+wcs passives). Schematic
 figures at the five corners: loop gain at 10 Hz 183 (ss_hot) to 415 (ff_cold), phase margin
 85 to 89°, peaking 0.22 to 0.60 dB, high-pass corner 0.22 to 0.96 MHz, and a 30 mV input offset
 costs 0.11 to 0.64 dB at 35 dB.
@@ -499,7 +501,9 @@ sit at VSS. A tail would put the pair's source near VCM − VGS, and at ss_hot, 
 VDD − VSG of the controlled loads (0.56 V), no input pair kept 50 mV of VDS. Without a tail the
 pair's current follows VCM − VT, which the VCM generator holds near the pair's tail level plus
 its overdrive, so it stays at 2 to 4 uA over the corners. The long devices set both its
-matching and its current.
+matching and its current. Their VDSAT is VCM less the threshold, near 0.5 V, so the mirror runs
+at a low VSG (8/2 um) to leave the sense device's drain room at ss_hot, and the mirror's VSG
+then sits close to the loads' VSG, which keeps the stage's systematic offset within 3 mV.
 
 pb is the mirror's output, so its swing covers the whole copy error of the fixed loads and the
 currents of the feedback pair and the DAC. The compensation capacitor runs from pb to the
