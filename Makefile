@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHORT_BENCHES := gain offset hp noise power loop cmfb startup buffer hd3 main
 CORNER ?= tt
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs,ff_hot_lv_wcs
-CROSSING_BENCHES := gain_law hp loop cmfb noise startup buffer
+CROSSING_BENCHES := gain hp loop cmfb offset noise startup buffer
 
 .PHONY: all build layout layout-png test check run sim pending crossings plots clean
 

@@ -14,7 +14,7 @@ xpxo node px VDD VDD sg13_lv_pmos w=10u l=0.5u $ 28 uA into the level resistor
 xnxs tail NBI VSS VSS sg13_lv_nmos w=5.6u l=1u $ takes the 28 uA back out below the resistor
 
 * REPLICA QUAD
-* Equal currents into widths 8.7u and 10u set the quads' split at minimum gain.
+* Equal currents into widths 14.4u and 16.6u set the quads' split at minimum gain.
 xqa VQS VQS node VSS sg13_lv_nmos w=14.4u l=0.5u ng=2 $ straight replica, quad density at max gain
 xqb VQC VQC node VSS sg13_lv_nmos w=16.6u l=0.5u ng=2 $ cross replica, width ratio 1.15
 
