@@ -559,3 +559,81 @@ review concerns CI's time and is covered here. The other findings of that review
        green and took 369 CPU-minutes (74 %), its 30 codes equal to 76cd3c8's. Half is
        missed, and the pending row ci_time stays open (Design failures, "CI time of the trim
        search")
+
+Review of the third revision
+----------------------------
+
+The gain cell's third revision (Level plan at 1.08 V, "Third revision: bandwidth and
+common-mode control") answers findings 16, 17 and 21 of the review of the built macro. It was
+read by one reviewer who had no part in it, with the specification and the level plan only. The
+reviewer worked ss_hot, ff_cold, ff_hot and the cold high-supply and hot low-supply crossings
+through it by hand and on a cell of its own built from kit devices (ideal tail, VCM and VQS
+sources, 30 mismatch seeds). The plan was corrected before the netlists changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 16
+     - Each cell's output sat 24 to 61 mV off VCM, because the single-stage CMFB's loop gain of a
+       few tens was capped by its pb pole. The next cell's tail and x3's quad lost their
+       margins, and with them the offset row at ff_hot.
+     - blocked offset_tolerance, loop_peaking, cmfb_phase_margin, cell_cm_error, stack_margin
+     - Two-stage CMFB: a tailless long NMOS pair into a PMOS mirror drives the controlled loads,
+       compensated by a capacitor from pb to the sense node, with a low-frequency loop gain of
+       several hundred.
+     - gain bench (cm_error_mv), cmfb bench and offset bench at five corners, cm_seeds bench
+       on 30 seeds, the crossings
+   * - 17
+     - The stack margins came from saturation voltages stored per corner name, so they went
+       stale when a size changed and failed at any other corner name.
+     - a gate that could pass on a stale figure
+     - The gain bench holds copies of the tail, a pair unit and the straight quad device of each
+       cell at that cell's node voltages and reads their vdss in the same run. A unit test
+       holds the copies' sizes equal to the cell's.
+     - gain bench at five corners and at the crossings, tests/test_stack_copies.py
+   * - 21
+     - The extracted cell's pole sat at 43 to 48 MHz, so the chain's response peaked at 2.5 to
+       5 MHz, 9 dB above its 40 MHz value.
+     - the amplifier worked below its signal frequency, and no row saw it
+     - Loads at the outputs' density, Ro lowered to about 5.6 kohm with gm1 raised to 2.5 mS,
+       smaller followers and feedback-pair returns. Own rows hold each cell's pole with its real
+       loads (at least 100 MHz) and the passband (at most 2 dB above the 40 MHz value).
+     - hp bench (cell_pole_mhz, passband_rise_db) at five corners, the drawn cell's gain bench
+       (pole_mhz) on the extracted cell
+   * - R1
+     - The CMFB's sense-side 1/20 um device has a VDSAT near 0.5 V (its VGS is VCM). Under a
+       4/4 um mirror its drain sat at 0.47 V at ss_hot, 35 mV in triode, and the common-mode
+       loop gain fell to 117.
+     - margin of the common-mode level (3σ of 17.7 mV on the reviewer's seeds)
+     - The mirror is 8/2 um. Its lower VSG leaves the sense device 120 mV at ss_hot and also
+       brings the stage's systematic offset within 3 mV.
+     - cell op in the plan's runs, cmfb bench and gain bench at five corners
+   * - R2
+     - A 30 mV input offset leaves about 30 mV/β at x3, 142 mV at ss_hot. The fixed loads keep
+       47 to 55 mV at rest at ss_hot and 66 mV at fast, hot and 1.08 V, so the swing takes them
+       out of saturation. The reviewer's bench lost 0.9 to 1.1 dB, and the offset bench read
+       1.22 dB at fast, hot, 1.08 V with wcs passives.
+     - blocks offset_tolerance at the hot low-supply crossing
+     - The feedback pair's degeneration is 1.2 kohm instead of 2 kohm, which raises β. The
+       offset bench read 0.88 dB at that crossing, with the high-pass corner at 0.98 MHz and
+       the loop's peaking at 0.60 dB at ff_hot (schematic).
+     - offset bench at five corners and at the crossings (Crossing runs)
+   * - R3
+     - The plan's capacitance table left out the overlap and Miller parts of the loads, the
+       next cell's pair and the followers, and the sense arms. The device total at x2 is about
+       164 fF, so the planned extracted pole assumed about 80 fF of wiring, not 40 fF.
+     - the bandwidth budget
+     - The table now gives each output's capacitance from the admittance that a driven current
+       sees in the macro, and the wiring budget is checked on the extracted cell.
+     - the drawn cell's gain bench (pole_mhz) and the hp bench on the extracted cell
+   * - R4
+     - The followers' pole into 1 pF is 400 to 470 MHz at tt, ss_hot, ff_hot and the hot
+       low-supply crossing, not above 500 MHz.
+     - a claim only
+     - The plan says 400 MHz.
+     - buffer bench (pole_mhz) at five corners

@@ -1132,3 +1132,72 @@ goes to 0.78 uA (Trim path plan). The search bench then reads 1 step at all five
 model takes is now the rms behind the prefilter from .noise over 1 kHz to 1 GHz, stated as a
 white density at the output, because the offset loop shapes the test-mode noise and a spot
 density at 300 kHz or 100 kHz misstates it by up to 30 %.
+
+Common-mode loop with its dominant pole at pb
+---------------------------------------------
+
+The third revision's first two-stage CMFB put its compensation as a capacitor from pb to VDD.
+The cmfb bench read 27° at tt and 18° at ff_cold (x2, minimum gain, scratch ``signoff sim`` on
+the schematic, 25 December 2026). The outputs' own common-mode pole sits near 25 MHz, because
+the loads' output resistance is high for the common mode, and a dominant pole at pb left the
+second pole too close to the crossover. A smaller first-stage gm brought it to 52° and 32°.
+The fix is a capacitor from pb to the sense node. It wraps the controlled loads, splits the
+poles, and the sense resistors act as its nulling resistor, so the bench reads 74 to 82° at the
+five corners. The sense node is a virtual ground for the differential signal, so the capacitor
+loads no output.
+
+CMFB amplifier at 1.08 V
+------------------------
+
+With a tail under the CMFB pair, the pair's source sits at VCM less its VGS, and at ss_hot pb is
+only 0.56 V (VDD less the controlled loads' VSG). The VCM-side device was 30 to 127 mV in triode
+at ss_hot for every size tried (3/3 um at 10 uA, 10/1 um at 2.5 uA), and the loop then failed to
+cross unity. The pair has no tail now. Its VGS is VCM, so its current follows VCM less the
+threshold and stays at 2 to 4 uA, and its VDSAT is near 0.5 V. The review then found its sense
+side 35 mV in triode under a 4/4 um mirror (Review of the third revision, R1), and an 8/2 um
+mirror leaves it 120 mV at ss_hot with the stage's systematic offset within 3 mV.
+
+Pair replica starved of current
+-------------------------------
+
+Moving the pair replica's drain from VDD to the level node left the level node with current
+sources on every side, so its voltage floated and the quads left saturation at ff_cold
+(−139 mV). With the drain at VDD again the replica carried 1.3 uA at tt instead of 4.8 uA,
+because its current is what the level resistor leaves of the sinks' current, and a few uA of
+mirror error moved its VGS by tens of millivolts. The replica now runs at 24 uA, and a
+quad-density cascode gated by VQS holds its drain at the cells' own pair drain level, which
+keeps the drain-induced threshold shift alike. The pair's margin then runs 46 mV (ss_hot) to
+105 mV (ff_cold) where it ran 4 to 148 mV.
+
+Stack at ss_hot and ff_hot in the third revision
+------------------------------------------------
+
+At ff_hot the pair and the quad share VGS_pair − VDSAT_pair − VDSAT_quad, and at ss_hot the
+pair's level runs lowest. Attempts, x2 on the schematic, the pair at ss_hot and the quad at
+ff_hot (scratch ``signoff sim`` of an operating-point deck, 25 December 2026):
+
+- Quad 48/0.5 um: 45 and 51 mV, but the quad had 91 mV to share with the pair at ff_hot.
+- Quad 64/0.5 um with the level resistor 10 % longer: 48 and 61 mV at first, then 52 and
+  46 mV once the CMFB mirror moved the outputs 3 mV lower at ff_hot.
+- Quad 72/0.5 um: 45 and 55 mV, with each cell's pole 10 % lower.
+- The level current from NBG instead of IREF: 26 mV (pair, ss_hot) and 6 mV (quad, ff_hot),
+  since the core's current follows the process the wrong way for this level.
+
+The 64 um quad is kept. No fixed level suits both corners by 50 mV, and the row stack_margin
+stays in signoff/pending.
+
+Gain spread over the corners
+----------------------------
+
+With gm1·Ro setting the 40 MHz gain, the chain spread 7.8 dB, from 55.8 dB at ss_hot to 63.5 dB
+at ff_cold (schematic), mostly gm1 falling at 85 °C and in the slow process. Longer loads
+(0.4 um) moved every corner up and left the spread at 6.8 dB. A third of each sense arm is now
+rsil, whose resistance rises 3100 ppm/K, which brought the spread to 6.2 dB and ss_hot to
+57.3 dB at the same tt gain.
+
+x3's pole under the followers
+-----------------------------
+
+With the new cell, x3 read 112 MHz where x2 read 224 MHz (schematic, tt), because the 160/0.5 um
+followers put about 80 fF on its outputs. Followers of 80/0.25 um keep their pole above 400 MHz
+into 1 pF and bring x3 to within 5 % of x2.
