@@ -9,43 +9,52 @@ SIZES = {
     "ofc_pair": {
         "mp": ("nmos", 12, 1, 3, "SP", "FP", "srcp"),
         "mn": ("nmos", 12, 1, 3, "SN", "FN", "srcn"),
-        "rdeg": ("rppd", 1, 15.2, 1, "srcp", None, "srcn"),
+        "rdeg": ("rppd", 1, 7.6, 1, "srcp", None, "srcn"),
         "tailp": ("nmos", 12, 1, 3, "srcp", "NBG", "VSS"),
         "tailn": ("nmos", 12, 1, 3, "srcn", "NBG", "VSS"),
         "br": ("nmos", 4, 1, 1, "pr", "NBG", "VSS"),
-        "pr": ("pmos", 16, 0.8, 4, "pr", "pr", "VDD"),
-        "pp": ("pmos", 48, 0.8, 12, "SP", "pr", "VDD"),
-        "pn": ("pmos", 48, 0.8, 12, "SN", "pr", "VDD"),
+        "pr": ("pmos", 4.5, 0.3, 1, "pr", "pr", "VDD"),
+        "pp": ("pmos", 13.5, 0.3, 3, "SP", "pr", "VDD"),
+        "pn": ("pmos", 13.5, 0.3, 3, "SN", "pr", "VDD"),
     },
     "gain_cell": {
-        **{f"m1p_{unit}": ("nmos", 4.5, 0.13, 1, "dp", "INP", "tail") for unit in "abcd"},
-        **{f"m1n_{unit}": ("nmos", 4.5, 0.13, 1, "dn", "INN", "tail") for unit in "abcd"},
-        "tail": ("nmos", 52, 1, 13, "tail", "NBG", "VSS"),
+        **{f"m1p_{unit}": ("nmos", 8.25, 0.13, 1, "dp", "INP", "tail") for unit in "abcd"},
+        **{f"m1n_{unit}": ("nmos", 8.25, 0.13, 1, "dn", "INN", "tail") for unit in "abcd"},
+        "tail": ("nmos", 64, 1, 16, "tail", "NBG", "VSS"),
         "qs1": ("nmos", 64, 0.5, 8, "OUTN", "VQS", "dp"),
         "qc1": ("nmos", 64, 0.5, 8, "OUTP", "VQC", "dp"),
         "qs2": ("nmos", 64, 0.5, 8, "OUTP", "VQS", "dn"),
         "qc2": ("nmos", 64, 0.5, 8, "OUTN", "VQC", "dn"),
         "bf": ("nmos", 4, 1, 1, "pf", "NBG", "VSS"),
-        "pf": ("pmos", 24, 0.8, 3, "pf", "pf", "VDD"),
-        "lfp": ("pmos", 48, 0.8, 6, "OUTP", "pf", "VDD"),
-        "lfn": ("pmos", 48, 0.8, 6, "OUTN", "pf", "VDD"),
-        "lcp": ("pmos", 96, 0.8, 12, "OUTP", "pb", "VDD"),
-        "lcn": ("pmos", 96, 0.8, 12, "OUTN", "pb", "VDD"),
-        "rsp": ("rppd", 1, 60, 1, "OUTP", None, "sense"),
-        "rsn": ("rppd", 1, 60, 1, "OUTN", None, "sense"),
-        "cs": ("nmos", 2, 2, 1, "pd", "sense", "ctail"),
-        "cr": ("nmos", 2, 2, 1, "pb", "VCM", "ctail"),
-        "ct": ("nmos", 8, 1, 2, "ctail", "NBG", "VSS"),
-        "pd": ("pmos", 24, 0.8, 3, "pd", "pd", "VDD"),
-        "pb": ("pmos", 24, 0.8, 3, "pb", "pb", "VDD"),
-        "cpb": ("cmim", 11, 11, 1, "pb", None, "VDD"),
+        "pf": ("pmos", 4.5, 0.3, 1, "pf", "pf", "VDD"),
+        "lfp": ("pmos", 22.5, 0.3, 5, "OUTP", "pf", "VDD"),
+        "lfn": ("pmos", 22.5, 0.3, 5, "OUTN", "pf", "VDD"),
+        "lcp": ("pmos", 22.5, 0.3, 5, "OUTP", "pb", "VDD"),
+        "lcn": ("pmos", 22.5, 0.3, 5, "OUTN", "pb", "VDD"),
+        # Sense arms. The ends alternate up and down from the output end, which stands at the
+        # bottom, so each inner node joins two neighbouring ends on one short track.
+        "rsp": ("rppd", 1, 21, 1, "sp", None, "OUTP"),
+        "rsp_a": ("rsil", 0.5, 55, 1, "sp", None, "sp1"),
+        "rsp_b": ("rsil", 0.5, 55, 1, "sp2", None, "sp1"),
+        "rsp_c": ("rsil", 0.5, 55, 1, "sp2", None, "sp3"),
+        "rsp_d": ("rsil", 0.5, 55, 1, "sense", None, "sp3"),
+        "rsn": ("rppd", 1, 21, 1, "sn", None, "OUTN"),
+        "rsn_a": ("rsil", 0.5, 55, 1, "sn", None, "sn1"),
+        "rsn_b": ("rsil", 0.5, 55, 1, "sn2", None, "sn1"),
+        "rsn_c": ("rsil", 0.5, 55, 1, "sn2", None, "sn3"),
+        "rsn_d": ("rsil", 0.5, 55, 1, "sense", None, "sn3"),
+        "cs": ("nmos", 1, 20, 1, "pd", "sense", "VSS"),
+        "cr": ("nmos", 1, 20, 1, "pb", "VCM", "VSS"),
+        "pd": ("pmos", 4, 4, 1, "pd", "pd", "VDD"),
+        "pm": ("pmos", 4, 4, 1, "pb", "pd", "VDD"),
+        "cpb": ("cmim", 18, 18, 1, "pb", None, "sense"),
     },
 }
 
 # Ports in trunk order. The gain cell's rails run between its inputs and between its outputs.
 PORTS = {
     "ofc_pair": "FP FN SP SN NBG VDD VSS",
-    "gain_cell": "INP VSS INN OUTP VDD OUTN VQS VQC VCM NBG",
+    "gain_cell": "OUTP VDD OUTN INP VSS INN VQS VQC VCM NBG",
 }
 
 # A track of the row's rail runs between these tracks wherever they would be neighbours.
@@ -76,23 +85,29 @@ def interleave(devices):
 
 
 def floorplan(cell):
+    # A row is (kind, units, side of its sources). Rows stack upwards. The resistor column
+    # stands beyond the trunks, and the rows after it span the whole cell.
     table = SIZES[cell]
     if cell == "ofc_pair":
         pair = interleave([fingers(table, "mp"), fingers(table, "mn")])
         tails = interleave([fingers(table, "tailp"), fingers(table, "tailn")])
         return [
-            ("nmos", pair + whole("rdeg") + tails + whole("br")),
-            ("pmos", whole("pp", "pr", "pn")),
-        ], None, None
+            ("nmos", pair + whole("rdeg") + tails + whole("br"), "bottom"),
+            ("pmos", whole("pp", "pr", "pn"), "top"),
+        ], None
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
     quad = [fingers(table, name) for name in ("qs1", "qc1", "qs2", "qc2")]
+    loads = [fingers(table, name) for name in ("lfp", "lcp", "lcn", "lfn")]
+    arms = [f"rs{side}{segment}" for side in "pn" for segment in ("", "_a", "_b", "_c", "_d")]
     return [
-        ("nmos", interleave(pair) + whole("tail", "ct", "bf")),
-        ("nmos", interleave(quad) + dummy("cs") + whole("cs", "cr") + dummy("cs")),
-        ("pmos", interleave([fingers(table, "lcp"), fingers(table, "lcn")])),
-        ("pmos", interleave([fingers(table, "lfp"), fingers(table, "lfn")])
-         + dummy("pf") + whole("pf", "pd", "pb") + dummy("pf")),
-    ], ("rppd", dummy("rsp") + whole("rsp", "rsn") + dummy("rsp")), "cpb"
+        ("pmos", dummy("pd") + whole("pd", "pm") + dummy("pd") + whole("pf") + interleave(loads), "top"),
+        ("nmos", interleave(quad), "top"),
+        ("nmos", interleave(pair) + whole("tail", "bf"), "bottom"),
+        # An rsil dummy left of the arms and an rppd dummy right of them give both arms the
+        # same neighbours.
+        ("resistor", dummy("rsp_d") + whole(*arms) + dummy("rsp"), "bottom"),
+        ("nmos", dummy("cs") + whole("cs", "cr") + dummy("cs"), "bottom"),
+    ], "cpb"
 
 
 # DRAWING RULES (nm)
@@ -102,10 +117,11 @@ PAD = 340          # Metal1 and poly pad under a contact or via
 CUT = 160          # contact
 VIA = 190          # via1 and via2
 CLEAR = 700        # device edge to its first track
-GAP = {"nmos": 300, "pmos": 300, "rppd": 800}
+GAP = {"nmos": 300, "pmos": 300, "rppd": 800, "rsil": 800}
 ROW_GAP = 1500
-TIE = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
-TAP = {"nmos": "ptap1", "pmos": "ntap1", "rppd": "ptap1"}
+TIE = {"nmos": "VSS", "pmos": "VDD", "resistor": "VSS"}
+TAP = {"nmos": "ptap1", "pmos": "ntap1", "resistor": "ptap1"}
+RESISTORS = {"rppd", "rsil"}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
@@ -149,8 +165,8 @@ def unit_cell(layout, table, unit):
     finger = round(width * 100 / total) * 10
     if finger < 300 or abs(finger * total - width * 1000) > width * 5:
         raise SystemExit(f"{name}: finger width {finger} nm")
-    if device == "rppd":
-        return pcell(layout, "rppd", {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
+    if device in RESISTORS:
+        return pcell(layout, device, {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
     params = {"w": um(finger * count / 1000), "l": um(length), "ng": str(count)}
     return pcell(layout, device, params), device, (drain, gate, source)
 
@@ -165,25 +181,33 @@ def shield(nets):
 
 
 # ROW
-# Gates and resistor tops reach tracks above the row, sources, drains and resistor bottoms
-# reach tracks below it, and the substrate or well tap is the lowest track.
-def draw_row(layout, top, table, kind, units, origin, top_floor=None):
+# Gates and resistor tops reach tracks above the row, drains and resistor bottoms reach tracks
+# below it, sources go to the side that the row names, and the substrate or well tap is the
+# lowest track. A drain that feeds a gate in its own row (a diode or a mirror output) goes up
+# to that gate's track. Port tracks lie nearest the devices, which keeps their straps short.
+# With the sources on the other side, no drain strap runs beside a source strap.
+def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=None):
     x0, y0 = origin
     pins = []
     flat = []
     x = x0
     previous = None
+    gates = {table[name][5] for name, _ in units if not name.startswith("~")}
     for unit in units:
         cell, device, (drain, gate, source) = unit_cell(layout, table, unit)
+        side, drain_side = sources, "top" if drain in gates else "bottom"
         if unit[0].startswith("~"):
+            # A dummy stays below. Raised, its source or drain would share a track with its
+            # own gate and crowd that contact.
             drain = gate = source = TIE[kind]
+            side = drain_side = "bottom"
         if previous:
             x += max(GAP[previous], GAP[device])
         previous = device
 
         # A resistor in a transistor row lies flat, top end to the left. Both its ends reach
         # the first two tracks below the row, so the two nets that it joins are wired alike.
-        lying = device == "rppd" and kind != "rppd"
+        lying = device in RESISTORS and kind != "resistor"
         rotation = pya.Trans(pya.Trans.R90 if lying else pya.Trans.R0)
         bbox = cell.bbox().transformed(rotation)
         place = pya.Trans(pya.Vector(x - bbox.left, y0 - bbox.bottom if lying else y0)) * rotation
@@ -194,13 +218,13 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
             metal.sort(key=lambda box: box.left)
             pins.append(("bottom", "metal1", metal[0], drain))
             pins.append(("bottom", "metal1", metal[-1], source))
-        elif device == "rppd":
+        elif device in RESISTORS:
             metal.sort(key=lambda box: box.bottom)
             pins.append(("bottom", "metal1", metal[0], source))
             pins.append(("top", "metal1", metal[-1], drain))
         else:
             for index, box in enumerate(metal):
-                pins.append(("bottom", "metal1", box, source if index % 2 == 0 else drain))
+                pins.append((side, "metal1", box, source) if index % 2 == 0 else (drain_side, "metal1", box, drain))
             for polygon in boxes(layout, cell, "poly"):
                 pins.append(("top", "poly", polygon.bbox().transformed(place), gate))
         x += bbox.width()
@@ -209,8 +233,12 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
     # TRACK POSITIONS
     tie = TIE[kind]
     below = [net for side, _, _, net in pins if side == "bottom" and net != tie]
-    below = list(dict.fromkeys(flat + below)) + [tie]
-    above = list(dict.fromkeys(net for side, _, _, net in pins if side == "top"))
+    below = list(dict.fromkeys(flat + sorted(below, key=lambda net: net not in ports))) + [tie]
+    # Raised sources and drains take the first tracks above, so their straps pass no other
+    # gate's contact.
+    raised = {net for side, layer, _, net in pins if (side, layer) == ("top", "metal1")}
+    above = [net for side, _, _, net in pins if side == "top"]
+    above = list(dict.fromkeys(sorted(above, key=lambda net: (net not in raised, net not in ports))))
     low = min(box.bottom for side, _, box, _ in pins if side == "bottom") - CLEAR
     high = max(box.top for side, _, box, _ in pins if side == "top") + CLEAR
     if top_floor is not None:
@@ -239,6 +267,9 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
         rect(layout, top, "nwell", pya.Box(x0 - 600, tap_y - 800, x1 + 600, well_top))
 
     # PIN STRAPS
+    # A short diode's drain and gate meet too close for two vias. One pad then spans both,
+    # and only the first via is drawn.
+    vias = {}
     for side, layer, box, net in pins:
         y = tracks[(side, net)]
         center = box.center().x
@@ -250,16 +281,24 @@ def draw_row(layout, top, table, kind, units, origin, top_floor=None):
             rect(layout, top, "metal1", pya.Box(box.left, y, box.right, box.bottom))
         else:
             rect(layout, top, "metal1", pya.Box(box.left, box.top, box.right, y))
+        near = [x for x in vias.get(y, []) if abs(x - center) < VIA + 220]
+        if near:
+            left, right = sorted((near[0], center))
+            rect(layout, top, "metal1", pya.Box(left - PAD // 2, y - PAD // 2, right + PAD // 2, y + PAD // 2))
+            continue
         square(layout, top, "metal1", center, y, PAD)
         square(layout, top, "via1", center, y, VIA)
+        vias.setdefault(y, []).append(center)
 
-    starts = {}
+    # A track spans its pins. One that reaches a trunk also runs on to it.
+    spans = {}
     for side, _, box, net in pins:
-        starts[(side, net)] = min(starts.get((side, net), box.center().x), box.center().x)
-    starts[("bottom", tie)] = x0
+        left, right = spans.get((side, net), (box.center().x, box.center().x))
+        spans[(side, net)] = (min(left, box.center().x), max(right, box.center().x))
+    spans[("bottom", tie)] = (x0, x1)
     extent = pya.Box(x0, tap_y - 1000, x1, high + PITCH * max(len(above) - 1, 0) + 500)
-    routed = [(net, tracks[(side, net)], starts[(side, net)]) for side, net in tracks]
-    return routed + [(tie, y, x0) for y in shields], extent
+    routed = [(net, tracks[(side, net)], *spans[(side, net)]) for side, net in tracks]
+    return routed + [(tie, y, x0, x1) for y in shields], extent
 
 
 # CAPACITOR
@@ -290,54 +329,64 @@ def draw_cap(layout, top, table, name, trunk_x, y):
     return [(drain, y), (source, stack.y)]
 
 
+# ROWS AND RESISTOR COLUMN
+# Rows stand flush right. The resistor column stands beyond the trunk channel, which is room
+# wide, and its tracks lie under and over the rows before it, because they cross the channel.
+def arrange(layout, top, table, rows, ports, room):
+    tracks = []
+    extent = pya.Box()
+    channel = None
+    top_row = None
+    for kind, units, sources in rows:
+        if kind == "resistor":
+            channel = extent.right + 1500
+            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (channel + room + 1000, extent.bottom + 500),
+                                       ports, top_floor=extent.top)
+        else:
+            scratch = layout.create_cell("scratch")
+            box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
+            layout.delete_cell(scratch.cell_index())
+            right = box.right if extent.empty() else extent.right
+            y = 0 if extent.empty() else extent.top + ROW_GAP
+            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (right - box.right, y - box.bottom), ports)
+            top_row = box
+        tracks += row_tracks
+        extent += box
+    return tracks, channel or extent.right + 1500, top_row
+
+
 def draw(cell_name):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(cell_name)
     table = SIZES[cell_name]
-    rows, side, capacitor = floorplan(cell_name)
-
-    # STACKED ROWS
-    tracks = []
-    y = 0
-    extent = pya.Box()
-    for kind, units in rows:
-        scratch = layout.create_cell("scratch")
-        box = draw_row(layout, scratch, table, kind, units, (0, 0))[1]
-        layout.delete_cell(scratch.cell_index())
-        row_tracks, box = draw_row(layout, top, table, kind, units, (0, y - box.bottom))
-        tracks += row_tracks
-        extent += box
-        y = box.top + ROW_GAP
-    top_row = box
-
-    # RESISTOR COLUMN
-    # The resistors stand between the rows and the trunks, with their tracks under and over
-    # the rows, which keeps the output tracks short.
-    if side:
-        kind, units = side
-        column, box = draw_row(layout, top, table, kind, units, (extent.right + 2000, extent.bottom + 500),
-                               top_floor=extent.top)
-        tracks += column
-        extent += box
+    rows, capacitor = floorplan(cell_name)
+    ports = PORTS[cell_name].split()
 
     # TRUNKS
-    nets = list(dict.fromkeys(net for net, _, _ in tracks))
-    ports = PORTS[cell_name].split()
+    # A net on one track, with no port or plate on it, needs no trunk. Its track spans its pins.
+    # A first placement counts the trunks, which sets the channel's width.
+    scratch = layout.create_cell("scratch")
+    names = [net for net, _, _, _ in arrange(layout, scratch, table, rows, ports, 0)[0]]
+    layout.delete_cell(scratch.cell_index())
+    plates = set(table[capacitor][4::2]) if capacitor else set()
+    nets = [net for net in dict.fromkeys(names) if names.count(net) > 1 or net in plates or net in ports]
     nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
-    channel = extent.right + 1500
+    tracks, channel, top_row = arrange(layout, top, table, rows, ports, 1000 * len(nets))
     trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
 
     stubs = []
     if capacitor:
         stubs = draw_cap(layout, top, table, capacitor, trunk_x, top_row.center().y)
 
-    for net, y, start in tracks:
-        rect(layout, top, "metal2", pya.Box(start - 300, y - TRACK // 2, trunk_x[net] + 300, y + TRACK // 2))
-        square(layout, top, "via2", trunk_x[net], y, VIA)
+    for net, y, start, end in tracks:
+        if net in trunk_x:
+            start, end = min(start, trunk_x[net]), max(end, trunk_x[net])
+            square(layout, top, "via2", trunk_x[net], y, VIA)
+        rect(layout, top, "metal2", pya.Box(start - 300, y - TRACK // 2, end + 300, y + TRACK // 2))
     for net in nets:
-        ys = [y for name, y, _ in tracks if name == net] + [y for name, y in stubs if name == net]
+        ys = [y for name, y, _, _ in tracks if name == net] + [y for name, y in stubs if name == net]
         trunk = pya.Box(trunk_x[net] - TRACK // 2 - 50, min(ys) - 300, trunk_x[net] + TRACK // 2 + 50, max(ys) + 300)
         rect(layout, top, "metal3", trunk)
         if net in ports:

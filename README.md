@@ -106,28 +106,44 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 - The offset pair's source resistor (xrdeg) lies flat in the NMOS row between the pair and the
   tails. Its ends drop to the first two tracks below the row, so srcp and srcn are wired alike.
 - The quad is drawn as qs1 qc1 qs2 qc2 qc2 qs2 qc1 qs1, so all four devices share one centroid.
-- The controlled loads fill one PMOS row, finger by finger, and the fixed loads share the other
-  with the diodes.
-- The CMFB pair and the two sense resistors stand side by side with a dummy at each end.
-  The sense resistors stand between the rows and the trunks.
-- The CMFB capacitor (cap_cmim, 11 × 11 um) lies over the trunk channel, and via stacks take its
-  top plate to the pb trunk and its bottom plate to the VDD trunk.
+- The fixed and controlled loads share one PMOS row, interleaved finger by finger as
+  lfp lcp lcn lfn lfn lcn lcp lfp. The CMFB mirror (xpd, xpm) stands between two dummies at the
+  row's end away from the trunks, with the fixed loads' diode (xpf) next to the loads.
+- The CMFB pair (xcs, xcr) has an NMOS row of its own along the top of the cell, side by side
+  between two dummies.
+- The two sense arms stand side by side in a column beyond the trunk channel, each drawn as
+  its rppd and then its four rsil segments. An rsil dummy on the left and an rppd dummy on the
+  right give both arms the same neighbours. The resistors' ends alternate up and down, so each
+  inner node is one short track, and the output ends sit at the bottom, near the output trunks.
+- The Miller capacitor (xcpb, cap_cmim, 18 × 18 um) lies over the trunk channel at the top of
+  the cell. Via stacks take its top plate to the pb trunk and its bottom plate to the sense
+  trunk.
+- The quad and the PMOS rows take their sources up, so the output straps below the row have no
+  source strap beside them, and the output tracks lie nearest the devices. A diode's or a
+  mirror output's drain goes up to its gate's track.
 - A rail track runs between the input tracks and between the output tracks, and the rail trunks
   stand between the input trunks and between the output trunks. Without them the outputs
   coupled by 26 fF in the extracted cell, a load that counts twice for the differential signal.
+  The output trunks come first in the channel, which keeps the output tracks short.
+- A net that stays on one track (tail, srcp, srcn and the arms' inner nodes) has no trunk.
 - Dummies have gate, source and drain on the rail, so LVS drops them.
 - Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
 - Ports are labelled on the Metal3 trunks.
 
+In the extracted gain cell, OUTP carries 47.7 fF and OUTN 48.7 fF, to ground and to other nets.
+About 25 fF of each is the devices' own metal (the quad's and the loads' source and drain strips,
+extracted without the routing), and the remaining 22 to 23 fF is the cell's wiring.
+
 Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
 all five corners. The benches take bias and the quad gate voltages from the schematics of
-bias and gain_ctrl, which are not drawn. The table below comes from the clean-clone CI run of
-commit d24bc04, with the rows simulated on the extracted cells.
+bias and gain_ctrl, which are not drawn. The table below comes from `signoff run` of each
+cell's configuration on the layout of the third revision, with the rows simulated on the
+extracted cells.
 
 | cell | size (um) | DRC | LVS | row | tt | worst corner |
 |---|---|---|---|---|---|---|
-| gain_cell | 91.5 × 79.9 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.71 | 20.74 (ss_hot) |
-| ofc_pair | 62.5 × 24.6 | clean | match | gm at 1 kHz ≥ 212 uS | 264 | 225 (ss_hot) |
+| gain_cell | 105.9 × 83.1 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.70 | 20.35 (ss_hot) |
+| ofc_pair | 52.6 × 25.1 | clean | match | gm at 1 kHz ≥ 212 uS | 361 | 304 (ss_hot) |
 
 ## Use
 
