@@ -14,11 +14,11 @@ vin vin_d 0 dc 0 ac 1
 * x1
 etail_d_x1 tail_d_x1 0 xdut.xg1.tail 0 1
 etail_g_x1 tail_g_x1 0 xdut.nbg 0 1
-xtail_x1 tail_d_x1 tail_g_x1 0 0 sg13_lv_nmos w=52u l=1u ng=13
+xtail_x1 tail_d_x1 tail_g_x1 0 0 sg13_lv_nmos w=64u l=1u ng=16
 epair_d_x1 pair_d_x1 0 xdut.xg1.dp 0 1
 epair_g_x1 pair_g_x1 0 xdut.i1p 0 1
 epair_s_x1 pair_s_x1 0 xdut.xg1.tail 0 1
-xm1p_a_x1 pair_d_x1 pair_g_x1 pair_s_x1 0 sg13_lv_nmos w=4.5u l=0.13u
+xm1p_a_x1 pair_d_x1 pair_g_x1 pair_s_x1 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x1 quad_d_x1 0 xdut.o1n 0 1
 equad_g_x1 quad_g_x1 0 xdut.vqs 0 1
 equad_s_x1 quad_s_x1 0 xdut.xg1.dp 0 1
@@ -27,11 +27,11 @@ xqs1_x1 quad_d_x1 quad_g_x1 quad_s_x1 0 sg13_lv_nmos w=64u l=0.5u ng=8
 * x2
 etail_d_x2 tail_d_x2 0 xdut.xg2.tail 0 1
 etail_g_x2 tail_g_x2 0 xdut.nbg 0 1
-xtail_x2 tail_d_x2 tail_g_x2 0 0 sg13_lv_nmos w=52u l=1u ng=13
+xtail_x2 tail_d_x2 tail_g_x2 0 0 sg13_lv_nmos w=64u l=1u ng=16
 epair_d_x2 pair_d_x2 0 xdut.xg2.dp 0 1
 epair_g_x2 pair_g_x2 0 xdut.o1p 0 1
 epair_s_x2 pair_s_x2 0 xdut.xg2.tail 0 1
-xm1p_a_x2 pair_d_x2 pair_g_x2 pair_s_x2 0 sg13_lv_nmos w=4.5u l=0.13u
+xm1p_a_x2 pair_d_x2 pair_g_x2 pair_s_x2 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x2 quad_d_x2 0 xdut.o2n 0 1
 equad_g_x2 quad_g_x2 0 xdut.vqs 0 1
 equad_s_x2 quad_s_x2 0 xdut.xg2.dp 0 1
@@ -40,11 +40,11 @@ xqs1_x2 quad_d_x2 quad_g_x2 quad_s_x2 0 sg13_lv_nmos w=64u l=0.5u ng=8
 * x3
 etail_d_x3 tail_d_x3 0 xdut.xg3.tail 0 1
 etail_g_x3 tail_g_x3 0 xdut.nbg 0 1
-xtail_x3 tail_d_x3 tail_g_x3 0 0 sg13_lv_nmos w=52u l=1u ng=13
+xtail_x3 tail_d_x3 tail_g_x3 0 0 sg13_lv_nmos w=64u l=1u ng=16
 epair_d_x3 pair_d_x3 0 xdut.xg3.dp 0 1
 epair_g_x3 pair_g_x3 0 xdut.o2p 0 1
 epair_s_x3 pair_s_x3 0 xdut.xg3.tail 0 1
-xm1p_a_x3 pair_d_x3 pair_g_x3 pair_s_x3 0 sg13_lv_nmos w=4.5u l=0.13u
+xm1p_a_x3 pair_d_x3 pair_g_x3 pair_s_x3 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x3 quad_d_x3 0 xdut.o3n 0 1
 equad_g_x3 quad_g_x3 0 xdut.vqs 0 1
 equad_s_x3 quad_s_x3 0 xdut.xg3.dp 0 1

@@ -9,7 +9,7 @@ SIZES = {
     "ofc_pair": {
         "mp": ("nmos", 12, 1, 3, "SP", "FP", "srcp"),
         "mn": ("nmos", 12, 1, 3, "SN", "FN", "srcn"),
-        "rdeg": ("rppd", 1, 7.6, 1, "srcp", None, "srcn"),
+        "rdeg": ("rppd", 1, 4.2, 1, "srcp", None, "srcn"),
         "tailp": ("nmos", 12, 1, 3, "srcp", "NBG", "VSS"),
         "tailn": ("nmos", 12, 1, 3, "srcn", "NBG", "VSS"),
         "br": ("nmos", 4, 1, 1, "pr", "NBG", "VSS"),
@@ -45,8 +45,8 @@ SIZES = {
         "rsn_d": ("rsil", 0.5, 55, 1, "sense", None, "sn3"),
         "cs": ("nmos", 1, 20, 1, "pd", "sense", "VSS"),
         "cr": ("nmos", 1, 20, 1, "pb", "VCM", "VSS"),
-        "pd": ("pmos", 4, 4, 1, "pd", "pd", "VDD"),
-        "pm": ("pmos", 4, 4, 1, "pb", "pd", "VDD"),
+        "pd": ("pmos", 8, 2, 2, "pd", "pd", "VDD"),
+        "pm": ("pmos", 8, 2, 2, "pb", "pd", "VDD"),
         "cpb": ("cmim", 18, 18, 1, "pb", None, "sense"),
     },
 }
