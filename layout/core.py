@@ -7,8 +7,8 @@ import pya
 # top plate and its source its bottom plate.
 SIZES = {
     "ofc_pair": {
-        "mp": ("nmos", 12, 1, 3, "SP", "FP", "srcp"),
-        "mn": ("nmos", 12, 1, 3, "SN", "FN", "srcn"),
+        "mp": ("nmos", 6, 0.5, 3, "SP", "FP", "srcp"),
+        "mn": ("nmos", 6, 0.5, 3, "SN", "FN", "srcn"),
         "rdeg": ("rppd", 1, 4.2, 1, "srcp", None, "srcn"),
         "tailp": ("nmos", 12, 1, 3, "srcp", "NBG", "VSS"),
         "tailn": ("nmos", 12, 1, 3, "srcn", "NBG", "VSS"),
@@ -21,10 +21,10 @@ SIZES = {
         **{f"m1p_{unit}": ("nmos", 8.25, 0.13, 1, "dp", "INP", "tail") for unit in "abcd"},
         **{f"m1n_{unit}": ("nmos", 8.25, 0.13, 1, "dn", "INN", "tail") for unit in "abcd"},
         "tail": ("nmos", 64, 1, 16, "tail", "NBG", "VSS"),
-        "qs1": ("nmos", 64, 0.5, 8, "OUTN", "VQS", "dp"),
-        "qc1": ("nmos", 64, 0.5, 8, "OUTP", "VQC", "dp"),
-        "qs2": ("nmos", 64, 0.5, 8, "OUTP", "VQS", "dn"),
-        "qc2": ("nmos", 64, 0.5, 8, "OUTN", "VQC", "dn"),
+        "qs1": ("nmos", 51.2, 0.4, 8, "OUTN", "VQS", "dp"),
+        "qc1": ("nmos", 51.2, 0.4, 8, "OUTP", "VQC", "dp"),
+        "qs2": ("nmos", 51.2, 0.4, 8, "OUTP", "VQS", "dn"),
+        "qc2": ("nmos", 51.2, 0.4, 8, "OUTN", "VQC", "dn"),
         "bf": ("nmos", 4, 1, 1, "pf", "NBG", "VSS"),
         "pf": ("pmos", 4.5, 0.3, 1, "pf", "pf", "VDD"),
         "lfp": ("pmos", 22.5, 0.3, 5, "OUTP", "pf", "VDD"),
@@ -33,12 +33,12 @@ SIZES = {
         "lcn": ("pmos", 22.5, 0.3, 5, "OUTN", "pb", "VDD"),
         # Sense arms. The ends alternate up and down from the output end, which stands at the
         # bottom, so each inner node joins two neighbouring ends on one short track.
-        "rsp": ("rppd", 1, 21, 1, "sp", None, "OUTP"),
+        "rsp": ("rppd", 1, 18, 1, "sp", None, "OUTP"),
         "rsp_a": ("rsil", 0.5, 55, 1, "sp", None, "sp1"),
         "rsp_b": ("rsil", 0.5, 55, 1, "sp2", None, "sp1"),
         "rsp_c": ("rsil", 0.5, 55, 1, "sp2", None, "sp3"),
         "rsp_d": ("rsil", 0.5, 55, 1, "sense", None, "sp3"),
-        "rsn": ("rppd", 1, 21, 1, "sn", None, "OUTN"),
+        "rsn": ("rppd", 1, 18, 1, "sn", None, "OUTN"),
         "rsn_a": ("rsil", 0.5, 55, 1, "sn", None, "sn1"),
         "rsn_b": ("rsil", 0.5, 55, 1, "sn2", None, "sn1"),
         "rsn_c": ("rsil", 0.5, 55, 1, "sn2", None, "sn3"),

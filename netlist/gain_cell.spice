@@ -14,10 +14,10 @@ xtail tail NBG VSS VSS sg13_lv_nmos w=64u l=1u ng=16 $ 16 NBG fingers, 300 uA
 
 * QUAD
 * The straight device of the INP side drives OUTN so that the cell is non-inverting.
-xqs1 OUTN VQS dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ 2.3 uA/um at max gain, wide for its VDSAT at ff_hot
-xqc1 OUTP VQC dp VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
-xqs2 OUTP VQS dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
-xqc2 OUTN VQC dn VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ same as straight
+xqs1 OUTN VQS dp VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ 2.3 uA/um at max gain, wide for its VDSAT at ff_hot
+xqc1 OUTP VQC dp VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight
+xqs2 OUTP VQS dn VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight
+xqc2 OUTN VQC dn VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight
 
 * FIXED LOADS
 xbf pf NBG VSS VSS sg13_lv_nmos w=4u l=1u $ one tail finger
@@ -31,12 +31,12 @@ xlcn OUTN pb VDD VDD sg13_lv_pmos w=22.5u l=0.3u ng=5 $ matched to xlcp
 
 * SENSE RESISTORS
 * A third of each arm is rsil, whose resistance rises with temperature as gm1 falls.
-xrsp OUTP sp VSS rppd w=1u l=21u $ 5.5 kohm
+xrsp OUTP sp VSS rppd w=1u l=18u $ 4.7 kohm
 xrsp_a sp sp1 VSS rsil w=0.5u l=55u $ 0.77 kohm a segment
 xrsp_b sp1 sp2 VSS rsil w=0.5u l=55u
 xrsp_c sp2 sp3 VSS rsil w=0.5u l=55u
 xrsp_d sp3 sense VSS rsil w=0.5u l=55u
-xrsn OUTN sn VSS rppd w=1u l=21u $ matched to xrsp
+xrsn OUTN sn VSS rppd w=1u l=18u $ matched to xrsp
 xrsn_a sn sn1 VSS rsil w=0.5u l=55u
 xrsn_b sn1 sn2 VSS rsil w=0.5u l=55u
 xrsn_c sn2 sn3 VSS rsil w=0.5u l=55u

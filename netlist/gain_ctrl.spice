@@ -2,7 +2,7 @@
 
 * TAIL REPLICA
 xmr mrd VCM tail VSS sg13_lv_nmos w=5.4u l=0.13u $ input pair density, 24 uA
-xmrc VDD VQS mrd VSS sg13_lv_nmos w=10.4u l=0.5u $ quad density, holds xmr's drain at the cells' pair drain level
+xmrc VDD VQS mrd VSS sg13_lv_nmos w=8.32u l=0.4u $ quad density, holds xmr's drain at the cells' pair drain level
 xsink tail NBG VSS VSS sg13_lv_nmos w=4.8u l=1u $ 24 uA for the pair replica
 xsinkq node NBG VSS VSS sg13_lv_nmos w=6.68u l=1u $ takes the replica quads' 33.4 uA, so the level resistor carries IREF alone
 xrm node tail VSS rppd w=1u l=28.6u $ 7.5 kohm, pair drain level
@@ -15,8 +15,8 @@ xnxs tail NBI VSS VSS sg13_lv_nmos w=5.6u l=1u $ takes the 28 uA back out below 
 
 * REPLICA QUAD
 * Equal currents into widths 14.4u and 16.6u set the quads' split at minimum gain.
-xqa VQS VQS node VSS sg13_lv_nmos w=14.4u l=0.5u ng=2 $ straight replica, quad density at max gain
-xqb VQC VQC node VSS sg13_lv_nmos w=16.6u l=0.5u ng=2 $ cross replica, width ratio 1.15
+xqa VQS VQS node VSS sg13_lv_nmos w=11.52u l=0.4u ng=2 $ straight replica, quad density at max gain
+xqb VQC VQC node VSS sg13_lv_nmos w=13.28u l=0.4u ng=2 $ cross replica, width ratio 1.15
 
 * FIXED STRAIGHT CURRENT
 xnf pfix NBG VSS VSS sg13_lv_nmos w=3.34u l=1u $ 16.7 uA
