@@ -14,7 +14,7 @@ xtail tail NBG VSS VSS sg13_lv_nmos w=64u l=1u ng=16 $ 16 NBG fingers, 300 uA
 
 * QUAD
 * The straight device of the INP side drives OUTN so that the cell is non-inverting.
-xqs1 OUTN VQS dp VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ 2.3 uA/um at max gain, wide for its VDSAT at ff_hot
+xqs1 OUTN VQS dp VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ 2.9 uA/um at max gain, W/L for its VDSAT at ff_hot, short for a small drain
 xqc1 OUTP VQC dp VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight
 xqs2 OUTP VQS dn VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight
 xqc2 OUTN VQC dn VSS sg13_lv_nmos w=51.2u l=0.4u ng=8 $ same as straight

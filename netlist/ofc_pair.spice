@@ -1,11 +1,11 @@
 .subckt ofc_pair FP FN SP SN NBG VDD VSS
 
 * PAIR
-* A split tail with a source resistor sets the loop gain near 350 and widens the linear
+* A split tail with a source resistor sets the loop gain near 300 and widens the linear
 * range past a 30 mV input offset.
 xmp SP FP srcp VSS sg13_lv_nmos w=6u l=0.5u ng=3 $ 10 uA/um, short for a small drain on x1
 xmn SN FN srcn VSS sg13_lv_nmos w=6u l=0.5u ng=3 $ matched to xmp
-xrdeg srcp srcn VSS rppd w=1u l=4.2u $ 1.2 kohm, loop gain near 500
+xrdeg srcp srcn VSS rppd w=1u l=4.2u $ 1.2 kohm, for the swing that an input offset leaves at x3
 xtailp srcp NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ 3 NBG fingers, 60 uA
 xtailn srcn NBG VSS VSS sg13_lv_nmos w=12u l=1u ng=3 $ matched to xtailp
 
