@@ -22,7 +22,7 @@ xm1p_a_x1 pair_d_x1 pair_g_x1 pair_s_x1 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x1 quad_d_x1 0 xdut.o1n 0 1
 equad_g_x1 quad_g_x1 0 xdut.vqs 0 1
 equad_s_x1 quad_s_x1 0 xdut.xg1.dp 0 1
-xqs1_x1 quad_d_x1 quad_g_x1 quad_s_x1 0 sg13_lv_nmos w=64u l=0.5u ng=8
+xqs1_x1 quad_d_x1 quad_g_x1 quad_s_x1 0 sg13_lv_nmos w=51.2u l=0.4u ng=8
 
 * x2
 etail_d_x2 tail_d_x2 0 xdut.xg2.tail 0 1
@@ -35,7 +35,7 @@ xm1p_a_x2 pair_d_x2 pair_g_x2 pair_s_x2 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x2 quad_d_x2 0 xdut.o2n 0 1
 equad_g_x2 quad_g_x2 0 xdut.vqs 0 1
 equad_s_x2 quad_s_x2 0 xdut.xg2.dp 0 1
-xqs1_x2 quad_d_x2 quad_g_x2 quad_s_x2 0 sg13_lv_nmos w=64u l=0.5u ng=8
+xqs1_x2 quad_d_x2 quad_g_x2 quad_s_x2 0 sg13_lv_nmos w=51.2u l=0.4u ng=8
 
 * x3
 etail_d_x3 tail_d_x3 0 xdut.xg3.tail 0 1
@@ -48,7 +48,7 @@ xm1p_a_x3 pair_d_x3 pair_g_x3 pair_s_x3 0 sg13_lv_nmos w=8.25u l=0.13u
 equad_d_x3 quad_d_x3 0 xdut.o3n 0 1
 equad_g_x3 quad_g_x3 0 xdut.vqs 0 1
 equad_s_x3 quad_s_x3 0 xdut.xg3.dp 0 1
-xqs1_x3 quad_d_x3 quad_g_x3 quad_s_x3 0 sg13_lv_nmos w=64u l=0.5u ng=8
+xqs1_x3 quad_d_x3 quad_g_x3 quad_s_x3 0 sg13_lv_nmos w=51.2u l=0.4u ng=8
 
 * OPERATING POINTS
 * Source stepping reaches each operating point in about a fifth of the Newton iterations that
