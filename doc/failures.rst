@@ -1183,11 +1183,25 @@ ff_hot (scratch ``signoff sim`` of an operating-point deck, 25 December 2026):
 - The level current from NBG instead of IREF: 26 mV (pair, ss_hot) and 6 mV (quad, ff_hot),
   since the core's current follows the process the wrong way for this level.
 
-The 64 um quad is kept. No fixed level suits both corners by 50 mV, and the row stack_margin
-stays in signoff/pending.
+No fixed level suits both corners by 50 mV. The extracted macro then missed its pole and
+passband rows with the 64/0.5 um quad (next entry), so the quad went to 51.2/0.4 um at the same
+W/L, which costs the quad about 6 mV more at ff_hot. The row stack_margin stays in
+signoff/pending.
 
-Gain spread over the corners
-----------------------------
+Cell poles on the extracted macro
+---------------------------------
+
+The first full ``signoff run`` of the third revision (extracted gain_cell and ofc_pair, on
+commit 61d94fa) read cell poles of 93 MHz (x1, ff_hot) to 103 MHz and a passband rise of 2.18
+to 2.56 dB, where the schematic had given 130 to 150 MHz and 1.2 to 1.6 dB. The extracted cell
+carries about 48 fF of metal on each output, and x1 also carries the feedback pair's drains and
+wiring. Three changes cut the outputs' load: the quad at 51.2/0.4 um instead of 64/0.5 um, the
+sense arms' rppd at 18 um instead of 21 um (1.4 dB less gain at tt), and the feedback pair at
+6/0.5 um instead of 12/1 um, at the same W/L. ``signoff sim`` of the hp bench on the extracted
+core then read 117 to 127 MHz and 1.66 to 1.86 dB at the five corners.
+
+Gain spread over the corners in the third revision
+--------------------------------------------------
 
 With gm1·Ro setting the 40 MHz gain, the chain spread 7.8 dB, from 55.8 dB at ss_hot to 63.5 dB
 at ff_cold (schematic), mostly gm1 falling at 85 °C and in the slow process. Longer loads

@@ -180,7 +180,10 @@ def bisection_bracket(mid_output, impedance, span=BISECTION_SPAN):
 
 
 def threshold_deck(root, header, netlist, vdd, vctl, bracket):
-    return deck_head("pisvga comparator threshold by bisection", root, header, netlist) + f"""
+    # Gmin stepping here: source stepping failed the first operating point at ss_cold with a
+    # half-width DAC MSB, and the thresholds that both reach agree to a microvolt.
+    return deck_head("pisvga comparator threshold by bisection", root, header, netlist,
+                     source_stepping=False) + f"""
 .param vctl={vctl}
 vin vin_d 0 dc 0
 vshort short 0 {vdd}

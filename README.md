@@ -27,8 +27,8 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 | block | file | what it does |
 |---|---|---|
-| gain_cell | `netlist/gain_cell.spice` | NMOS pair under a cross-coupled quad, PMOS loads held by resistive-sense CMFB (rppd) |
-| gain_ctrl | `netlist/gain_ctrl.spice` | VCTL to the quad gates, with the minimum gain set by a replica quad |
+| gain_cell | `netlist/gain_cell.spice` | NMOS pair under a cross-coupled quad, PMOS loads held by a two-stage resistive-sense CMFB (rppd and rsil arms) |
+| gain_ctrl | `netlist/gain_ctrl.spice` | VCTL to the quad gates, with the minimum gain set by a replica quad and the pair's drain level by a replica stack |
 | ofc_pair | `netlist/ofc_pair.spice` | offset-cancellation pair summing into x1's outputs |
 | ofc_lpf | `netlist/ofc_lpf.spice` | rppd R_T and rhigh R_LP an arm, one floating cap_cmim, FAST bypass |
 | trim_dac | `netlist/trim_dac.spice` | 5-bit binary-weighted NMOS current DAC from IREF, steering into XP or XN, and the comparator's half-step current |
