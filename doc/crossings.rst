@@ -52,267 +52,201 @@ ones. ``make crossings`` runs them from ``crossings/crossings.toml``, a configur
 Results
 -------
 
-The gain law (``gain_law``, the gain bench without its stack figures, whose saturation
-voltages are tabled for the five corners only) and the offset loop (``loop``) were run at all
-seven crossings with ``make crossings`` on 24 December 2026, on commit 3731ea2 (after the trim
-path revision). signoff exits non-zero on the crossings' misses, so make stopped before the
-trim part, which was run on its own (below). gain_cell and ofc_pair are the extracted layouts, every other block is
-schematic. Newton's method converged in every run. The earlier run on commit 3860859 gave
-the same figures within 2 in the loop gain, 0.1 in the margin and 0.01 dB in the peaking.
+``make crossings`` ran on commit 7f456a9 (the gain cell's third revision, gain_cell and ofc_pair
+extracted, every other block schematic) on 25 December 2026. Every figure below comes from that
+run.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - max gain (dB)
-     - min gain (dB)
-     - range (dB)
-     - VCM (V)
-     - load VSD (V)
-     - follower level (V)
-     - loop gain
-     - margin (deg)
-     - peaking (dB)
-   * - ss_cold_hv
-     - 61.9
-     - −14.1
-     - 75.9
-     - 0.891
-     - 0.408
-     - 0.500
-     - 732
-     - 81.6
-     - 1.07 (miss)
-   * - ff_hot_lv
-     - 59.2
-     - −23.8
-     - 83.0
-     - 0.777
-     - 0.355
-     - 0.488
-     - 401
-     - 82.7
-     - 0.94
-   * - ss_hot_bcs
-     - 57.7
-     - −18.9
-     - 76.6
-     - 0.834
-     - 0.311
-     - 0.454
-     - 367
-     - 83.2
-     - 0.88
-   * - ss_cold_bcs
-     - 57.9
-     - −15.1
-     - 73.0
-     - 0.827
-     - 0.270
-     - 0.427
-     - 395
-     - 83.8
-     - 0.82
-   * - ff_hot_wcs
-     - 59.8
-     - −33.6
-     - 93.4
-     - 0.849
-     - 0.466
-     - 0.584
-     - 450
-     - 84.5
-     - 0.73
-   * - ff_cold_wcs
-     - 63.3
-     - −16.8
-     - 80.1
-     - 0.815
+   * - row (unit, limit)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_hot_bcs
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold_wcs
+     - ff_hot_lv_wcs
+
+   * - gain_max (dB, ≥ 55)
+     - 62.8
+     - 57.8
+     - 55.2
+     - 55.8
+     - 63.2
+     - 63.7
+     - 59.5
+
+   * - gain_min (dB, ≤ −5)
+     - −15.7
+     - −25.9
+     - −23.4
+     - −19.1
+     - −27.4
+     - −18.4
+     - −25.6
+
+   * - gain_range (dB, ≥ 60)
+     - 78.5
+     - 83.7
+     - 78.6
+     - 74.8
+     - 90.6
+     - 82.1
+     - 85.1
+
+   * - offset_tolerance (dB, ≤ 1)
+     - 0.235
+     - 0.463
+     - 0.492
+     - 0.403
+     - 1.83
+     - 0.273
+     - 0.882
+
+   * - hp_corner (MHz, ≤ 2)
+     - 0.331
      - 0.467
-     - 0.515
-     - 830
-     - 80.5
-     - 1.19 (miss)
-   * - ff_hot_lv_wcs
-     - 58.5
-     - −24.4
-     - 82.9
-     - 0.791
-     - 0.326
-     - 0.512
-     - 414
-     - 84.9
-     - 0.67
+     - 0.34
+     - 0.297
+     - 0.442
+     - 0.378
+     - 0.288
 
-Every crossing keeps the gain rows. The loads at ss_hot_bcs keep 0.311 V of VSD, so the third
-review's expected triode loads there (design review S1) did not occur on this design. The
-loop's peaking misses at the two cold crossings with a high loop gain, as at the ff corners.
+   * - noise (nV/rtHz, ≤ 15)
+     - 5.47
+     - 6.72
+     - 6.95
+     - 5.65
+     - 6.56
+     - 5.34
+     - 6.91
 
-The high-pass corner, the common-mode loops, the input noise, the bias start-up and the
-buffer levels come from the same ``make crossings`` run on commit 3731ea2. gain_cell and
-ofc_pair are the extracted layouts, every other block is schematic. signoff printed no note of
-a transient operating point. Against the run on f19af44, before the trim path revision, the
-CMFB margins rose by up to 0.4 degrees and the buffer poles fell by up to 7 MHz. We did not
-trace the cause of either shift.
+   * - loop_phase_margin (deg, ≥ 60)
+     - 87.0
+     - 88.0
+     - 88.8
+     - 88.6
+     - 86.8
+     - 86.6
+     - 88.1
 
-.. list-table::
-   :header-rows: 1
+   * - loop_peaking (dB, ≤ 1)
+     - 0.404
+     - 0.303
+     - 0.224
+     - 0.239
+     - 0.436
+     - 0.456
+     - 0.286
 
-   * - corner
-     - high-pass corner (MHz)
-     - input noise (nV/√Hz)
-     - CMFB margin, worst cell (deg)
-     - start-up after 100 ns ramp (µs)
-     - start-up from 1 ms ramp (µs)
-     - x3 common mode − VCM (mV)
-     - follower level (V)
-     - sink margin at the negative peak (V)
-     - buffer pole (MHz)
-   * - ss_cold_hv
-     - 0.70
-     - 7.35
-     - 57.1 (x3, miss)
-     - 0.79
-     - 979
-     - −6
-     - 0.500
-     - 0.254
-     - 647
-   * - ff_hot_lv
-     - 1.02
-     - 8.59
-     - 78.2 (x3)
-     - 0.40
-     - 984
-     - −66
-     - 0.488
-     - 0.243
-     - 486
-   * - ss_hot_bcs
-     - 0.93
-     - 8.87
-     - 82.0 (x2)
-     - 0.44
-     - 986
-     - −78
-     - 0.454
-     - 0.209
-     - 434
-   * - ss_cold_bcs
-     - 0.75
-     - 7.47
-     - 66.1 (x3)
-     - 0.57
-     - 979
-     - −23
-     - 0.427
-     - 0.181
-     - 577
-   * - ff_hot_wcs
-     - 0.56
-     - 8.56
-     - 63.0 (x3)
-     - 0.60
-     - 981
-     - −33
-     - 0.584
-     - 0.338
-     - 527
-   * - ff_cold_wcs
-     - 0.79
-     - 7.21
-     - 54.1 (x3, miss)
-     - 0.70
-     - 979
-     - +1
-     - 0.515
-     - 0.269
-     - 718
-   * - ff_hot_lv_wcs
-     - 0.51
-     - 8.93
-     - 71.7 (x3)
-     - 0.59
-     - 984
-     - −53
-     - 0.512
-     - 0.266
-     - 490
+   * - loop_gain_dc (ratio, ≥ 100)
+     - 355.7
+     - 186.6
+     - 136.8
+     - 158.7
+     - 356.3
+     - 404.6
+     - 234.0
 
-The high-pass corner (at most 2 MHz), the noise (at most 15 nV/√Hz) and both start-up rows
-hold at every crossing. The follower stays at least 0.43 V and its sinks keep at least 0.18 V
-at the negative peak of 400 mVpp. The CMFB's phase margin misses the 60 degrees at the two cold
-crossings with high supply and wcs passives, as at ff_cold: this is the row
-cmfb_phase_margin, pending with its attempts in doc/failures.rst (Common-mode loop margin
-against accuracy). x3's output common mode sits up to 78 mV below VCM at the low-supply hot
-crossings, the same weak CMFB as the own row cell_cm_error.
+   * - cmfb_phase_margin (deg, ≥ 60)
+     - 83.8
+     - 82.5
+     - 87.3
+     - 87.9
+     - 77.0
+     - 83.6
+     - 79.7
+
+   * - stack_margin (mV, ≥ 50)
+     - 108.5
+     - 18.6
+     - 14.5
+     - 53.4
+     - 1.37
+     - 95.3
+     - 38.8
+
+   * - cell_cm_error (mV, ≤ 15)
+     - 0.978
+     - 2.63
+     - 3.35
+     - 0.659
+     - 1.16
+     - 1.49
+     - 2.16
+
+   * - passband_rise (dB, ≤ 2)
+     - 2.05
+     - 1.44
+     - 1.29
+     - 1.25
+     - 2.42
+     - 2.13
+     - 1.9
+
+   * - cell_pole (MHz, ≥ 100)
+     - 111.0
+     - 133.5
+     - 138.2
+     - 144.4
+     - 100.0
+     - 108.8
+     - 112.4
+
+   * - bias_startup (us, ≤ 100)
+     - 0.808
+     - 0.428
+     - 0.471
+     - 0.593
+     - 0.611
+     - 0.723
+     - 0.625
+
+   * - bias_startup_slow (us, ≤ 1100)
+     - 978.0
+     - 982.4
+     - 983.9
+     - 977.0
+     - 979.8
+     - 979.6
+     - 981.9
+
+
+The gain rows, the loops, the noise, the common-mode error and the start-up hold at every
+crossing. ss_hot_bcs is the lowest gain, 55.2 dB, because the bcs sense arms are 10 % short
+while the core's current does not rise to match.
+
+The misses come from the two levels that are IREF times an rppd resistor: the pair's drain level
+in gain_ctrl and the tail level in the VCM generator. With wcs passives the pair's level rises,
+so at ff_hot_wcs the pair keeps 93 mV and the quad of x3 1.4 mV. A 30 mV input offset then costs
+1.83 dB, and the cells' poles fall to 100 MHz, which lifts the passband's rise to 2.42 dB. With bcs
+passives both levels fall, so the pair keeps 14.5 mV and the tail 24 mV at ss_hot_bcs, and the
+pair 18.6 mV at ff_hot_lv. The passband also rises 2.05 dB at ss_cold_hv and 2.13 dB at
+ff_cold_wcs. These stand in signoff/pending (crossings, stack_margin).
 
 Trim at ss and ff, 27 °C
 ------------------------
 
-The trim command ran on seeds 1 and 2 at ss and ff, 1.2 V, 27 °C (typical passives) on 24
-December 2026, with ``signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples
-2`` on the working tree of the trim path revision (Trim path plan: comparator threshold half a
-step above zero, 310 kHz prefilter, 0.78 uA DAC unit). gain_cell and ofc_pair are the
-extracted layouts. Offsets are differential at VOUT, at 35 dB gain unless named. The reach is
-half of code 31 less code 0.
+The trim command ran on seeds 1 and 2 at ss and ff, 1.2 V, 27 °C (typical passives) on commit
+7f456a9, with ``signoff sim crossings/crossings.toml trim --corner ss_27,ff_27 --samples 2``
+(extracted core). Every trim row holds:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner, seed
-     - before trim (mV)
-     - step (mV)
-     - reach (mV)
-     - comparator threshold (mV)
-     - search's code (best)
-     - after the search (mV)
-     - computed residual (mV)
-     - code at −40 / 85 °C (mV)
-   * - ss_27, 1
-     - 12.2
-     - 2.77
-     - ±42.9
-     - 2.06
-     - 12 (11)
-     - 0.47
-     - 1.35
-     - 1.04 / 1.74
-   * - ss_27, 2
-     - 17.9
-     - 2.77
-     - ±42.9
-     - 0.73
-     - 22 (22)
-     - 0.06
-     - 1.34
-     - 0.81 / 1.46
-   * - ff_27, 1
-     - 12.9
-     - 2.88
-     - ±44.6
-     - 2.54
-     - 12 (11)
-     - 0.09
-     - 1.51
-     - 1.01 / 2.40
-   * - ff_27, 2
-     - 18.4
-     - 2.86
-     - ±44.4
-     - 0.97
-     - 22 (22)
-     - 0.01
-     - 1.29
-     - 0.59 / 2.30
-
-Every trim row holds at both corners on these figures. In that run signoff printed trim_search
-as not measured, because values so far below 15 mV looked to it like a unit slip; the trim
-bench now declares search_mv as printed in mV, and CI judges it. The comparator's threshold is the half step (1.4 mV)
-plus seed 1's comparator offset of about +0.7 to +1.1 mV, and at 0.75 to 0.9 step it ends
-seed 1's search one code above the best, as the computed search does. The offset after the
-search is averaged over 1 us in test mode with the injected noise in it (about 0.9 mV rms in
-that window), so it differs from the computed residual by up to about 1 mV.
-
-Before the revision, with the threshold at zero, the same seeds ended one code below the best
-on every run, with 1.97 to 2.73 mV after the search.
+   * - figure (mV)
+     - ss_27
+     - ff_27
+   * - offset before trim
+     - 7.8 to 8.5
+     - 7.8 to 8.9
+   * - step
+     - 2.65 to 2.72
+     - 2.77 to 2.83
+   * - residual after trim
+     - 2.36 to 2.79
+     - 2.37 to 3.36
+   * - offset left by the search
+     - 0.07 to 2.33
+     - 0.47 to 2.34

@@ -14,11 +14,14 @@ Design
 Each gain cell is an NMOS pair under a cross-coupled quad. VCTL steers the quad's current
 between the straight and the crossed devices, so the cell's gain runs from gm·Ro down through
 zero, and a replica quad in gain_ctrl sets the smallest split and so the minimum gain. The
-loads are PMOS, two thirds of them held by a resistive-sense CMFB at the bias block's VCM.
+loads are PMOS at the outputs' own density, half of them held by a two-stage resistive-sense
+CMFB at the bias block's VCM, and the sense arms set Ro with a share of rsil whose resistance
+rises with temperature as gm falls. Each cell's pole lies near 120 MHz with its real loads, so the
+gain at 40 MHz is gm·Ro and the response is flat within 2 dB from the high-pass corner to the IF.
 
 The offset loop senses x3's outputs through an rppd and rhigh lowpass with one floating
 cap_cmim (32 pF) and feeds a degenerated pair back into x1's outputs. Its high-pass corner
-sits below 1.4 MHz at maximum gain. FAST bypasses nine tenths of the rhigh arms so that the
+sits below 0.8 MHz at maximum gain. FAST bypasses nine tenths of the rhigh arms so that the
 loop settles within a trim step. The trim DAC's units sink from XP or XN, in series with one
 arm, and move the output zero in steps of 2.4 to 2.9 mV over the corners, with a reach of
 ±36 mV or more. The comparator reads VOUT through a 310 kHz prefilter, and a quarter-unit
@@ -84,8 +87,8 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit d24bc04 (24 December 2026). gain_cell
-and ofc_pair are simulated from their extracted layouts, every other block from its
+The figures come from ``signoff run signoff/pisvga.toml`` on commit 7f456a9 (25 December 2026),
+the gain cell's third revision. gain_cell and ofc_pair are simulated from their extracted layouts, every other block from its
 schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
 seeds at tt, where the row says so.
@@ -100,113 +103,131 @@ seeds at tt, where the row says so.
      - limit
      - note
    * - gain at 40 MHz, VCTL = 0 (dB)
-     - 57.3
-     - 60.7
-     - 63.3
+     - 57.0
+     - 60.8
+     - 62.1
      - ≥ 55
-     - seeds 59.9 to 61.4
+     - seeds 60.3 to 61.2
    * - gain at 40 MHz, VCTL = VDD (dB)
-     - −27.4
-     - −19.2
-     - −14.6
+     - −25.2
+     - −21.2
+     - −17.6
      - ≤ −5
-     - seeds up to −6.3
+     - seeds up to −8.02
    * - continuous gain range (dB)
-     - 72.4
-     - 79.9
-     - 89.0
+     - 75.4
+     - 82.0
+     - 87.3
      - ≥ 60
-     - seeds from 67.2
+     - seeds from 69.3
+   * - smallest cell pole with its real loads (MHz)
+     - 117.1
+     - 117.8
+     - 127.1
+     - ≥ 100 (own row)
+     - at maximum gain
+   * - response above its 40 MHz value (dB)
+     - 1.6
+     - 1.84
+     - 1.86
+     - ≤ 2 (own row)
+     - at maximum gain
    * - gain lost with a 30 mV input offset, 35 dB (dB)
-     - 0.18
-     - 0.19
-     - 2.82
+     - 0.218
+     - 0.241
+     - 0.573
      - ≤ 1
-     - missed at ff_hot
+     - 1.83 at the crossing ff_hot_wcs
    * - offset before trim, 35 dB (mV)
-     - 0.6
-     - 12.5 (seed 1)
-     - 23.6
+     - 0.381
+     - 8.74 (seed 1)
+     - 17.0
      - ≤ 32 (reported)
      - 30 seeds
    * - offset after the search, 35 dB (mV)
-     - 0.07
-     - 1.40 (seed 1)
-     - 2.9
+     - 0.14
+     - 2.33 (seed 1)
+     - 4.82
      - ≤ 15
      - 30 seeds
    * - offset with the 27 °C code at −40 / 85 °C (mV)
-     -
-     -
-     - 3.9 / 3.1
+     - 
+     - 
+     - 4.63 / 5.97
      - ≤ 15
      - 30 seeds
    * - high-pass corner at VCTL = 0 (MHz)
+     - 0.187
      - 0.41
-     - 0.85
-     - 1.40
+     - 0.756
      - ≤ 2
-     -
+     - 
    * - input noise at 40 MHz, VCTL = 0 (nV/√Hz)
-     - 6.9
-     - 8.1
-     - 9.2
+     - 5.16
+     - 6.19
+     - 7.12
      - ≤ 15
      - .noise
    * - core supply power (mW)
-     -
-     - 2.15
-     -
+     - 
+     - 2.28
+     - 
      - ≤ 3.6
      - tt only
    * - offset loop phase margin (deg)
-     - 78.2
-     - 82.1
-     - 85.2
+     - 86.4
+     - 87.4
+     - 88.8
      - ≥ 60
-     -
+     - 
    * - offset loop peaking (dB)
-     - 0.64
-     - 1.01
-     - 1.48
+     - 0.21
+     - 0.37
+     - 0.487
      - ≤ 1
-     - missed at tt, ff_cold, ff_hot
+     - 
    * - CMFB phase margin, worst cell (deg)
-     - 55.3
-     - 62.8
-     - 78.6
+     - 79.8
+     - 82.1
+     - 86.1
      - ≥ 60
-     - missed at ff_cold
+     - 
+   * - cell output common mode against VCM, worst cell (mV)
+     - 0.357
+     - 0.878
+     - 2.89
+     - ≤ 15 (own row)
+     - seeds up to 10.9
    * - settling after a 10 us supply ramp (us)
-     - 16.6
+     - 11.8
      - 16.6
      - 16.6
      - ≤ 300
-     -
+     - 
    * - HD3 at 400 mVpp, 35 dB (dBc)
-     - −46.5
-     - −46.5
-     - −23.0
+     - −43.2
+     - −42.5
+     - −30.3
      - ≤ −40 (stretch)
-     - missed at ff_cold, ff_hot
+     - missed at ss_cold, ss_hot, ff_hot
    * - model against transistors, gain at 40 MHz (dB)
-     - 0.43
-     - 0.67
-     - 2.14
+     - 0.251
+     - 1.05
+     - 1.52
      - ≤ 1.5
-     - model, missed at ff_cold, ff_hot
+     - model, missed at ff_hot
    * - VCM (V)
-     - 0.80
-     - 0.84
-     - 0.85
-     -
-     -
+     - 0.74
+     - 0.777
+     - 0.801
+     - 
+     - 
    * - output common mode (V)
-     - 0.44
-     - 0.51
-     - 0.57
-     -
-     -
+     - 0.362
+     - 0.427
+     - 0.498
+     - 
+     - followers
 
 The rows that are missed stand in the project's pending list with their attempts in the
 design failure log. They share one cause, the CMFB's low gain at low frequency, which leaves

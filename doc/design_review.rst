@@ -568,7 +568,9 @@ common-mode control") answers findings 16, 17 and 21 of the review of the built 
 read by one reviewer who had no part in it, with the specification and the level plan only. The
 reviewer worked ss_hot, ff_cold, ff_hot and the cold high-supply and hot low-supply crossings
 through it by hand and on a cell of its own built from kit devices (ideal tail, VCM and VQS
-sources, 30 mismatch seeds). The plan was corrected before the netlists changed.
+sources, 30 mismatch seeds). The plan was corrected before the netlists changed. The figures
+that cover each row come from ``signoff run signoff/pisvga.toml`` on commit 7f456a9 and from
+``make crossings`` on the same commit (Crossing runs), with gain_cell and ofc_pair extracted.
 
 .. list-table::
    :header-rows: 1

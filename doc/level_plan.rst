@@ -317,8 +317,9 @@ Cell at a glance
        VCM at ss_hot, where the loads and the tail share 100 mV of slack
    * - quad
      - 64/0.5 um, ng = 8
-     - unchanged. A 48 um quad gives 12 % more bandwidth but leaves the quad 8 mV short at
-       ff_hot, where VGS_pair − VDSAT_pair − VDSAT_quad is about 105 mV
+     - 51.2/0.4 um, ng = 8, the same W/L. The shorter quad has 20 % less drain and overlap
+       capacitance, which the extracted cells' poles needed, at the cost of about 6 mV of the
+       quad's room at ff_hot
    * - loads
      - 48/0.8 um fixed and 96/0.8 um controlled a side, 0.8 uA/um
      - 22.5/0.3 um fixed (five fingers, mirrored from one tail finger) and 22.5/0.3 um
@@ -326,7 +327,7 @@ Cell at a glance
        1.08 V leaves
    * - sense resistors
      - 15.5 kohm rppd
-     - about 5.5 kohm rppd in series with about 3 kohm rsil a side. The rsil share rises
+     - about 4.7 kohm rppd in series with about 3.1 kohm rsil a side. The rsil share rises
        3100 ppm/K and makes up for gm1/ID falling at 85 °C (about 1 dB of chain gain between
        −40 °C and 85 °C). Its length sets the gain at tt, trimmed on the extracted cell
    * - CMFB
@@ -551,3 +552,76 @@ A cell takes 300 uA of tail, 20 uA of fixed-load diode and about 6 uA of CMFB. g
 about 45 uA more than before (the 24 uA pair replica and the doubled replica quads). The
 power bench reads 2.28 mW at tt against 2.15 mW before and 3.6 mW allowed. Input noise at
 ss_hot is 7.1 nV/√Hz.
+
+Figures as built
+~~~~~~~~~~~~~~~~
+
+The first full run of the revision on the extracted core missed its pole and passband rows
+(Design failures, "Cell poles on the extracted macro"), so the quad, the sense arms and the
+feedback pair were trimmed as the tables above now give. Figures of ``signoff run
+signoff/pisvga.toml`` on commit 7f456a9 (gain_cell and ofc_pair extracted, every other block
+schematic), 25 December 2026:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - chain gain at 40 MHz (dB)
+     - 60.8
+     - 57.8
+     - 57.0
+     - 61.6
+     - 62.1
+   * - smallest cell pole (MHz)
+     - 117.8
+     - 122.7
+     - 117.4
+     - 127.1
+     - 117.1
+   * - passband rise above 40 MHz (dB)
+     - 1.84
+     - 1.60
+     - 1.67
+     - 1.66
+     - 1.86
+   * - tail, pair, quad margins (mV)
+     - 82, 72, 151
+     - 77, 92, 263
+     - 55, 47, 168
+     - 98, 105, 137
+     - 91, 52, 47
+   * - output common mode against VCM, worst cell (mV)
+     - 0.9
+     - 0.4
+     - 2.9
+     - 1.2
+     - 1.6
+   * - common-mode loop phase margin, worst cell and VCTL (deg)
+     - 82.1
+     - 85.6
+     - 85.1
+     - 86.1
+     - 79.8
+   * - offset loop gain at 10 Hz, phase margin (deg), peaking (dB)
+     - 276, 87.4, 0.37
+     - 203, 88.5, 0.23
+     - 170, 88.8, 0.21
+     - 309, 86.7, 0.46
+     - 299, 86.4, 0.49
+   * - high-pass corner (MHz)
+     - 0.41
+     - 0.19
+     - 0.21
+     - 0.59
+     - 0.76
+
+The drawn cell alone into the next cell (signoff run signoff/gain_cell.toml, same layout) has its
+pole at 120.7 MHz (ss_hot) to 137.4 MHz, with 20.2 to 21.7 dB at 40 MHz. On the 30 seeds at tt
+the cells sit within 10.9 mV of VCM, the maximum gain runs 60.3 to 61.2 dB and the minimum gain
+−44.9 to −8.0 dB. Power at tt is 2.28 mW.
+

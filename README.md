@@ -41,46 +41,49 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b245007 (`.ci/run`, 24 December
-2026), with gain_cell and ofc_pair extracted from their layouts and every other block
-schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
-schematic" for every row because seven blocks are still schematic. Corners are tt (1.2 V,
-27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and ff_hot
-(1.32 V, 85 °C).
+The figures below come from `signoff run signoff/pisvga.toml` on commit 7f456a9 (25 December
+2026), the gain cell's third revision, with gain_cell and ofc_pair extracted from their layouts
+and every other block schematic, with the kit's junction areas and estimated wire loads. signoff
+prints "on the schematic" for every row because seven blocks are still schematic. Corners are
+tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and
+ff_hot (1.32 V, 85 °C).
 
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
-| gain_max (dB) | ≥ 55 | 60.7 | 57.3 (ss_hot) to 63.3 (ff_cold) | met |
-| gain_min (dB) | ≤ −5 | −19.2 | −27.4 to −14.6 (ss_cold) | met |
-| gain_range (dB) | ≥ 60 | 79.9 | 72.4 (ss_cold) to 89.0 | met |
-| offset_tolerance (dB) | ≤ 1 | 0.19 | 0.18 to 0.37, but 2.82 at ff_hot | missed at ff_hot, pending |
-| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.07 to 3.15 | | met |
-| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.07 to 2.87 | | met |
-| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.57 to 23.6 | | met |
-| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 3.92 and 3.14 | | met |
-| hp_corner (MHz) | ≤ 2 | 0.85 | 0.41 to 1.40 (ff_cold) | met |
-| noise (nV/√Hz) | ≤ 15 | 8.1 | 6.9 to 9.2 (ss_hot) | met |
-| power (mW) | ≤ 3.6 | 2.15 | tt only | met |
-| loop_phase_margin (deg) | ≥ 60 | 82.1 | 78.2 (ff_cold) to 85.2 | met |
-| loop_peaking (dB) | ≤ 1 | 1.01 | 0.64 to 1.48 (ff_cold) | missed at tt, ff_cold and ff_hot, pending |
-| loop_gain_dc (own row) | ≥ 100 | 560 | 386 (ss_hot) to 725 | met |
-| cmfb_phase_margin (deg) | ≥ 60 | 62.8 | 55.3 (ff_cold) to 78.6 | missed at ff_cold, pending |
-| startup (us) | ≤ 300 | 16.6 | 16.6 at every corner | met |
-| main_gain (dB) | ≥ 55 | 60.4 | 56.8 (ss_hot) to 63.0 | met |
-| stack_margin (mV, own row) | ≥ 50 | 78 | −14 (ff_hot) to 79 | missed at ss_hot and ff_hot, pending |
-| cell_cm_error (mV, own row) | ≤ 15 | 31 | 24 to 61 (ss_hot) | missed, pending |
-| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.57 | 0.40 to 0.84 | met |
-| bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 980 | 978 to 985 | met |
-| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 59.9 to 61.4 | | met |
-| gain_min_seeds (dB, own row) | ≤ −5 | −59.6 to −6.3 | | met |
-| gain_range_seeds (dB, own row) | ≥ 60 | 67.2 to 120.3 | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −47.2 | −42.9 to −22.6 (ff_hot) | missed at ff_cold and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | 0.68 | 0.43 to 2.14 (ff_hot) | missed at ff_cold and ff_hot, pending |
+| gain_max (dB) | ≥ 55 | 60.8 | 57.0 (ss_hot) to 62.1 (ff_hot) | met |
+| gain_min (dB) | ≤ −5 | −21.2 | −25.2 (ff_hot) to −17.6 (ss_cold) | met |
+| gain_range (dB) | ≥ 60 | 82.0 | 75.4 (ss_cold) to 87.3 (ff_hot) | met |
+| offset_tolerance (dB) | ≤ 1 | 0.241 | 0.218 (ff_cold) to 0.573 (ff_hot) | met (1.83 dB at the crossing ff_hot_wcs, pending) |
+| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.114 to 4.85 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.14 to 4.82 | | met |
+| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.381 to 17.0 | | met |
+| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 4.63 and 5.97 | | met |
+| hp_corner (MHz) | ≤ 2 | 0.41 | 0.187 (ss_cold) to 0.756 (ff_hot) | met |
+| noise (nV/√Hz) | ≤ 15 | 6.19 | 5.16 (ff_cold) to 7.12 (ss_hot) | met |
+| power (mW) | ≤ 3.6 | 2.28 | tt only | met |
+| loop_phase_margin (deg) | ≥ 60 | 87.4 | 86.4 (ff_hot) to 88.8 (ss_hot) | met |
+| loop_peaking (dB) | ≤ 1 | 0.37 | 0.21 (ss_hot) to 0.487 (ff_hot) | met |
+| loop_gain_dc (own row) | ≥ 100 | 276 | 170 (ss_hot) to 309 (ff_cold) | met |
+| cmfb_phase_margin (deg) | ≥ 60 | 82.1 | 79.8 (ff_hot) to 86.1 (ff_cold) | met |
+| startup (us) | ≤ 300 | 16.6 | 11.8 (ss_hot) to 16.6 (ff_cold) | met |
+| main_gain (dB) | ≥ 55 | 60.6 | 56.8 (ss_hot) to 61.9 (ff_hot) | met |
+| stack_margin (mV, own row) | ≥ 50 | 72.1 | 47.1 (ff_hot) to 97.5 (ff_cold) | missed at ss_hot and ff_hot, pending |
+| cell_cm_error (mV, own row) | ≤ 15 | 0.878 | 0.357 (ss_cold) to 2.89 (ss_hot) | met |
+| cell_cm_error_seeds, 30 seeds at tt (mV, own row) | ≤ 15 | 1.56 to 10.9 | | met |
+| passband_rise (dB, own row) | ≤ 2 | 1.84 | 1.6 (ss_cold) to 1.86 (ff_hot) | met (2.05 to 2.42 dB at three crossings, pending) |
+| cell_pole (MHz, own row) | ≥ 100 | 118 | 117 (ff_hot) to 127 (ff_cold) | met |
+| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.593 | 0.42 (ff_hot) to 0.863 (ss_cold) | met |
+| bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 979 | 977 (ff_cold) to 983 (ss_hot) | met |
+| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 60.3 to 61.2 | | met |
+| gain_min_seeds (dB, own row) | ≤ −5 | −44.9 to −8.02 | | met |
+| gain_range_seeds (dB, own row) | ≥ 60 | 69.3 to 105 | | met |
+| hd3 (dBc, stretch) | ≤ −40 | −42.5 | −43.2 (ff_cold) to −30.3 (ff_hot) | missed at ss_cold, ss_hot and ff_hot, gates nothing |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | 1.05 | 0.251 (ss_hot) to 1.52 (ff_hot) | missed at ff_hot, pending |
 | search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
 | logic_bench, failures (tt) | 0 | 0 | | met |
 | logic_reset, unknown outputs (tt) | 0 | 0 | | met |
 | flow_violations (tt) | 0 | 0 | | met |
-| flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.278, 0.117 | | met |
+| flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.2779, 0.1171 | | met |
 
 The four planted faults are caught: the swapped feedback gates (loop_gain_dc), the layout's
 misplaced pair drain (LVS of gain_cell), the majority threshold off by one (logic_bench) and
@@ -130,20 +133,22 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 - Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
 - Ports are labelled on the Metal3 trunks.
 
-In the extracted gain cell, OUTP carries 47.7 fF and OUTN 48.7 fF, to ground and to other nets.
-About 25 fF of each is the devices' own metal (the quad's and the loads' source and drain strips,
-extracted without the routing), and the remaining 22 to 23 fF is the cell's wiring.
+In the extracted gain cell of the second layout of this revision (64/0.5 um quads), OUTP
+carried 47.7 fF and OUTN 48.7 fF, to ground and to other nets. About 25 fF of each was the
+devices' own metal (the quad's and the loads' source and drain strips, extracted without the
+routing), and the remaining 22 to 23 fF the cell's wiring. The quads are now 51.2/0.4 um.
 
-Each drawn cell has its own configuration with one row, simulated on the extracted netlist at
-all five corners. The benches take bias and the quad gate voltages from the schematics of
-bias and gain_ctrl, which are not drawn. The table below comes from `signoff run` of each
-cell's configuration on the layout of the third revision, with the rows simulated on the
-extracted cells.
+Each drawn cell has its own configuration, simulated on the extracted netlist at all five
+corners. The benches take bias and the quad gate voltages from the schematics of bias and
+gain_ctrl, which are not drawn. The table below comes from `signoff run` of each cell's
+configuration on commit d3ff52f (25 December 2026), with the rows simulated on the extracted
+cells.
 
 | cell | size (um) | DRC | LVS | row | tt | worst corner |
 |---|---|---|---|---|---|---|
-| gain_cell | 105.9 × 83.1 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.70 | 20.35 (ss_hot) |
-| ofc_pair | 52.6 × 25.1 | clean | match | gm at 1 kHz ≥ 212 uS | 361 | 304 (ss_hot) |
+| gain_cell | 102.7 × 83.1 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.23 | 20.16 (ss_hot) |
+| gain_cell | | | | pole into the next cell ≥ 100 MHz | 121.6 | 120.7 (ss_hot) |
+| ofc_pair | 45.2 × 25.1 | clean | match | gm at 1 kHz ≥ 212 uS | 419 | 353 (ss_hot) |
 
 ## Use
 
