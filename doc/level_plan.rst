@@ -490,9 +490,10 @@ resistor's and the sinks' currents, and at 4.8 uA a 3 uA error of that differenc
 VGS by tens of millivolts. The replica quads run at twice their old currents, so that they sit
 at the new quads' density with 7 and 8 um² a device.
 
-The pair at ss_hot and the quad at ff_hot are the open point, 4 mV and 0 mV short. Their sum at
-ff_hot is 102 mV, so no level suits both corners. The attempts are in the failure log (Pair drain
-level at ff_hot).
+The pair at ss_hot and the quad at ff_hot are the open point. With the 64/0.5 um quad of this
+table they were 4 mV and 0 mV short, and with the 51.2/0.4 um quad as built both keep 47 mV
+(Figures as built). No fixed level suits both corners by 50 mV. The attempts are in the failure
+log (Stack at ss_hot and ff_hot in the third revision).
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
