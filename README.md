@@ -170,40 +170,13 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The trim_search figure is now the searched code's offset from an operating point, where it was
-the output averaged over 1 us with the injected noise (Design failures, "CI time of the trim
-search"). hd3 moved by up to 0.7 dB, mostly from its window's edge (pending hd3_window).
-
-CI times, each on a clean clone with an empty HOME and no PDK_ROOT or FLOW_HOME set, on this
-project's 8-core machine. The rows marked first and second of the pair compare the commits:
-both ran on the same machine one after the other on 24 December 2026, with nothing beside
-them, and both were green (SIGNOFF OPEN, exit 0). They replace the earlier rows as the figure
-to compare.
-
-| commit | wall (s) | user CPU (min) | conditions |
-|---|---|---|---|
-| 76cd3c8 | 3858 | 291 | beside this change's profiling runs, load 11 to 14 |
-| 76cd3c8 | 2157 | 234 | one single-core run beside it for its first half |
-| 18cc650 | 1075 | 120 | nothing beside it, red: two trim seeds stopped at trtol 7 and a fault's layout was not rebuilt |
-| b245007 | 1809 | 205 | nothing beside it; the same trim deck of seed 1 took 273 s against 147 s in the run of 18cc650 |
-| 76cd3c8 | 4111 | 496 | first of the pair |
-| 49999de | 2536 | 294 | second of the pair, started as the first ended |
-| 01e2d8e | 2159 | 245 | 45 minutes after the pair, nothing beside it; a digital logic clock in the trim search, reverted in the next commit |
-| 9abf2a2 | 2695 | 314 | nothing beside it, green; the same code as 49999de, so the 7 % between them is the host's own variation |
-| 971baf3 | 3170 | 369 | nothing beside it, green; the trim search at trtol 1 with a digital logic clock, so that its decisions are the circuit's |
-
-The host's speed changed between the earlier runs (in the b245007 run every deck took about
-1.8 times its time in the run before it), so only the pair is compared. 49999de took 59 % of 76cd3c8's
-user CPU time and 62 % of its wall time. Its trim search ran at a truncation-error tolerance
-(trtol) of 7, and a reference run of seed 2 then showed that at 7 the comparator's decisions
-on inputs a few millivolts from its threshold are the simulator's, not the circuit's (Design
-failures, "CI time of the trim search"). 971baf3 runs the search at trtol 1 again, with a
-digital logic clock that took a fifth off that deck: its searched codes equal those of 76cd3c8
-on all 30 seeds, and it took 74 % of 76cd3c8's user CPU time. That run was not paired with a
-new run of 76cd3c8, and its benches other than trim took a seventh longer than in the run of
-49999de, so part of the rise is the host's. The halving is not reached, and
-the pending list says so (ci_time). The 30 trim runs took 284 of the 357 CPU-minutes that the
-specification runs' folders account for in that run.
+The last clean-clone CI run (`.ci/run` on commit 25c69e2, 25 December 2026, empty HOME, no
+PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
+(SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell and ofc_pair) and took 1,321 s of wall
+time and 149 CPU-minutes of user time. The run of 971baf3 took 3,170 s and 369 CPU-minutes on
+24 December 2026, but the two were not run one after the other, and this host's speed varies by
+up to two times between runs, so they do not compare. The pending row ci_time keeps the halving
+of the review of the built macro open.
 
 ## Pins
 
