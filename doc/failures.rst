@@ -1215,3 +1215,23 @@ x3's pole under the followers
 With the new cell, x3 read 112 MHz where x2 read 224 MHz (schematic, tt), because the 160/0.5 um
 followers put about 80 fF on its outputs. Followers of 80/0.25 um keep their pole above 400 MHz
 into 1 pF and bring x3 to within 5 % of x2.
+
+Offset tolerance at the fast, hot, high-supply crossing with wcs passives
+------------------------------------------------------------------------
+
+``make crossings`` on commit 7f456a9 read 1.83 dB of gain lost to a 30 mV input offset at
+ff_hot_wcs (ff, 85 °C, 1.32 V, wcs passives), against 1 dB. There the pair's drain level, IREF
+times an rppd resistor in gain_ctrl, rises with the wcs resistor, so the quad of x3 keeps 1.4 mV
+at rest and the offset's swing takes it into triode. Three attempts, each a scratch
+``signoff sim`` of the offset bench at ff_hot_wcs on the schematic (1.85 dB as built), 25 December
+2026:
+
+- Feedback-pair degeneration 4 to 1.2 kohm, for a smaller swing at x3 (the review's R2): built,
+  1.85 dB here, where it took the hot low-supply crossing with wcs passives from 1.22 to 0.88 dB.
+- Degeneration 0.6 kohm: 1.45 dB.
+- Level resistor 26 um instead of 28.6 um: 1.09 dB, but the input pair at ss_hot_bcs falls to
+  2 mV of margin.
+
+None holds every crossing, because an I·R level follows the passives' corner while the stack's
+room does not. The fix is a pair drain level that does not depend on the resistor's corner, a
+change of the level plan that waits for its own review. The crossing stays in signoff/pending.
