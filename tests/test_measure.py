@@ -18,6 +18,11 @@ def log_sweep(start, stop, points_per_decade=40):
     return [start * 10 ** (index / points_per_decade) for index in range(count)]
 
 
+def run_measure(bench, folder):
+    return subprocess.run([sys.executable, MEASURE, bench], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=folder))
+
+
 def write(folder, name, text):
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
@@ -150,13 +155,11 @@ class CommonModeSeeds(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "cm_levels.txt", "cell cm_v\n1 0.005\n2 -0.020\n3 0.010\n")
             write(folder, "run.log", "Note: Transient op started\n")
-            result = subprocess.run([sys.executable, MEASURE, "cm_seeds"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("cm_seeds", folder)
             self.assertEqual(result.returncode, 1)
             self.assertEqual(result.stdout, "")
             write(folder, "run.log", "")
-            result = subprocess.run([sys.executable, MEASURE, "cm_seeds"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("cm_seeds", folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("cm_error_mv = 20", result.stdout)
 
@@ -367,8 +370,7 @@ class GainCellBench(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_cell_response.txt", response_table(freq, single_pole(freq, 14, 140e6)))
             write(folder, "run.log", "")
-            result = subprocess.run([sys.executable, MEASURE, "gain_cell"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("gain_cell", folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("pole_mhz = 140.", result.stdout)
 
@@ -637,8 +639,7 @@ class TransientFallback(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
             write(folder, "run.log", "Note: Transient op started\n")
-            result = subprocess.run([sys.executable, MEASURE, "gain_law"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("gain_law", folder)
             self.assertEqual(result.returncode, 1)
             self.assertEqual(result.stdout, "")
             self.assertIn("transient fallback", result.stderr)
@@ -668,8 +669,7 @@ class Files(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
             write(folder, "run.log", "")
-            result = subprocess.run([sys.executable, MEASURE, "gain_law"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("gain_law", folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("max_db = 61", result.stdout)
             self.assertIn("range_db = 70", result.stdout)
@@ -713,16 +713,14 @@ class Files(unittest.TestCase):
             write(folder, "gain_sweep.txt", "vctl gain\n0 61\n0.6 20\n1.2 -9\n")
             write(folder, "levels.txt", "cell tail pair quad cm\n1 0.285 0.255 0.331 0.005\n")
             write(folder, "run.log", "")
-            result = subprocess.run([sys.executable, MEASURE, "gain"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("gain", folder)
             self.assertEqual(result.returncode, 1)
             self.assertEqual(result.stdout, "")
 
     def test_command_fails_on_garbled_input(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "hp_response.txt", "f re im\n1e3 oops 0\n")
-            result = subprocess.run([sys.executable, MEASURE, "hp"], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=folder))
+            result = run_measure("hp", folder)
             self.assertEqual(result.returncode, 1)
             self.assertEqual(result.stdout, "")
 
