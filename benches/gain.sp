@@ -84,30 +84,16 @@ echo "follower_cm_v = $&follower_cm_v"
 
 * STACK AND COMMON MODE OF EACH CELL
 echo "cell tail_vds tail_vdsat pair_vds pair_vdsat quad_vds quad_vdsat cm_v" > levels.txt
-let tail_vds_1 = v(tail_d_x1)
-let tail_vdsat_1 = @n.xtail_x1.nsg13_lv_nmos[vdss]
-let pair_vds_1 = v(pair_d_x1) - v(pair_s_x1)
-let pair_vdsat_1 = @n.xm1p_a_x1.nsg13_lv_nmos[vdss]
-let quad_vds_1 = v(quad_d_x1) - v(quad_s_x1)
-let quad_vdsat_1 = @n.xqs1_x1.nsg13_lv_nmos[vdss]
-let cm_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(vcm)
-echo "1 $&tail_vds_1 $&tail_vdsat_1 $&pair_vds_1 $&pair_vdsat_1 $&quad_vds_1 $&quad_vdsat_1 $&cm_1" >> levels.txt
-let tail_vds_2 = v(tail_d_x2)
-let tail_vdsat_2 = @n.xtail_x2.nsg13_lv_nmos[vdss]
-let pair_vds_2 = v(pair_d_x2) - v(pair_s_x2)
-let pair_vdsat_2 = @n.xm1p_a_x2.nsg13_lv_nmos[vdss]
-let quad_vds_2 = v(quad_d_x2) - v(quad_s_x2)
-let quad_vdsat_2 = @n.xqs1_x2.nsg13_lv_nmos[vdss]
-let cm_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2 - v(vcm)
-echo "2 $&tail_vds_2 $&tail_vdsat_2 $&pair_vds_2 $&pair_vdsat_2 $&quad_vds_2 $&quad_vdsat_2 $&cm_2" >> levels.txt
-let tail_vds_3 = v(tail_d_x3)
-let tail_vdsat_3 = @n.xtail_x3.nsg13_lv_nmos[vdss]
-let pair_vds_3 = v(pair_d_x3) - v(pair_s_x3)
-let pair_vdsat_3 = @n.xm1p_a_x3.nsg13_lv_nmos[vdss]
-let quad_vds_3 = v(quad_d_x3) - v(quad_s_x3)
-let quad_vdsat_3 = @n.xqs1_x3.nsg13_lv_nmos[vdss]
-let cm_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2 - v(vcm)
-echo "3 $&tail_vds_3 $&tail_vdsat_3 $&pair_vds_3 $&pair_vdsat_3 $&quad_vds_3 $&quad_vdsat_3 $&cm_3" >> levels.txt
+foreach cell 1 2 3
+  let tail_vds = v(tail_d_x{$cell})
+  let tail_vdsat = @n.xtail_x{$cell}.nsg13_lv_nmos[vdss]
+  let pair_vds = v(pair_d_x{$cell}) - v(pair_s_x{$cell})
+  let pair_vdsat = @n.xm1p_a_x{$cell}.nsg13_lv_nmos[vdss]
+  let quad_vds = v(quad_d_x{$cell}) - v(quad_s_x{$cell})
+  let quad_vdsat = @n.xqs1_x{$cell}.nsg13_lv_nmos[vdss]
+  let cm = (v(xdut.o{$cell}p) + v(xdut.o{$cell}n)) / 2 - v(vcm)
+  echo "$cell $&tail_vds $&tail_vdsat $&pair_vds $&pair_vdsat $&quad_vds $&quad_vdsat $&cm" >> levels.txt
+end
 
 * SWEEP VCTL
 setplot const
