@@ -148,3 +148,92 @@ seeds at tt), against the 15 mV of the residual rows. The search takes as long a
 The comparator's offset is not in the threshold budget. A die whose offset exceeds one step
 ends two codes from the best for some offsets, so the one-step row holds on the model at each
 corner's nominal threshold, and the seeds are judged by the residual rows.
+
+Comparator rest state
+---------------------
+
+The comparator's output latch is a cross-coupled NAND pair driven from the StrongARM's
+regeneration nodes. While CLKC is low the StrongARM is in reset, both of its latch nodes sit
+low, and the NAND pair only holds what it held before. Nothing sets that state. In normal mode
+CLKC stays low for good, and an operating point (or a die after power-up) can leave Q and QB
+anywhere, including the metastable point where both NANDs draw crowbar current. The
+logic reads CMPO only at the clock edge that ends each high phase of CLKC, so the latch has to
+hold a decision through one 50 ns low phase of the search, and no longer.
+
+We add an idle reset inside the comparator. It clears the latch (Q low, QB high, CMPO low) once
+CLKC has been low for much longer than one low phase, and lets go within a gate delay of CLKC
+rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (um)
+     - role
+   * - xidp (PMOS, gate CK1)
+     - 1 / 0.13
+     - precharges the idle node IL to VDD while CLKC is high
+   * - xidn (NMOS, gate VDD)
+     - 0.15 / 20
+     - always-on weak sink that discharges IL while CLKC is low
+   * - xidc (NMOS gate capacitor on IL)
+     - 8 / 4
+     - sets the idle delay, in inversion over the whole swing that matters
+   * - xirn, xirp (inverter IL to RST)
+     - 0.3 / 0.13, 0.6 / 0.13
+     - turns the slow ramp on IL into a clean RST
+   * - xrst (NMOS, Q to VSS, gate RST)
+     - 0.6 / 0.13
+     - pulls Q low, so QB rises and the pair rests with no device fighting
+
+CK1 is the comparator's first clock inverter (high while CLKC is low), so the reset adds one
+small gate to that node. The weak sink's gate is tied to VDD rather than to a clock, so its
+20 um gate loads no clock node. It draws a fraction of a microampere from the precharge
+device while CLKC is high, and nothing at rest. The StrongARM, its prefilter and the
+threshold current are unchanged, so the decisions stay symmetric.
+
+Scratch runs of the comparator alone (schematic, 25 December 2026; input 3 mV over the
+threshold, 4 us transient with three 20 MHz clock periods after 2 us of idle) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IL lowest in a 50 ns low phase (V)
+     - CLKC falling to CMPO cleared (ns)
+     - CLKC rising to CMPO set after idle (ns)
+   * - tt
+     - 1.05
+     - 208
+     - 1.9
+   * - ss_cold
+     - 0.95
+     - 216
+     - 3.0
+   * - ss_hot
+     - 0.99
+     - 316
+     - 2.7
+   * - ff_cold
+     - 1.08
+     - 138
+     - 1.4
+   * - ff_hot
+     - 1.15
+     - 213
+     - 1.5
+
+The operating point with CLKC low has Q = 0 and QB = VDD at all five corners with no nodeset.
+The shortest idle delay (138 ns at ff_cold) is close to three low phases of the search, and the
+latch holds every decision until the logic has read it. Between bits (SETTLE, 2.4 us) the
+latch is cleared, which the logic does not see, because it reads no decision there.
+
+Expected effects:
+
+- The power bench's transient starts from a latch at rest, so the idle current carries no
+  crowbar current. The bench prints q − qb, which must be −VDD.
+- The first CMPO after power-up or after a long idle is low.
+- The threshold deck's single decisions start from the cleared latch and overwrite it, so the
+  thresholds and the 30 searched codes should not move. A seed whose code moves needs a vote
+  within the comparator's noise of its threshold to explain it.
+- The nodesets on the latch in the benches are removed.
