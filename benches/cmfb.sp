@@ -53,10 +53,6 @@ cadc_p voutp 0 1p
 cadc_n voutn 0 1p
 xdut vdd 0 iref vinp vinn vctl voutp voutn vcm vcm1 vcm2 vcm3 o1p o1n o2p o2n o3p o3n short fast clkc cmpo d4 d3 d2 d1 d0 cmfb_chain
 
-* LATCH START VALUE
-* The comparator's SR latch is bistable by design. Newton's method is given its resting
-* state as a start value, because at ss_cold it otherwise wanders between the two states.
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
 
 * INJECTION
 vref1 vcm1 vcm dc 0 ac 0

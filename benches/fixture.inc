@@ -20,10 +20,3 @@ cadc_n voutn 0 1p
 
 * MACRO
 xdut vdd 0 iref vinp vinn vctl voutp voutn vcm short fast clkc cmpo d4 d3 d2 d1 d0 pisvga
-
-* LATCH START VALUE
-* The comparator's SR latch is bistable by design, and this start value was meant to give
-* Newton's method its resting state. It does not hold: with noopiter the nodeset acts only in
-* gmin stepping's first step, and source stepping scales it to zero, so the latch can rest
-* metastable at the operating point (pending latch_start).
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}

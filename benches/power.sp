@@ -12,5 +12,12 @@ meas tran supply_current avg i(vdd) from=4u to=6u
 meas tran supply_volts avg v(vdd) from=4u to=6u
 let core_mw = -supply_current * supply_volts * 1e3
 echo "core_mw = $&core_mw"
+
+* LATCH AT REST
+* The comparator idles in normal mode, so its output latch must rest cleared (q - qb = -VDD)
+* and draw no crowbar current in the figure above.
+let latch = v(xdut.xcmp.q) - v(xdut.xcmp.qb)
+meas tran latch_v avg latch from=4u to=6u
+echo "latch_v = $&latch_v"
 .endc
 .end

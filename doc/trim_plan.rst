@@ -161,8 +161,8 @@ logic reads CMPO only at the clock edge that ends each high phase of CLKC, so th
 hold a decision through one 50 ns low phase of the search, and no longer.
 
 We add an idle reset inside the comparator. It clears the latch (Q low, QB high, CMPO low) once
-CLKC has been low for much longer than one low phase, and lets go within a gate delay of CLKC
-rising.
+CLKC has been low for much longer than one low phase, and lets go within 2 ns of CLKC rising,
+before the StrongARM has decided.
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +184,18 @@ rising.
      - turns the slow ramp on IL into a clean RST
    * - xrst (NMOS, Q to VSS, gate RST)
      - 0.6 / 0.13
-     - pulls Q low, so QB rises and the pair rests with no device fighting
+     - pulls Q low, so QB rises and the pair rests with no device in conflict
 
 CK1 is the comparator's first clock inverter (high while CLKC is low), so the reset adds one
 small gate to that node. The weak sink's gate is tied to VDD rather than to a clock, so its
-20 um gate loads no clock node. It draws a fraction of a microampere from the precharge
-device while CLKC is high, and nothing at rest. The StrongARM, its prefilter and the
-threshold current are unchanged, so the decisions stay symmetric.
+20 um gate loads no clock node. It draws up to about 2 uA from the precharge device while CLKC
+is high (ff_cold), and only leakage at rest. The logic never parks CLKC high, so that current
+flows only during a burst of decisions. The StrongARM, its prefilter and the threshold current
+are unchanged, so the decisions stay symmetric.
+
+The six devices come last in the comparator's netlist. The kit draws each device's mismatch in
+netlist order, so devices placed ahead of the StrongARM would give every later device of a seed
+a new draw, and the seeds' thresholds and codes would move for that reason alone.
 
 Scratch runs of the comparator alone (schematic, 25 December 2026; input 3 mV over the
 threshold, 4 us transient with three 20 MHz clock periods after 2 us of idle) gave:

@@ -69,4 +69,16 @@ xon CMPO QB VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the bridge and the wire
 xop CMPO QB VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
 cw_cmpo CMPO VSS 5f
 
+* IDLE RESET
+* Clears the latch (CMPO low) once CLKC has stayed low for several low phases of the search, so
+* the latch rests in one state in normal mode and after power-up. These devices stay last in the
+* block, because the kit draws mismatch in netlist order and devices ahead of the StrongARM would
+* give every seed's comparator new draws.
+xidp IL CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ precharges IL within a nanosecond of CLKC rising
+xidn IL VDD VSS VSS sg13_lv_nmos w=0.15u l=20u $ weak sink, discharges IL over a few hundred ns of idle
+xidc VSS IL VSS VSS sg13_lv_nmos w=8u l=4u $ gate capacitor, in inversion while IL is above the trip point
+xirn RST IL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, squares the ramp on IL
+xirp RST IL VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+xrst Q RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ overcomes xq2p, so Q falls and QB rises
+
 .ends comparator
