@@ -597,6 +597,28 @@ class Waveforms(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.tone_amplitude(self.time, self.wave, self.frequency, 0, 10e-9)
 
+    def test_hd3_on_an_uneven_grid(self):
+        # No point falls on either end of the window, and the fundamental peaks at both, where
+        # a part step left out leaks the most into the third harmonic.
+        steps = (59e-12, 43e-12, 31e-12, 47e-12)
+        time = [0.0]
+        while time[-1] < 155e-9:
+            time.append(time[-1] + steps[len(time) % 4])
+        omega = 2 * math.pi * self.frequency
+        rows = ["time vout_diff source"]
+        for t in time:
+            output = 0.2 * math.cos(omega * t) + 0.2e-3 * math.cos(3 * omega * t + 0.4)
+            rows.append(f"{t:.12g} {output:.12g} {2e-3 * math.cos(omega * t):.12g}")
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "hd3_wave.txt", "\n".join(rows) + "\n")
+            write(folder, "hd3_window.txt", "frequency start stop\n40e6 50e-9 150e-9\n")
+            figures = measure.bench_hd3(folder)
+        self.assertAlmostEqual(figures["hd3_dbc"], -60, delta=0.05)
+
+    def test_waveform_short_of_the_window_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.tone_amplitude(self.time, self.wave, self.frequency, 300e-9, 500e-9)
+
     def test_settle_time_of_exponential(self):
         time = [index * 1e-7 for index in range(2001)]
         wave = [0.5 + 0.1 * math.exp(-t / 10e-6) for t in time]

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import bisect
 import cmath
 import math
 import os
@@ -216,24 +217,37 @@ def loop_figures(freq, loop_gain):
 
 # WAVEFORMS
 
+def value_at(time, values, moment):
+    """Waveform value at moment, linear between the neighbouring points."""
+    index = min(max(bisect.bisect_left(time, moment), 1), len(time) - 1)
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
 def tone_amplitude(time, values, frequency, start, stop):
-    """Amplitude of one tone over whole cycles in [start, stop], by trapezoidal Fourier sums."""
+    """Amplitude of one tone over the whole cycles from start, by trapezoidal Fourier sums on the
+    waveform's own points."""
     cycles = math.floor((stop - start) * frequency + 1e-9)
     if cycles < 1:
         raise MeasureError("window holds no whole cycle")
     stop = start + cycles / frequency
-    points = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
-    if len(points) < 8 * cycles:
+    rounding = 1e-9 / frequency
+    if time[0] > start + rounding or time[-1] < stop - rounding:
+        raise MeasureError(f"waveform from {time[0]:g} to {time[-1]:g} s does not cover the window")
+    strictly_rising(time, "time")
+
+    # Both ends are interpolated onto the waveform to keep the sums on exactly whole cycles.
+    # A part step left out at either end leaks the fundamental into the harmonics.
+    inside = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    if len(inside) < 8 * cycles:
         raise MeasureError("too few samples in the window for the tone")
-    in_phase = 0.0
-    quadrature = 0.0
+    points = [(start, value_at(time, values, start))] + inside + [(stop, value_at(time, values, stop))]
+
+    phasor = 0j
     for (t1, v1), (t2, v2) in zip(points, points[1:]):
-        w1 = 2 * math.pi * frequency * t1
-        w2 = 2 * math.pi * frequency * t2
-        in_phase += 0.5 * (v1 * math.cos(w1) + v2 * math.cos(w2)) * (t2 - t1)
-        quadrature += 0.5 * (v1 * math.sin(w1) + v2 * math.sin(w2)) * (t2 - t1)
-    span = points[-1][0] - points[0][0]
-    return 2 * math.hypot(in_phase, quadrature) / span
+        phasor += 0.5 * (v1 * cmath.exp(-2j * math.pi * frequency * t1)
+                         + v2 * cmath.exp(-2j * math.pi * frequency * t2)) * (t2 - t1)
+    return 2 * abs(phasor) / (stop - start)
 
 
 def settle_time(time, values, tolerance, final_start):
