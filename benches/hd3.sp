@@ -11,11 +11,10 @@ vin vin_d 0 dc 0 ac 1 sin(0 0 40meg)
 .control
 * TONE FOR 400 MVPP DIFFERENTIAL
 * The small-signal gain sets the first amplitude. The chain compresses near 400 mVpp, so the
-* amplitude is searched on short passes: 100 ns with steps of 0.1 ns, the swing read over
-* 75 to 100 ns. At tt such a pass read within 0.01 mV the swing that a 300 ns pass with 50 ps
-* steps read at the same amplitude, in a fifth of its time. Each rerun scales the amplitude by
-* the swing it reached, with the swing's slope against the amplitude from the last two passes,
-* at most six times, and a swing within 1 mV of 400 mVpp ends the search.
+* amplitude is searched on short passes of 100 ns at 0.1 ns steps, which cost far less than the
+* full pass and read the swing over their last 25 ns. Each rerun scales the amplitude by the
+* swing it reached, with the swing's slope against the amplitude from the last two passes. The
+* search stops after six passes or on a swing within 1 mV of 400 mVpp.
 op
 ac lin 1 40meg 40meg
 let gain = real(mag((v(voutp) - v(voutn)) / (v(vin_d))))
@@ -60,17 +59,15 @@ while pass < 6
   let pass = pass + 1
 end
 
-* The full pass at the amplitude found, 150 ns long, read over its last 100 ns. In 300 ns
-* passes at the five corners, the swing over 50 to 150 ns was within 0.5 mV of the swing over
-* 200 to 300 ns (1.9 mV at ff_hot, where it still falls), and HD3 from a fit of the harmonics
-* within 0.04 dB. A swing within 2 mV of 400 mVpp ends it; otherwise the amplitude is scaled
-* by the swing reached, and the pass is run once more.
+* FULL PASS
+* One pass of 150 ns at the amplitude found, read over its last 100 ns. The first 50 ns are
+* left out to let the output settle after the tone starts. A swing within 2 mV of 400 mVpp
+* ends it. Otherwise the amplitude is scaled by the swing reached and the pass is run once more.
 let pass = 0
 while pass < 2
   alter @vin[sin] = [ 0 $tone 40e6 ]
-  * Steps of at most 50 ps, 166 a period of the third harmonic. With the extracted core this
-  * read -47.9 dBc at tt and -23.0 dBc at ff_hot, against -48.1 and -23.1 dBc with 20 ps steps,
-  * in half the time.
+  * Steps of at most 50 ps, 166 a period of the third harmonic. Finer steps cost much more
+  * time and moved HD3 little.
   tran 0.05n 150n 0 0.05n
   let vout_diff = v(voutp) - v(voutn)
   meas tran swing_vpp pp vout_diff from=50n to=150n
@@ -84,6 +81,10 @@ while pass < 2
   setplot const
   let pass = pass + 1
 end
+
+* WAVEFORM AND WINDOW
+* The points are written as the simulator chose them. tools/measure.py interpolates the
+* window's ends, so the window need not fall on a step.
 setplot $tran_plot
 let source = v(vin_d)
 set wr_singlescale
