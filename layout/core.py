@@ -49,12 +49,24 @@ SIZES = {
         "pm": ("pmos", 8, 2, 2, "pb", "pd", "VDD"),
         "cpb": ("cmim", 18, 18, 1, "pb", None, "sense"),
     },
+    "buffer": {
+        "m_follow_p": ("nmos", 80, 0.25, 4, "VDD", "INP", "OUTP"),
+        "m_follow_n": ("nmos", 80, 0.25, 4, "VDD", "INN", "OUTN"),
+        "m_sink_p": ("nmos", 320, 1, 64, "OUTP", "NS", "VSS"),
+        "m_sink_n": ("nmos", 320, 1, 64, "OUTN", "NS", "VSS"),
+        "m_diode": ("nmos", 20, 1, 4, "NS", "NS", "VSS"),
+        "m_copy": ("nmos", 2, 1, 1, "PD", "NBI", "VSS"),
+        "m_turn": ("pmos", 4, 2, 1, "PD", "PD", "VDD"),
+        "m_feed": ("pmos", 4, 2, 1, "NS", "PD", "VDD"),
+    },
 }
 
-# Ports in trunk order. The gain cell's rails run between its inputs and between its outputs.
+# Ports in trunk order. The gain cell's and the buffer's rails run between their inputs and
+# between their outputs.
 PORTS = {
     "ofc_pair": "FP FN SP SN NBG VDD VSS",
     "gain_cell": "OUTP VDD OUTN INP VSS INN VQS VQC VCM NBG",
+    "buffer": "OUTP VSS OUTN INP VDD INN NBI NCI",
 }
 
 # A track of the row's rail runs between these tracks wherever they would be neighbours.
@@ -75,12 +87,12 @@ def fingers(table, name):
     return [name] * table[name][3]
 
 
-def interleave(devices):
-    # Each device is a list of one-finger units. The order reverses at every finger (ABBA),
-    # and an odd finger count leaves the centroids a fraction of a pitch apart.
+def interleave(devices, size=1):
+    # Each device is a list of units of size fingers. The order reverses at every unit (ABBA),
+    # and an odd unit count leaves the centroids a fraction of a pitch apart.
     units = []
     for index, step in enumerate(zip(*devices)):
-        units += [(name, 1) for name in (step if index % 2 == 0 else step[::-1])]
+        units += [(name, size) for name in (step if index % 2 == 0 else step[::-1])]
     return dummy(devices[0][0]) + units + dummy(devices[0][0])
 
 
@@ -94,6 +106,16 @@ def floorplan(cell):
         return [
             ("nmos", pair + whole("rdeg") + tails + whole("br"), "bottom"),
             ("pmos", whole("pp", "pr", "pn"), "top"),
+        ], None
+    if cell == "buffer":
+        # The sinks fill four rows, each with a quarter of each sink in units of four fingers.
+        # The followers' sources are the outputs, so they go up, and their drains down to VDD.
+        quarters = [[name] * (table[name][3] // 16) for name in ("m_sink_p", "m_sink_n")]
+        sinks = interleave(quarters, 4)
+        followers = interleave([fingers(table, "m_follow_p"), fingers(table, "m_follow_n")])
+        return [("nmos", sinks + whole("m_diode", "m_copy"), "bottom")] + [("nmos", sinks, "bottom")] * 3 + [
+            ("pmos", whole("m_feed", "m_turn"), "top"),
+            ("nmos", followers, "top"),
         ], None
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
     quad = [fingers(table, name) for name in ("qs1", "qc1", "qs2", "qc2")]
@@ -371,7 +393,7 @@ def draw(cell_name):
     names = [net for net, _, _, _ in arrange(layout, scratch, table, rows, ports, 0)[0]]
     layout.delete_cell(scratch.cell_index())
     plates = set(table[capacitor][4::2]) if capacitor else set()
-    nets = [net for net in dict.fromkeys(names) if names.count(net) > 1 or net in plates or net in ports]
+    nets = [net for net in dict.fromkeys(names + ports) if names.count(net) > 1 or net in plates or net in ports]
     nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
     tracks, channel, top_row = arrange(layout, top, table, rows, ports, 1000 * len(nets))
     trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
@@ -385,8 +407,11 @@ def draw(cell_name):
             start, end = min(start, trunk_x[net]), max(end, trunk_x[net])
             square(layout, top, "via2", trunk_x[net], y, VIA)
         rect(layout, top, "metal2", pya.Box(start - 300, y - TRACK // 2, end + 300, y + TRACK // 2))
+    # A port that the block leaves unused (the buffer's NCI) still needs a labelled shape for
+    # LVS, so it gets a short trunk at the level of the highest track.
     for net in nets:
         ys = [y for name, y, _, _ in tracks if name == net] + [y for name, y in stubs if name == net]
+        ys = ys or [max(y for _, y, _, _ in tracks)]
         trunk = pya.Box(trunk_x[net] - TRACK // 2 - 50, min(ys) - 300, trunk_x[net] + TRACK // 2 + 50, max(ys) + 300)
         rect(layout, top, "metal3", trunk)
         if net in ports:

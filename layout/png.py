@@ -4,7 +4,7 @@ import pya
 # Generates doc/core_layout.png from build/gds/ (make layout-png). The PNG is committed,
 # the GDS is not.
 
-CELLS = ["gain_cell", "ofc_pair"]
+CELLS = ["gain_cell", "ofc_pair", "buffer"]
 SPACING = 10000
 WIDTH = 900
 
