@@ -6,6 +6,14 @@
 .param vctl=0
 vin vin_d 0 dc 0 ac 1
 
+* SINK DEVICE COPY
+* PSP's vdss of the positive sink is read from a copy held at that sink's node voltages,
+* because the devices inside an extracted buffer are renumbered. The copy must keep the
+* sink's size, which a unit test holds.
+esink_d sink_d 0 voutp 0 1
+esink_g sink_g 0 xdut.xbuf.ns 0 1
+xm_sink_p_copy sink_d sink_g 0 0 sg13_lv_nmos w=320u l=1u ng=64
+
 * OPERATING POINTS
 * Source stepping, for the reasons given in the gain bench.
 .options gminsteps=0
@@ -17,17 +25,16 @@ option keepopinfo
 ac dec 40 10meg 10g
 
 * LEVELS
-* The sinks' VDSAT is held at 0.145 V, the largest of PSP's vdss for them over the five corners
-* on the schematic (ff_hot). The margin then comes from node voltages alone, as it must on an
-* extracted netlist, and it is a lower bound at the other corners.
 setplot op1
 let x3_cm = (v(xdut.o3p) + v(xdut.o3n)) / 2
 let level = (v(voutp) + v(voutn)) / 2
 let low_side = level - abs(v(voutp) - v(voutn)) / 2
-let margin = low_side - 0.1 - 0.145
+let sink_vdsat = @n.xm_sink_p_copy.nsg13_lv_nmos[vdss]
+let margin = low_side - 0.1 - sink_vdsat
 echo "vcm_v = $&v(vcm)"
 echo "x3_cm_v = $&x3_cm"
 echo "follower_cm_v = $&level"
+echo "sink_vdsat_v = $&sink_vdsat"
 echo "sink_margin_v = $&margin"
 
 * OUTPUT POLE

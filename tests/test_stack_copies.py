@@ -71,5 +71,14 @@ class StackCopies(unittest.TestCase):
             sizes("xa d g s b sg13_lv_nmos w=4.5x l=1u".split())
 
 
+class SinkCopy(unittest.TestCase):
+    def test_copy_keeps_the_sink_size(self):
+        buffer = instance_lines("netlist/buffer.spice")
+        bench = instance_lines("benches/buffer.sp")
+        self.assertEqual(len(buffer.get("xm_sink_p", [])), 1)
+        self.assertEqual(len(bench.get("xm_sink_p_copy", [])), 1)
+        self.assertEqual(sizes(bench["xm_sink_p_copy"][0]), sizes(buffer["xm_sink_p"][0]))
+
+
 if __name__ == "__main__":
     unittest.main()
