@@ -346,6 +346,11 @@ def bench_gain_cell(folder):
     return {"pole_mhz": pole_above(*read_response(os.path.join(folder, "gain_cell_response.txt"))) / 1e6}
 
 
+def bench_buffer_gain(folder):
+    """The deck prints the gain itself, so only its operating point is checked."""
+    return {}
+
+
 def bench_loop(folder):
     figures = loop_figures(*read_response(os.path.join(folder, "loop_gain.txt")))
     if "pm_deg" not in figures:
@@ -449,6 +454,7 @@ BENCHES = {
     "gain": bench_gain,
     "gain_law": bench_gain_law,
     "gain_cell": bench_gain_cell,
+    "buffer_gain": bench_buffer_gain,
     "cm_seeds": bench_cm_seeds,
     "hp": bench_hp,
     "loop": bench_loop,
