@@ -13,7 +13,7 @@ xm_feed NS PD VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ 10 uA into the sink diode
 xm_diode NS NS VSS VSS sg13_lv_nmos w=20u l=1u ng=4 $ 0.5 uA/um, the sinks' density and finger width
 
 * SINKS
-xm_sink_p OUTP NS VSS VSS sg13_lv_nmos w=320u l=1u ng=64 $ 16 diodes, 160 uA, vdss 0.095 V at ss_cold
+xm_sink_p OUTP NS VSS VSS sg13_lv_nmos w=320u l=1u ng=64 $ 16 diodes, 160 uA, at a low density for a small VDSAT under the negative peak
 xm_sink_n OUTN NS VSS VSS sg13_lv_nmos w=320u l=1u ng=64 $ matched to xm_sink_p
 
 .ends buffer

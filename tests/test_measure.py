@@ -666,15 +666,15 @@ class TransientFallback(unittest.TestCase):
             self.assertEqual(result.stdout, "")
             self.assertIn("transient fallback", result.stderr)
 
-    def test_buffer_gain_checks_only_the_log(self):
+    def test_printed_checks_only_the_log(self):
         with tempfile.TemporaryDirectory() as folder:
-            result = run_measure("buffer_gain", folder)
+            result = run_measure("printed", folder)
             self.assertEqual(result.returncode, 1)
             write(folder, "run.log", "Note: Transient op started\n")
-            result = run_measure("buffer_gain", folder)
+            result = run_measure("printed", folder)
             self.assertEqual(result.returncode, 1)
             write(folder, "run.log", "Note: Source stepping completed\n")
-            result = run_measure("buffer_gain", folder)
+            result = run_measure("printed", folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertEqual(result.stdout, "")
 

@@ -360,8 +360,8 @@ def bench_gain_cell(folder):
     return {"pole_mhz": pole_above(*read_response(os.path.join(folder, "gain_cell_response.txt"))) / 1e6}
 
 
-def bench_buffer_gain(folder):
-    """The deck prints the gain itself, so only its operating point is checked."""
+def bench_printed(folder):
+    """The deck prints its figures itself, so only its operating point is checked."""
     return {}
 
 
@@ -468,7 +468,7 @@ BENCHES = {
     "gain": bench_gain,
     "gain_law": bench_gain_law,
     "gain_cell": bench_gain_cell,
-    "buffer_gain": bench_buffer_gain,
+    "printed": bench_printed,
     "cm_seeds": bench_cm_seeds,
     "hp": bench_hp,
     "loop": bench_loop,
