@@ -639,3 +639,67 @@ that cover each row come from ``signoff run signoff/pisvga.toml`` on commit 7f45
      - a claim only
      - The plan says 400 MHz.
      - buffer bench (pole_mhz) at five corners
+
+Review of the comparator's idle reset
+-------------------------------------
+
+The comparator's idle reset (Trim path plan, "Comparator rest state") answers finding 22 of the
+review after the CI-time work. It was read by one reviewer who had no part in it, with the
+specification and the changed plan only. The reviewer built its own copy of the changed block
+from the plan and the block before the change, and ran it alone at the five corners, at three
+supply crossings and on 10 mismatch seeds at ff_cold: operating points with CLKC low and no
+nodeset, the idle delay against a 50 ns low phase, the release against the fastest decision,
+the threshold by bisection before and after, supply ramps of 10 ns to 20 us, and current at
+rest and with CLKC held high. It did not run the macro, the project's benches, the extracted
+block or noise. The plan was corrected before the netlist changed, and the reviewer did
+nothing else. Finding 23 of the same review is the hd3 measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 22
+     - In normal mode the SR latch rested at q = qb near 0.59 V at four of the five corners,
+       and the power bench's transient kept it there with crowbar current in the idle figure.
+       The first CMPO after power-up was arbitrary.
+     - the idle current misread, CMPO undefined until the first clock
+     - An idle reset in the comparator clears the latch once CLKC has been low for several low
+       phases of the search. The nodesets are gone.
+     - power bench (latch_v, row latch_at_rest) at five corners, the comparator's decision row
+       on the drawn block at five corners, the 30 trim searches
+   * - 23
+     - tone_amplitude summed from the first time point inside the window, so part of the
+       fundamental leaked into the third harmonic and the hd3 reading moved with the time grid.
+     - a stretch figure that moved with the simulator's steps
+     - The sums run over exactly whole cycles, with both ends interpolated on the simulator's
+       own points.
+     - measurement test with a −60 dBc third harmonic on an uneven grid, hd3 bench at five
+       corners
+   * - C1
+     - With the six devices placed ahead of the StrongARM, every later device of a seed took a
+       new mismatch draw. At tt on seed 3 the single-decision trip point moved from 4.001 to
+       1.230 mV with no change to the StrongARM, while with no mismatch it was identical
+       (1.592 mV both). A searched code could then move for that reason alone, and the plan's
+       test would have blamed noise.
+     - the plan's own check of unchanged codes was invalid
+     - The six devices come last in the block, so every other device of a seed keeps its draw
+       in the schematic, and their own mismatch still counts.
+     - the 30 trim searches with the reset on the schematic comparator against the run before
+       the change
+   * - C2
+     - With CLKC held high the weak sink draws up to 2.1 uA from the precharge device
+       (ff_cold), where the plan said a fraction of a microampere.
+     - a claim only
+     - The plan gives about 2 uA and says that the logic never parks CLKC high.
+     - reviewer's runs at five corners
+   * - C3
+     - RST falls 0.71 to 1.83 ns after CLKC rises, several gate delays where the plan said one.
+       After a long idle the decision sets CMPO up to 0.54 ns later than from a cleared latch
+       (ss_hot, 300 mV input), and no decision was lost or glitched.
+     - a claim only
+     - The plan says that the reset lets go within 2 ns, before the StrongARM has decided.
+     - reviewer's runs at five corners, the comparator's decision row

@@ -561,3 +561,41 @@ at rest and the offset's swing takes it into triode. Three attempts, each a scra
 None holds every crossing, because an I·R level follows the passives' corner while the stack's
 room does not. The fix is a pair drain level that does not depend on the resistor's corner, a
 change of the level plan that waits for its own review. The crossing stays in signoff/pending.
+
+Comparator latch at rest
+------------------------
+
+- Failed: in normal mode the comparator's SR latch sat metastable (q = qb near 0.59 V) in the
+  operating points of the 76cd3c8 benches at every corner but ss_hot, and the power bench's
+  transient kept it there, with the NAND pair drawing crowbar current.
+- Cause: nothing set the latch while CLKC stays low, and the fixture's nodeset acted only in gmin
+  stepping's first step.
+- Fix: an idle reset in the comparator (Trim path plan, "Comparator rest state") clears the latch
+  once CLKC has been low for 140 to 320 ns and lets go within 2 ns of CLKC rising. Its devices come
+  last in the block, because the kit draws mismatch in netlist order. The nodesets are gone, and
+  the power bench prints q − qb under a row of its own (latch_at_rest).
+- Figure: the power bench at ff_cold read q − qb = −1.32 V and core_mw = 2.573 mW (signoff sim,
+  schematic comparator, 25 December 2026). On 30 seeds at tt (trim bench, commit 2cd71bb with the
+  buffer's layout key taken out) every pre-trim offset was unchanged, and the searched code moved
+  on 9 seeds, each at a trial within 0.97 mV of the threshold against 0.82 mV rms of noise. The
+  injected trrandom noise shares the mismatch's random stream, after the new devices, so its
+  realisation changed. Five thresholds fell by one 0.12 mV step of the bisection.
+
+Third harmonic window
+---------------------
+
+- Failed: the hd3 bench's reading moved with the simulator's time grid (1.1 dB for a 29 ps shift
+  of the grid at tt, scratch runs, 24 December 2026).
+- Cause: tone_amplitude summed from the first time point inside the window to the last, so the
+  window covered less than whole cycles, and part of the fundamental leaked into the third
+  harmonic.
+- Fix: the sums now run over exactly whole cycles, with both ends of the window interpolated
+  onto the simulator's own points, divided by the exact window length. A measurement test puts
+  a third harmonic at −60 dBc on an uneven grid that misses both window ends. The old function
+  read −66.8 dBc there, and the test fails on it and on a doubled harmonic.
+- Figure: on each corner's own hd3 waveform (signoff sim of the hd3 bench on commit ddfc227, gain_cell
+  and ofc_pair extracted, 25 December 2026) the new reading equals a least-squares fit of the
+  first five harmonics within 0.001 dB. The old function read 0.04 to 0.64 dB lower (tt −42.50
+  against −42.13 dBc, ff_cold −43.18 against −42.54 dBc). The stretch row stays missed at
+  ss_cold, ss_hot and ff_hot, where x3 compresses (−30.0 dBc at its output at ff_hot against
+  −53.9 dBc at x2's, scratch copy of that run saving each stage).
