@@ -21,7 +21,7 @@ build: $(PISVGA_TRIM_VVP) layout
 # while it loads, so KLayout runs that overlap (a fault's rebuild beside another's) can break
 # each other's load and leave the old GDS in place. Each run gets its own temporary folder, and
 # the GDS is removed first, so that a failed load fails the target.
-DRAWN_GDS := build/gds/gain_cell.gds build/gds/ofc_pair.gds
+DRAWN_GDS := build/gds/gain_cell.gds build/gds/ofc_pair.gds build/gds/comparator.gds
 KLAYOUT_ALONE = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout:

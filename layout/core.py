@@ -49,16 +49,78 @@ SIZES = {
         "pm": ("pmos", 8, 2, 2, "pb", "pd", "VDD"),
         "cpb": ("cmim", 18, 18, 1, "pb", None, "sense"),
     },
+    "comparator": {
+        # Prefilter arms. Each rppd xrf is three equal segments in series, which LVS merges.
+        "rhp": ("rppd", 0.5, 12, 1, "TP", None, "VIP"),
+        "rfp_a": ("rppd", 0.5, 39, 1, "TP", None, "fp1"),
+        "rfp_b": ("rppd", 0.5, 39, 1, "fp2", None, "fp1"),
+        "rfp_c": ("rppd", 0.5, 39, 1, "fp2", None, "FIP"),
+        "rhn": ("rppd", 0.5, 12, 1, "HALF", None, "VIN"),
+        "rfn_a": ("rppd", 0.5, 39, 1, "HALF", None, "fn1"),
+        "rfn_b": ("rppd", 0.5, 39, 1, "fn2", None, "fn1"),
+        "rfn_c": ("rppd", 0.5, 39, 1, "fn2", None, "FIN"),
+        "cf1": ("cmim", 36, 36, 1, "FIP", None, "FIN"),
+        "cf2": ("cmim", 36, 36, 1, "FIN", None, "FIP"),
+        # Clock buffer
+        "ckn1": ("nmos", 0.5, 0.13, 1, "CK1", "CLKC", "VSS"),
+        "ckp1": ("pmos", 1, 0.13, 1, "CK1", "CLKC", "VDD"),
+        "ckn2": ("nmos", 0.5, 0.13, 1, "CK2", "CK1", "VSS"),
+        "ckp2": ("pmos", 1, 0.13, 1, "CK2", "CK1", "VDD"),
+        "ckn3": ("nmos", 1.5, 0.13, 1, "CKB", "CK2", "VSS"),
+        "ckp3": ("pmos", 3, 0.13, 1, "CKB", "CK2", "VDD"),
+        # StrongARM core
+        "tail": ("pmos", 8, 0.13, 4, "TS", "CKB", "VDD"),
+        "inp": ("pmos", 16, 0.5, 8, "DA", "FIP", "TS"),
+        "inn": ("pmos", 16, 0.5, 8, "DB", "FIN", "TS"),
+        "lpa": ("pmos", 2, 0.3, 1, "LA", "LB", "DA"),
+        "lpb": ("pmos", 2, 0.3, 1, "LB", "LA", "DB"),
+        "lna": ("nmos", 1, 0.5, 1, "LA", "LB", "VSS"),
+        "lnb": ("nmos", 1, 0.5, 1, "LB", "LA", "VSS"),
+        "rda": ("nmos", 0.5, 0.13, 1, "DA", "CKB", "VSS"),
+        "rdb": ("nmos", 0.5, 0.13, 1, "DB", "CKB", "VSS"),
+        "rla": ("nmos", 0.5, 0.13, 1, "LA", "CKB", "VSS"),
+        "rlb": ("nmos", 0.5, 0.13, 1, "LB", "CKB", "VSS"),
+        # SR latch and output driver
+        "sbn": ("nmos", 0.3, 0.13, 1, "SB", "LB", "VSS"),
+        "sbp": ("pmos", 0.6, 0.13, 1, "SB", "LB", "VDD"),
+        "rbn": ("nmos", 0.3, 0.13, 1, "RB", "LA", "VSS"),
+        "rbp": ("pmos", 0.6, 0.13, 1, "RB", "LA", "VDD"),
+        "q1p": ("pmos", 0.6, 0.13, 1, "Q", "SB", "VDD"),
+        "q2p": ("pmos", 0.6, 0.13, 1, "Q", "QB", "VDD"),
+        "q1n": ("nmos", 0.6, 0.13, 1, "Q", "SB", "NQ"),
+        "q2n": ("nmos", 0.6, 0.13, 1, "NQ", "QB", "VSS"),
+        "qb1p": ("pmos", 0.6, 0.13, 1, "QB", "RB", "VDD"),
+        "qb2p": ("pmos", 0.6, 0.13, 1, "QB", "Q", "VDD"),
+        "qb1n": ("nmos", 0.6, 0.13, 1, "QB", "RB", "NQB"),
+        "qb2n": ("nmos", 0.6, 0.13, 1, "NQB", "Q", "VSS"),
+        "on": ("nmos", 1, 0.13, 1, "CMPO", "QB", "VSS"),
+        "op": ("pmos", 2, 0.13, 1, "CMPO", "QB", "VDD"),
+        # Idle reset
+        "idp": ("pmos", 1, 0.13, 1, "IL", "CK1", "VDD"),
+        "idn": ("nmos", 0.15, 20, 1, "IL", "VDD", "VSS"),
+        "idc": ("nmos", 8, 4, 1, "VSS", "IL", "VSS"),
+        "irn": ("nmos", 0.3, 0.13, 1, "RST", "IL", "VSS"),
+        "irp": ("pmos", 0.6, 0.13, 1, "RST", "IL", "VDD"),
+        "rst": ("nmos", 0.6, 0.13, 1, "Q", "RST", "VSS"),
+    },
 }
 
 # Ports in trunk order. The gain cell's rails run between its inputs and between its outputs.
 PORTS = {
     "ofc_pair": "FP FN SP SN NBG VDD VSS",
     "gain_cell": "OUTP VDD OUTN INP VSS INN VQS VQC VCM NBG",
+    "comparator": "VIP VIN HALF CLKC CMPO VDD VSS",
 }
 
+# Trunk order where it differs from the ports' order. The comparator's DA and DB trunks have a
+# rail outside them and LA and LB the clock between them. The capacitor pair is centred between
+# FIP and FIN.
+TRUNKS = {"comparator": "VIP VIN HALF FIP FIN VDD DA LA CKB LB DB VSS CLKC CMPO"}
+
 # A track of the row's rail runs between these tracks wherever they would be neighbours.
-SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}]
+# The comparator's clock must couple to both latch sides alike, since a kick on one side decides.
+SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}, {"DA", "DB"}, {"LA", "LB"}]
+SHIELDED += [{"CKB", net} for net in ("DA", "DB", "LA", "LB")]
 
 
 # FLOORPLAN
@@ -85,8 +147,9 @@ def interleave(devices):
 
 
 def floorplan(cell):
-    # A row is (kind, units, side of its sources). Rows stack upwards. The resistor column
-    # stands beyond the trunks, and the rows after it span the whole cell.
+    # A row is (kind, units, side of its sources), with "centre" after them for a row centred on
+    # the one below instead of flush right. Rows stack upwards. The resistor column stands
+    # beyond the trunks, and the rows after it span the whole cell.
     table = SIZES[cell]
     if cell == "ofc_pair":
         pair = interleave([fingers(table, "mp"), fingers(table, "mn")])
@@ -95,6 +158,20 @@ def floorplan(cell):
             ("nmos", pair + whole("rdeg") + tails + whole("br"), "bottom"),
             ("pmos", whole("pp", "pr", "pn"), "top"),
         ], None
+    if cell == "comparator":
+        logic_n = whole("ckn1", "ckn2", "ckn3", "q1n", "q2n", "qb1n", "qb2n", "on", "irn", "rst", "idn", "idc")
+        logic_p = whole("ckp1", "ckp2", "ckp3", "q1p", "q2p", "qb1p", "qb2p", "op", "idp", "irp")
+        arms = whole("rhp", "rfp_a", "rfp_b", "rfp_c", "rfn_c", "rfn_b", "rfn_a", "rhn")
+        # The StrongARM rows share one centre line, and each is mirrored about it. The SR latch's
+        # input inverters stand in them, so that LA and LB stay in these two rows.
+        return [
+            ("nmos", logic_n, "bottom"),
+            ("pmos", logic_p, "top"),
+            ("nmos", dummy("rda") + whole("rbn", "rda", "rla", "lna", "lnb", "rlb", "rdb", "sbn") + dummy("rda"), "bottom"),
+            ("pmos", dummy("lpa") + whole("rbp", "lpa", "tail", "lpb", "sbp") + dummy("lpa"), "top", "centre"),
+            ("pmos", interleave([fingers(table, "inp"), fingers(table, "inn")]), "top", "centre"),
+            ("resistor", dummy("rhp") + arms + dummy("rhn"), "bottom"),
+        ], ("cf1", "cf2")
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
     quad = [fingers(table, name) for name in ("qs1", "qc1", "qs2", "qc2")]
     loads = [fingers(table, name) for name in ("lfp", "lcp", "lcn", "lfn")]
@@ -163,7 +240,7 @@ def unit_cell(layout, table, unit):
     # Round the finger to 10 nm, since a width that does not divide by its finger count lands
     # off the grid. LVS takes widths within 1 %, which covers the rounding.
     finger = round(width * 100 / total) * 10
-    if finger < 300 or abs(finger * total - width * 1000) > width * 5:
+    if finger < 150 or abs(finger * total - width * 1000) > width * 5:
         raise SystemExit(f"{name}: finger width {finger} nm")
     if device in RESISTORS:
         return pcell(layout, device, {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
@@ -201,6 +278,14 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
             # own gate and crowd that contact.
             drain = gate = source = TIE[kind]
             side = drain_side = "bottom"
+        elif device not in RESISTORS and table[unit[0]][2] < 0.5:
+            # A gate this short leaves little room beside its contact for a strap going up to a
+            # higher track. Below 0.3 um the source and drain stay below, and below 0.5 um only a
+            # diode's drain rises.
+            if table[unit[0]][2] < 0.3:
+                side = drain_side = "bottom"
+            elif drain != gate:
+                drain_side = "bottom"
         if previous:
             x += max(GAP[previous], GAP[device])
         previous = device
@@ -267,9 +352,9 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
         rect(layout, top, "nwell", pya.Box(x0 - 600, tap_y - 800, x1 + 600, well_top))
 
     # PIN STRAPS
-    # A short diode's drain and gate meet too close for two vias. One pad then spans both,
-    # and only the first via is drawn.
-    vias = {}
+    # A short diode's drain and gate meet too close for two vias, and so do the fingers of a
+    # short gate. One pad then spans both, and only the first via is drawn.
+    pads = {}
     for side, layer, box, net in pins:
         y = tracks[(side, net)]
         center = box.center().x
@@ -281,14 +366,17 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
             rect(layout, top, "metal1", pya.Box(box.left, y, box.right, box.bottom))
         else:
             rect(layout, top, "metal1", pya.Box(box.left, box.top, box.right, y))
-        near = [x for x in vias.get(y, []) if abs(x - center) < VIA + 220]
+        near = [pad for pad in pads.get(y, []) if abs(pad[0] - center) < (PAD + 180 if layer == pad[1] == "poly" else VIA + 220)]
+        pads.setdefault(y, []).append((center, layer))
         if near:
-            left, right = sorted((near[0], center))
-            rect(layout, top, "metal1", pya.Box(left - PAD // 2, y - PAD // 2, right + PAD // 2, y + PAD // 2))
+            x, other = min(near, key=lambda pad: abs(pad[0] - center))
+            bar = pya.Box(min(x, center) - PAD // 2, y - PAD // 2, max(x, center) + PAD // 2, y + PAD // 2)
+            rect(layout, top, "metal1", bar)
+            if layer == other == "poly":
+                rect(layout, top, "poly", bar)
             continue
         square(layout, top, "metal1", center, y, PAD)
         square(layout, top, "via1", center, y, VIA)
-        vias.setdefault(y, []).append(center)
 
     # A track spans its pins. One that reaches a trunk also runs on to it.
     spans = {}
@@ -329,6 +417,22 @@ def draw_cap(layout, top, table, name, trunk_x, y):
     return [(drain, y), (source, stack.y)]
 
 
+# The second half is the first turned by 180 degrees about a point between the plates' trunks,
+# so each input has one top plate and one bottom plate, wired alike. The turn also lowers the
+# second half by 4 um, which keeps the two top plates' via stacks apart.
+def draw_cap_pair(layout, top, table, names, trunk_x, y):
+    first, second = (table[name] for name in names)
+    if first[1:3] != second[1:3] or first[4::2] != second[6:3:-2]:
+        raise SystemExit(f"{names}: the halves differ")
+    half = layout.create_cell(f"{top.name}_cap_half")
+    stubs = draw_cap(layout, half, table, names[0], trunk_x, y)
+    turn = pya.Trans(pya.Trans.R180, pya.Vector(trunk_x[first[4]] + trunk_x[first[6]], 2 * y - 4000))
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(half.cell_index(), turn))
+    other = {first[4]: first[6], first[6]: first[4]}
+    return stubs + [(other[net], 2 * y - 4000 - stub_y) for net, stub_y in stubs]
+
+
 # ROWS AND RESISTOR COLUMN
 # Rows stand flush right. The resistor column stands beyond the trunk channel, which is room
 # wide, and its tracks lie under and over the rows before it, because they cross the channel.
@@ -337,7 +441,7 @@ def arrange(layout, top, table, rows, ports, room):
     extent = pya.Box()
     channel = None
     top_row = None
-    for kind, units, sources in rows:
+    for kind, units, sources, *align in rows:
         if kind == "resistor":
             channel = extent.right + 1500
             row_tracks, box = draw_row(layout, top, table, kind, units, sources, (channel + room + 1000, extent.bottom + 500),
@@ -347,8 +451,9 @@ def arrange(layout, top, table, rows, ports, room):
             box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
             layout.delete_cell(scratch.cell_index())
             right = box.right if extent.empty() else extent.right
+            x = top_row.center().x - box.center().x if align else right - box.right
             y = 0 if extent.empty() else extent.top + ROW_GAP
-            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (right - box.right, y - box.bottom), ports)
+            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (x, y - box.bottom), ports)
             top_row = box
         tracks += row_tracks
         extent += box
@@ -370,14 +475,20 @@ def draw(cell_name):
     scratch = layout.create_cell("scratch")
     names = [net for net, _, _, _ in arrange(layout, scratch, table, rows, ports, 0)[0]]
     layout.delete_cell(scratch.cell_index())
-    plates = set(table[capacitor][4::2]) if capacitor else set()
+    capacitors = [capacitor] if isinstance(capacitor, str) else list(capacitor or [])
+    plates = {net for name in capacitors for net in table[name][4::2]}
     nets = [net for net in dict.fromkeys(names) if names.count(net) > 1 or net in plates or net in ports]
-    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+    order = TRUNKS.get(cell_name, PORTS[cell_name]).split()
+    nets.sort(key=lambda net: (net not in order, order.index(net) if net in order else 0))
     tracks, channel, top_row = arrange(layout, top, table, rows, ports, 1000 * len(nets))
     trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
 
+    # The comparator's pair stands above every track, so no wire runs under its plates.
     stubs = []
-    if capacitor:
+    if len(capacitors) == 2:
+        plate = 1000 * table[capacitors[0]][2]
+        stubs = draw_cap_pair(layout, top, table, capacitors, trunk_x, max(y for _, y, _, _ in tracks) + 6000 + plate // 2)
+    elif capacitor:
         stubs = draw_cap(layout, top, table, capacitor, trunk_x, top_row.center().y)
 
     for net, y, start, end in tracks:

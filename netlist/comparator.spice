@@ -9,9 +9,6 @@ xrhn VIN HALF VSS rppd w=0.5u l=12u $ 6.2 kohm, half a step with 0.22 uA
 xrfn HALF FIN VSS rppd w=0.5u l=117u $ as xrfp
 xcf1 FIP FIN cap_cmim w=36u l=36u $ 1.95 pF, half of the 3.9 pF, also soaks differential kickback
 xcf2 FIN FIP cap_cmim w=36u l=36u $ the other half turned over, so both inputs see a bottom plate
-cw_tp TP VSS 2f
-cw_fip FIP VSS 14f $ wire and one bottom plate, 0.007 fF/um2 estimated
-cw_fin FIN VSS 14f $ as cw_fip
 
 * CLOCK BUFFER
 xckn1 CK1 CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small first stage, sharpens the bridge edge
@@ -20,9 +17,6 @@ xckn2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small, restores polarity
 xckp2 CK2 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ twice the NMOS
 xckn3 CKB CK2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the tail and four reset gates
 xckp3 CKB CK2 VDD VDD sg13_lv_pmos w=3u l=0.13u $ twice the NMOS
-cw_ck1 CK1 VSS 1f
-cw_ck2 CK2 VSS 1f
-cw_ckb CKB VSS 3f
 
 * STRONGARM CORE
 * CKB is low while CLKC is high, so the PMOS tail evaluates and the NMOS resets release.
@@ -37,11 +31,6 @@ xrda DA CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ resets within 2 ns
 xrdb DB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xrda
 xrla LA CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xrda
 xrlb LB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xrda
-cw_ts TS VSS 3f
-cw_da DA VSS 2f
-cw_db DB VSS 2f
-cw_la LA VSS 2f
-cw_lb LB VSS 2f
 
 * SR LATCH
 * LB wins when VIP > VIN. Both latch nodes sit low in reset, so SB and RB are high and the NAND pair holds.
@@ -57,17 +46,10 @@ xqb1p QB RB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NAND of RB and Q, minimum
 xqb2p QB Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum
 xqb1n QB RB NQB VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked
 xqb2n NQB Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stacked
-cw_sb SB VSS 1f
-cw_rb RB VSS 1f
-cw_q Q VSS 1f
-cw_qb QB VSS 1f
-cw_nq NQ VSS 0.5f $ between stacked devices
-cw_nqb NQB VSS 0.5f
 
 * OUTPUT DRIVER
 xon CMPO QB VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the bridge and the wire
 xop CMPO QB VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
-cw_cmpo CMPO VSS 5f
 
 * IDLE RESET
 * Clears the latch (CMPO low) once CLKC has stayed low for several low phases of the search, so
