@@ -112,15 +112,18 @@ PORTS = {
     "comparator": "VIP VIN HALF CLKC CMPO VDD VSS",
 }
 
-# Trunk order where it differs from the ports' order. The comparator's DA and DB trunks have a
-# rail outside them and LA and LB the clock between them. The capacitor pair is centred between
-# FIP and FIN.
-TRUNKS = {"comparator": "VIP VIN HALF FIP FIN VDD DA LA CKB LB DB VSS CLKC CMPO"}
+# Trunk order where it differs from the ports' order. The capacitor pair is centred between
+# FIP and FIN. RB and SB stand side by side between quiet trunks.
+TRUNKS = {"comparator": "VIP VIN FIP FIN HALF RB SB VDD CKB VSS CLKC CMPO"}
 
 # A track of the row's rail runs between these tracks wherever they would be neighbours.
 # The comparator's clock must couple to both latch sides alike, since a kick on one side decides.
 SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}, {"DA", "DB"}, {"LA", "LB"}]
 SHIELDED += [{"CKB", net} for net in ("DA", "DB", "LA", "LB")]
+
+# A rail track runs beside every track of the latch's inputs. A clock or latch node beside one
+# would kick its inverter's input, LA or LB, through the inverter as evaluation starts.
+LATCH_INPUTS = {"RB", "SB"}
 
 
 # FLOORPLAN
@@ -147,9 +150,8 @@ def interleave(devices):
 
 
 def floorplan(cell):
-    # A row is (kind, units, side of its sources), with "centre" after them for a row centred on
-    # the one below instead of flush right. Rows stack upwards. The resistor column stands
-    # beyond the trunks, and the rows after it span the whole cell.
+    # A row is (kind, units, side of its sources). Rows stack upwards and stand flush right. The
+    # resistor column stands beyond the trunks, and the rows after it span the whole cell.
     table = SIZES[cell]
     if cell == "ofc_pair":
         pair = interleave([fingers(table, "mp"), fingers(table, "mn")])
@@ -162,14 +164,19 @@ def floorplan(cell):
         logic_n = whole("ckn1", "ckn2", "ckn3", "q1n", "q2n", "qb1n", "qb2n", "on", "irn", "rst", "idn", "idc")
         logic_p = whole("ckp1", "ckp2", "ckp3", "q1p", "q2p", "qb1p", "qb2p", "op", "idp", "irp")
         arms = whole("rhp", "rfp_a", "rfp_b", "rfp_c", "rfn_c", "rfn_b", "rfn_a", "rhn")
-        # The StrongARM rows share one centre line, and each is mirrored about it. The SR latch's
-        # input inverters stand in them, so that LA and LB stay in these two rows.
+        # The StrongARM's left half, outer end first. Its mirror image is the right half, so the
+        # tail and each input device give half their fingers to each side, and the input rows
+        # form a cross-quad. The SR latch's input inverters stand in the core, on LA and LB.
+        strongarm = [
+            ("nmos", dummy("rda") + whole("rbn", "rda", "rla", "lna"), "bottom"),
+            ("pmos", dummy("lpa") + whole("rbp", "lpa") + [("tail", 2)], "top"),
+            ("pmos", dummy("inn") + [("inn", 4)], "top"),
+            ("pmos", dummy("inp") + [("inp", 4)], "top"),
+        ]
         return [
             ("nmos", logic_n, "bottom"),
             ("pmos", logic_p, "top"),
-            ("nmos", dummy("rda") + whole("rbn", "rda", "rla", "lna", "lnb", "rlb", "rdb", "sbn") + dummy("rda"), "bottom"),
-            ("pmos", dummy("lpa") + whole("rbp", "lpa", "tail", "lpb", "sbp") + dummy("lpa"), "top", "centre"),
-            ("pmos", interleave([fingers(table, "inp"), fingers(table, "inn")]), "top", "centre"),
+            ("strongarm", strongarm, None),
             ("resistor", dummy("rhp") + arms + dummy("rhn"), "bottom"),
         ], ("cf1", "cf2")
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
@@ -251,7 +258,7 @@ def unit_cell(layout, table, unit):
 def shield(nets):
     spaced = []
     for net in nets:
-        if spaced and {spaced[-1], net} in SHIELDED:
+        if spaced and ({spaced[-1], net} in SHIELDED or {spaced[-1], net} & LATCH_INPUTS):
             spaced.append(None)
         spaced.append(net)
     return spaced
@@ -433,6 +440,105 @@ def draw_cap_pair(layout, top, table, names, trunk_x, y):
     return stubs + [(other[net], 2 * y - 4000 - stub_y) for net, stub_y in stubs]
 
 
+# STRONGARM
+# The left half is drawn once and placed twice, the second copy mirrored about the centre line,
+# so every A net is drawn as exactly the mirror of its B net. Each A or B net of the half joins
+# its tracks on a Metal3 strap in the gap at the centre. TS has one strap on the centre line,
+# and CKB and the rails run the whole width to their trunks.
+STRAPS = ["LA", "LB", "DA", "DB", "FIP", "FIN", "RB"]  # from the centre outwards
+CENTRE_GAP = 12800  # seven straps a side and room to the devices
+
+
+def strap(layout, cell, x, ys, vias):
+    rect(layout, cell, "metal3", pya.Box(x - TRACK // 2, min(ys) - 300, x + TRACK // 2, max(ys) + 300))
+    for y in vias:
+        square(layout, cell, "via2", x, y, VIA)
+
+
+def wire(layout, cell, y, start, end, vias=()):
+    rect(layout, cell, "metal2", pya.Box(start - 300, y - TRACK // 2, end + 300, y + TRACK // 2))
+    for x in vias:
+        square(layout, cell, "via2", x, y, VIA)
+
+
+def draw_strongarm(layout, top, table, rows, ports, right, bottom):
+    half = layout.create_cell(f"{top.name}_strongarm")
+    offset = {net: PITCH * (index + 1) for index, net in enumerate(STRAPS)}
+    inner = -CENTRE_GAP // 2
+
+    # HALF ROWS
+    # The exits to the SR latch take three tracks under the first row, and the crossings of LA,
+    # LB, DA and DB take seven between the second and third rows.
+    placed = []
+    y = bottom + 1900
+    for index, (kind, units, sources) in enumerate(rows):
+        scratch = layout.create_cell("scratch")
+        box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
+        layout.delete_cell(scratch.cell_index())
+        row_tracks, box = draw_row(layout, half, table, kind, units, sources, (inner - box.width(), y - box.bottom), ports)
+        placed.append((row_tracks, box))
+        y = box.top + ROW_GAP
+        if index == 1:
+            band = [box.top + 500 + PITCH * level for level in range(7)]
+            y = band[-1] + 500
+    outer = min(box.left for _, box in placed)
+    tie = min(track_y for _, track_y, _, _ in placed[0][0])
+    exits = [tie - PITCH * level for level in (1, 2, 3)]
+    inputs = [placed[-1][1].top + 500 + PITCH * level for level in range(4)]
+
+    # STRAPS AND TRACKS
+    levels = {"LA": band[1:3], "LB": band[1:3], "DA": band[4:6], "DB": band[4:6],
+              "FIP": inputs[1:3], "FIN": inputs[1:3], "RB": exits[:2]}
+    ys = {net: list(levels[net]) for net in STRAPS}
+    shared = []
+    stem = []
+    for row_tracks, _ in placed:
+        for net, track_y, start, end in row_tracks:
+            if net in offset:
+                wire(layout, half, track_y, start, -offset[net], [-offset[net]])
+                ys[net].append(track_y)
+            elif net == "TS":
+                wire(layout, half, track_y, start, 0)
+                stem.append(track_y)
+            else:
+                shared.append((net, track_y))
+    for net in STRAPS:
+        strap(layout, half, -offset[net], ys[net], [])
+
+    center = right + outer
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Vector(center, 0))))
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, pya.Vector(center, 0))))
+    strap(layout, top, center, stem, stem)
+
+    # CROSSINGS
+    # A net that crosses the centre line can't be its partner's exact mirror there. Each pair
+    # therefore crosses on two neighbouring tracks between rail tracks, each net joining its own
+    # inner strap on one side to its partner's outer strap on the other, so both nets pass under
+    # the same straps and differ only by one pitch in height.
+    for first, second, level in (("LA", "LB", 1), ("DA", "DB", 4)):
+        near, far = offset[first], offset[second]
+        wire(layout, top, band[level], center - near, center + far, [center - near, center + far])
+        wire(layout, top, band[level + 1], center - far, center + near, [center - far, center + near])
+
+    # EXITS
+    # FIP and FIN leave on one such pair, and RB and SB on another with a stub that makes SB as
+    # long as RB.
+    near, far = offset["FIP"], offset["FIN"]
+    for x, y in ((center - near, inputs[1]), (center + far, inputs[1]), (center - far, inputs[2]), (center + near, inputs[2])):
+        square(layout, top, "via2", x, y, VIA)
+    square(layout, top, "via2", center - offset["RB"], exits[0], VIA)
+    square(layout, top, "via2", center + offset["RB"], exits[1], VIA)
+    left, right = center + outer, center - outer
+    tracks = [("FIP", inputs[1], center - far, center + far), ("FIN", inputs[2], center - far, center + far)]
+    tracks += [("RB", exits[0], center - offset["RB"], center - offset["RB"]), ("SB", exits[1], center - offset["RB"], center + offset["RB"])]
+
+    # Rails, rail tracks and CKB
+    tracks += [(net, track_y, left, right) for net, track_y in shared]
+    tracks += [("VDD", track_y, left, right) for track_y in (band[0], band[3], band[6], inputs[0], inputs[3])]
+    tracks += [("VSS", exits[2], left, right)]
+    return tracks, pya.Box(left, exits[2] - 500, right, inputs[3] + 500)
+
+
 # ROWS AND RESISTOR COLUMN
 # Rows stand flush right. The resistor column stands beyond the trunk channel, which is room
 # wide, and its tracks lie under and over the rows before it, because they cross the channel.
@@ -441,17 +547,19 @@ def arrange(layout, top, table, rows, ports, room):
     extent = pya.Box()
     channel = None
     top_row = None
-    for kind, units, sources, *align in rows:
+    for kind, units, sources in rows:
         if kind == "resistor":
             channel = extent.right + 1500
             row_tracks, box = draw_row(layout, top, table, kind, units, sources, (channel + room + 1000, extent.bottom + 500),
                                        ports, top_floor=extent.top)
+        elif kind == "strongarm":
+            row_tracks, box = draw_strongarm(layout, top, table, units, ports, extent.right, extent.top + ROW_GAP)
+            top_row = box
         else:
             scratch = layout.create_cell("scratch")
             box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
             layout.delete_cell(scratch.cell_index())
-            right = box.right if extent.empty() else extent.right
-            x = top_row.center().x - box.center().x if align else right - box.right
+            x = 0 if extent.empty() else extent.right - box.right
             y = 0 if extent.empty() else extent.top + ROW_GAP
             row_tracks, box = draw_row(layout, top, table, kind, units, sources, (x, y - box.bottom), ports)
             top_row = box
@@ -475,6 +583,8 @@ def draw(cell_name):
     scratch = layout.create_cell("scratch")
     names = [net for net, _, _, _ in arrange(layout, scratch, table, rows, ports, 0)[0]]
     layout.delete_cell(scratch.cell_index())
+    if layout.has_cell("scratch_strongarm"):
+        layout.prune_cell(layout.cell("scratch_strongarm").cell_index(), -1)
     capacitors = [capacitor] if isinstance(capacitor, str) else list(capacitor or [])
     plates = {net for name in capacitors for net in table[name][4::2]}
     nets = [net for net in dict.fromkeys(names) if names.count(net) > 1 or net in plates or net in ports]
