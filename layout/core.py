@@ -59,6 +59,60 @@ SIZES = {
         "m_turn": ("pmos", 4, 2, 1, "PD", "PD", "VDD"),
         "m_feed": ("pmos", 4, 2, 1, "NS", "PD", "VDD"),
     },
+    "comparator": {
+        # Prefilter arms. Each rppd xrf is three equal segments in series, which LVS merges.
+        "rhp": ("rppd", 0.5, 12, 1, "TP", None, "VIP"),
+        "rfp_a": ("rppd", 0.5, 39, 1, "TP", None, "fp1"),
+        "rfp_b": ("rppd", 0.5, 39, 1, "fp2", None, "fp1"),
+        "rfp_c": ("rppd", 0.5, 39, 1, "fp2", None, "FIP"),
+        "rhn": ("rppd", 0.5, 12, 1, "HALF", None, "VIN"),
+        "rfn_a": ("rppd", 0.5, 39, 1, "HALF", None, "fn1"),
+        "rfn_b": ("rppd", 0.5, 39, 1, "fn2", None, "fn1"),
+        "rfn_c": ("rppd", 0.5, 39, 1, "fn2", None, "FIN"),
+        "cf1": ("cmim", 36, 36, 1, "FIP", None, "FIN"),
+        "cf2": ("cmim", 36, 36, 1, "FIN", None, "FIP"),
+        # Clock buffer
+        "ckn1": ("nmos", 0.5, 0.13, 1, "CK1", "CLKC", "VSS"),
+        "ckp1": ("pmos", 1, 0.13, 1, "CK1", "CLKC", "VDD"),
+        "ckn2": ("nmos", 0.5, 0.13, 1, "CK2", "CK1", "VSS"),
+        "ckp2": ("pmos", 1, 0.13, 1, "CK2", "CK1", "VDD"),
+        "ckn3": ("nmos", 1.5, 0.13, 1, "CKB", "CK2", "VSS"),
+        "ckp3": ("pmos", 3, 0.13, 1, "CKB", "CK2", "VDD"),
+        # StrongARM core
+        "tail": ("pmos", 8, 0.13, 4, "TS", "CKB", "VDD"),
+        "inp": ("pmos", 16, 0.5, 8, "DA", "FIP", "TS"),
+        "inn": ("pmos", 16, 0.5, 8, "DB", "FIN", "TS"),
+        "lpa": ("pmos", 2, 0.3, 1, "LA", "LB", "DA"),
+        "lpb": ("pmos", 2, 0.3, 1, "LB", "LA", "DB"),
+        "lna": ("nmos", 1, 0.5, 1, "LA", "LB", "VSS"),
+        "lnb": ("nmos", 1, 0.5, 1, "LB", "LA", "VSS"),
+        "rda": ("nmos", 0.5, 0.13, 1, "DA", "CKB", "VSS"),
+        "rdb": ("nmos", 0.5, 0.13, 1, "DB", "CKB", "VSS"),
+        "rla": ("nmos", 0.5, 0.13, 1, "LA", "CKB", "VSS"),
+        "rlb": ("nmos", 0.5, 0.13, 1, "LB", "CKB", "VSS"),
+        # SR latch and output driver
+        "sbn": ("nmos", 0.3, 0.13, 1, "SB", "LB", "VSS"),
+        "sbp": ("pmos", 0.6, 0.13, 1, "SB", "LB", "VDD"),
+        "rbn": ("nmos", 0.3, 0.13, 1, "RB", "LA", "VSS"),
+        "rbp": ("pmos", 0.6, 0.13, 1, "RB", "LA", "VDD"),
+        "q1p": ("pmos", 0.6, 0.13, 1, "Q", "SB", "VDD"),
+        "q2p": ("pmos", 0.6, 0.13, 1, "Q", "QB", "VDD"),
+        "q1n": ("nmos", 0.6, 0.13, 1, "Q", "SB", "NQ"),
+        "q2n": ("nmos", 0.6, 0.13, 1, "NQ", "QB", "VSS"),
+        "qb1p": ("pmos", 0.6, 0.13, 1, "QB", "RB", "VDD"),
+        "qb2p": ("pmos", 0.6, 0.13, 1, "QB", "Q", "VDD"),
+        "qb1n": ("nmos", 0.6, 0.13, 1, "QB", "RB", "NQB"),
+        "qb2n": ("nmos", 0.6, 0.13, 1, "NQB", "Q", "VSS"),
+        "on": ("nmos", 1, 0.13, 1, "CMPO", "QB", "VSS"),
+        "op": ("pmos", 2, 0.13, 1, "CMPO", "QB", "VDD"),
+        # Idle reset
+        "idp": ("pmos", 1, 0.13, 1, "IL", "CK1", "VDD"),
+        "idn": ("nmos", 0.15, 20, 1, "IL", "VDD", "VSS"),
+        "idc": ("nmos", 8, 4, 1, "VSS", "IL", "VSS"),
+        "irn": ("nmos", 0.3, 0.13, 1, "RST", "IL", "VSS"),
+        "irp": ("pmos", 0.6, 0.13, 1, "RST", "IL", "VDD"),
+        "rst": ("nmos", 0.6, 0.13, 1, "Q", "RST", "VSS"),
+    },
 }
 
 # Ports in trunk order. The gain cell's and the buffer's rails run between their inputs and
@@ -67,10 +121,21 @@ PORTS = {
     "ofc_pair": "FP FN SP SN NBG VDD VSS",
     "gain_cell": "OUTP VDD OUTN INP VSS INN VQS VQC VCM NBG",
     "buffer": "OUTP VSS OUTN INP VDD INN NBI NCI",
+    "comparator": "VIP VIN HALF CLKC CMPO VDD VSS",
 }
 
+# Trunk order where it differs from the ports' order. The capacitor pair is centred between
+# FIP and FIN. RB and SB stand side by side between quiet trunks.
+TRUNKS = {"comparator": "VIP VIN FIP FIN HALF RB SB VDD CKB VSS CLKC CMPO"}
+
 # A track of the row's rail runs between these tracks wherever they would be neighbours.
-SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}]
+# The comparator's clock must couple to both latch sides alike, since a kick on one side decides.
+SHIELDED = [{"INP", "INN"}, {"OUTP", "OUTN"}, {"DA", "DB"}, {"LA", "LB"}]
+SHIELDED += [{"CKB", net} for net in ("DA", "DB", "LA", "LB")]
+
+# A rail track runs beside every track of the latch's inputs. A clock or latch node beside one
+# would kick its inverter's input, LA or LB, through the inverter as evaluation starts.
+LATCH_INPUTS = {"RB", "SB"}
 
 
 # FLOORPLAN
@@ -97,8 +162,8 @@ def interleave(devices, size=1):
 
 
 def floorplan(cell):
-    # A row is (kind, units, side of its sources). Rows stack upwards. The resistor column
-    # stands beyond the trunks, and the rows after it span the whole cell.
+    # A row is (kind, units, side of its sources). Rows stack upwards and stand flush right. The
+    # resistor column stands beyond the trunks, and the rows after it span the whole cell.
     table = SIZES[cell]
     if cell == "ofc_pair":
         pair = interleave([fingers(table, "mp"), fingers(table, "mn")])
@@ -117,6 +182,25 @@ def floorplan(cell):
             ("pmos", whole("m_feed", "m_turn"), "top"),
             ("nmos", followers, "top"),
         ], None
+    if cell == "comparator":
+        logic_n = whole("ckn1", "ckn2", "ckn3", "q1n", "q2n", "qb1n", "qb2n", "on", "irn", "rst", "idn", "idc")
+        logic_p = whole("ckp1", "ckp2", "ckp3", "q1p", "q2p", "qb1p", "qb2p", "op", "idp", "irp")
+        arms = whole("rhp", "rfp_a", "rfp_b", "rfp_c", "rfn_c", "rfn_b", "rfn_a", "rhn")
+        # The StrongARM's left half, outer end first. Its mirror image is the right half, so the
+        # tail and each input device give half their fingers to each side, and the input rows
+        # form a cross-quad. The SR latch's input inverters stand in the core, on LA and LB.
+        strongarm = [
+            ("nmos", dummy("rda") + whole("rbn", "rda", "rla", "lna"), "bottom"),
+            ("pmos", dummy("lpa") + whole("rbp", "lpa") + [("tail", 2)], "top"),
+            ("pmos", dummy("inn") + [("inn", 4)], "top"),
+            ("pmos", dummy("inp") + [("inp", 4)], "top"),
+        ]
+        return [
+            ("nmos", logic_n, "bottom"),
+            ("pmos", logic_p, "top"),
+            ("strongarm", strongarm, None),
+            ("resistor", dummy("rhp") + arms + dummy("rhn"), "bottom"),
+        ], ("cf1", "cf2")
     pair = [[f"m1p_{unit}" for unit in "abcd"], [f"m1n_{unit}" for unit in "abcd"]]
     quad = [fingers(table, name) for name in ("qs1", "qc1", "qs2", "qc2")]
     loads = [fingers(table, name) for name in ("lfp", "lcp", "lcn", "lfn")]
@@ -185,7 +269,7 @@ def unit_cell(layout, table, unit):
     # Round the finger to 10 nm, since a width that does not divide by its finger count lands
     # off the grid. LVS takes widths within 1 %, which covers the rounding.
     finger = round(width * 100 / total) * 10
-    if finger < 300 or abs(finger * total - width * 1000) > width * 5:
+    if finger < 150 or abs(finger * total - width * 1000) > width * 5:
         raise SystemExit(f"{name}: finger width {finger} nm")
     if device in RESISTORS:
         return pcell(layout, device, {"w": um(width), "l": um(length), "b": "0"}), device, (drain, gate, source)
@@ -196,7 +280,7 @@ def unit_cell(layout, table, unit):
 def shield(nets):
     spaced = []
     for net in nets:
-        if spaced and {spaced[-1], net} in SHIELDED:
+        if spaced and ({spaced[-1], net} in SHIELDED or {spaced[-1], net} & LATCH_INPUTS):
             spaced.append(None)
         spaced.append(net)
     return spaced
@@ -223,6 +307,14 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
             # own gate and crowd that contact.
             drain = gate = source = TIE[kind]
             side = drain_side = "bottom"
+        elif device not in RESISTORS and table[unit[0]][2] < 0.5:
+            # A gate this short leaves little room beside its contact for a strap going up to a
+            # higher track. Below 0.3 um the source and drain stay below, and below 0.5 um only a
+            # diode's drain rises.
+            if table[unit[0]][2] < 0.3:
+                side = drain_side = "bottom"
+            elif drain != gate:
+                drain_side = "bottom"
         if previous:
             x += max(GAP[previous], GAP[device])
         previous = device
@@ -289,9 +381,9 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
         rect(layout, top, "nwell", pya.Box(x0 - 600, tap_y - 800, x1 + 600, well_top))
 
     # PIN STRAPS
-    # A short diode's drain and gate meet too close for two vias. One pad then spans both,
-    # and only the first via is drawn.
-    vias = {}
+    # A short diode's drain and gate meet too close for two vias, and so do the fingers of a
+    # short gate. One pad then spans both, and only the first via is drawn.
+    pads = {}
     for side, layer, box, net in pins:
         y = tracks[(side, net)]
         center = box.center().x
@@ -303,14 +395,17 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
             rect(layout, top, "metal1", pya.Box(box.left, y, box.right, box.bottom))
         else:
             rect(layout, top, "metal1", pya.Box(box.left, box.top, box.right, y))
-        near = [x for x in vias.get(y, []) if abs(x - center) < VIA + 220]
+        near = [pad for pad in pads.get(y, []) if abs(pad[0] - center) < (PAD + 180 if layer == pad[1] == "poly" else VIA + 220)]
+        pads.setdefault(y, []).append((center, layer))
         if near:
-            left, right = sorted((near[0], center))
-            rect(layout, top, "metal1", pya.Box(left - PAD // 2, y - PAD // 2, right + PAD // 2, y + PAD // 2))
+            x, other = min(near, key=lambda pad: abs(pad[0] - center))
+            bar = pya.Box(min(x, center) - PAD // 2, y - PAD // 2, max(x, center) + PAD // 2, y + PAD // 2)
+            rect(layout, top, "metal1", bar)
+            if layer == other == "poly":
+                rect(layout, top, "poly", bar)
             continue
         square(layout, top, "metal1", center, y, PAD)
         square(layout, top, "via1", center, y, VIA)
-        vias.setdefault(y, []).append(center)
 
     # A track spans its pins. One that reaches a trunk also runs on to it.
     spans = {}
@@ -351,6 +446,121 @@ def draw_cap(layout, top, table, name, trunk_x, y):
     return [(drain, y), (source, stack.y)]
 
 
+# The second half is the first turned by 180 degrees about a point between the plates' trunks,
+# so each input has one top plate and one bottom plate, wired alike. The turn also lowers the
+# second half by 4 um, which keeps the two top plates' via stacks apart.
+def draw_cap_pair(layout, top, table, names, trunk_x, y):
+    first, second = (table[name] for name in names)
+    if first[1:3] != second[1:3] or first[4::2] != second[6:3:-2]:
+        raise SystemExit(f"{names}: the halves differ")
+    half = layout.create_cell(f"{top.name}_cap_half")
+    stubs = draw_cap(layout, half, table, names[0], trunk_x, y)
+    turn = pya.Trans(pya.Trans.R180, pya.Vector(trunk_x[first[4]] + trunk_x[first[6]], 2 * y - 4000))
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(half.cell_index(), turn))
+    other = {first[4]: first[6], first[6]: first[4]}
+    return stubs + [(other[net], 2 * y - 4000 - stub_y) for net, stub_y in stubs]
+
+
+# STRONGARM
+# The left half is drawn once and placed twice, the second copy mirrored about the centre line,
+# so every A net is drawn as exactly the mirror of its B net. Each A or B net of the half joins
+# its tracks on a Metal3 strap in the gap at the centre. TS has one strap on the centre line,
+# and CKB and the rails run the whole width to their trunks.
+STRAPS = ["LA", "LB", "DA", "DB", "FIP", "FIN", "RB"]  # from the centre outwards
+CENTRE_GAP = 12800  # seven straps a side and room to the devices
+
+
+def strap(layout, cell, x, ys, vias):
+    rect(layout, cell, "metal3", pya.Box(x - TRACK // 2, min(ys) - 300, x + TRACK // 2, max(ys) + 300))
+    for y in vias:
+        square(layout, cell, "via2", x, y, VIA)
+
+
+def wire(layout, cell, y, start, end, vias=()):
+    rect(layout, cell, "metal2", pya.Box(start - 300, y - TRACK // 2, end + 300, y + TRACK // 2))
+    for x in vias:
+        square(layout, cell, "via2", x, y, VIA)
+
+
+def draw_strongarm(layout, top, table, rows, ports, right, bottom):
+    half = layout.create_cell(f"{top.name}_strongarm")
+    offset = {net: PITCH * (index + 1) for index, net in enumerate(STRAPS)}
+    inner = -CENTRE_GAP // 2
+
+    # HALF ROWS
+    # The exits to the SR latch take three tracks under the first row, and the crossings of LA,
+    # LB, DA and DB take seven between the second and third rows.
+    placed = []
+    y = bottom + 1900
+    for index, (kind, units, sources) in enumerate(rows):
+        scratch = layout.create_cell("scratch")
+        box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
+        layout.delete_cell(scratch.cell_index())
+        row_tracks, box = draw_row(layout, half, table, kind, units, sources, (inner - box.width(), y - box.bottom), ports)
+        placed.append((row_tracks, box))
+        y = box.top + ROW_GAP
+        if index == 1:
+            band = [box.top + 500 + PITCH * level for level in range(7)]
+            y = band[-1] + 500
+    outer = min(box.left for _, box in placed)
+    tie = min(track_y for _, track_y, _, _ in placed[0][0])
+    exits = [tie - PITCH * level for level in (1, 2, 3)]
+    inputs = [placed[-1][1].top + 500 + PITCH * level for level in range(4)]
+
+    # STRAPS AND TRACKS
+    levels = {"LA": band[1:3], "LB": band[1:3], "DA": band[4:6], "DB": band[4:6],
+              "FIP": inputs[1:3], "FIN": inputs[1:3], "RB": exits[:2]}
+    ys = {net: list(levels[net]) for net in STRAPS}
+    shared = []
+    stem = []
+    for row_tracks, _ in placed:
+        for net, track_y, start, end in row_tracks:
+            if net in offset:
+                wire(layout, half, track_y, start, -offset[net], [-offset[net]])
+                ys[net].append(track_y)
+            elif net == "TS":
+                wire(layout, half, track_y, start, 0)
+                stem.append(track_y)
+            else:
+                shared.append((net, track_y))
+    for net in STRAPS:
+        strap(layout, half, -offset[net], ys[net], [])
+
+    center = right + outer
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Vector(center, 0))))
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, pya.Vector(center, 0))))
+    strap(layout, top, center, stem, stem)
+
+    # CROSSINGS
+    # A net that crosses the centre line can't be its partner's exact mirror there. Each pair
+    # therefore crosses on two neighbouring tracks between rail tracks, each net joining its own
+    # inner strap on one side to its partner's outer strap on the other, so both nets pass under
+    # the same straps and differ only by one pitch in height.
+    for first, second, level in (("LA", "LB", 1), ("DA", "DB", 4)):
+        near, far = offset[first], offset[second]
+        wire(layout, top, band[level], center - near, center + far, [center - near, center + far])
+        wire(layout, top, band[level + 1], center - far, center + near, [center - far, center + near])
+
+    # EXITS
+    # FIP and FIN leave on one such pair, and RB and SB on another with a stub that makes SB as
+    # long as RB.
+    near, far = offset["FIP"], offset["FIN"]
+    for x, y in ((center - near, inputs[1]), (center + far, inputs[1]), (center - far, inputs[2]), (center + near, inputs[2])):
+        square(layout, top, "via2", x, y, VIA)
+    square(layout, top, "via2", center - offset["RB"], exits[0], VIA)
+    square(layout, top, "via2", center + offset["RB"], exits[1], VIA)
+    left, right = center + outer, center - outer
+    tracks = [("FIP", inputs[1], center - far, center + far), ("FIN", inputs[2], center - far, center + far)]
+    tracks += [("RB", exits[0], center - offset["RB"], center - offset["RB"]), ("SB", exits[1], center - offset["RB"], center + offset["RB"])]
+
+    # Rails, rail tracks and CKB
+    tracks += [(net, track_y, left, right) for net, track_y in shared]
+    tracks += [("VDD", track_y, left, right) for track_y in (band[0], band[3], band[6], inputs[0], inputs[3])]
+    tracks += [("VSS", exits[2], left, right)]
+    return tracks, pya.Box(left, exits[2] - 500, right, inputs[3] + 500)
+
+
 # ROWS AND RESISTOR COLUMN
 # Rows stand flush right. The resistor column stands beyond the trunk channel, which is room
 # wide, and its tracks lie under and over the rows before it, because they cross the channel.
@@ -364,13 +574,16 @@ def arrange(layout, top, table, rows, ports, room):
             channel = extent.right + 1500
             row_tracks, box = draw_row(layout, top, table, kind, units, sources, (channel + room + 1000, extent.bottom + 500),
                                        ports, top_floor=extent.top)
+        elif kind == "strongarm":
+            row_tracks, box = draw_strongarm(layout, top, table, units, ports, extent.right, extent.top + ROW_GAP)
+            top_row = box
         else:
             scratch = layout.create_cell("scratch")
             box = draw_row(layout, scratch, table, kind, units, sources, (0, 0), ports)[1]
             layout.delete_cell(scratch.cell_index())
-            right = box.right if extent.empty() else extent.right
+            x = 0 if extent.empty() else extent.right - box.right
             y = 0 if extent.empty() else extent.top + ROW_GAP
-            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (right - box.right, y - box.bottom), ports)
+            row_tracks, box = draw_row(layout, top, table, kind, units, sources, (x, y - box.bottom), ports)
             top_row = box
         tracks += row_tracks
         extent += box
@@ -392,14 +605,22 @@ def draw(cell_name):
     scratch = layout.create_cell("scratch")
     names = [net for net, _, _, _ in arrange(layout, scratch, table, rows, ports, 0)[0]]
     layout.delete_cell(scratch.cell_index())
-    plates = set(table[capacitor][4::2]) if capacitor else set()
+    if layout.has_cell("scratch_strongarm"):
+        layout.prune_cell(layout.cell("scratch_strongarm").cell_index(), -1)
+    capacitors = [capacitor] if isinstance(capacitor, str) else list(capacitor or [])
+    plates = {net for name in capacitors for net in table[name][4::2]}
     nets = [net for net in dict.fromkeys(names + ports) if names.count(net) > 1 or net in plates or net in ports]
-    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+    order = TRUNKS.get(cell_name, PORTS[cell_name]).split()
+    nets.sort(key=lambda net: (net not in order, order.index(net) if net in order else 0))
     tracks, channel, top_row = arrange(layout, top, table, rows, ports, 1000 * len(nets))
     trunk_x = {net: channel + 1000 * index for index, net in enumerate(nets)}
 
+    # The comparator's pair stands above every track, so no wire runs under its plates.
     stubs = []
-    if capacitor:
+    if len(capacitors) == 2:
+        plate = 1000 * table[capacitors[0]][2]
+        stubs = draw_cap_pair(layout, top, table, capacitors, trunk_x, max(y for _, y, _, _ in tracks) + 6000 + plate // 2)
+    elif capacitor:
         stubs = draw_cap(layout, top, table, capacitor, trunk_x, top_row.center().y)
 
     for net, y, start, end in tracks:
