@@ -15,7 +15,8 @@ esink_g sink_g 0 xdut.xbuf.ns 0 1
 xm_sink_p_copy sink_d sink_g 0 0 sg13_lv_nmos w=320u l=1u ng=64
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
+* Source stepping alone, which takes about half the time of gmin stepping. The deck solves one
+* operating point, as the first analysis after parsing (see the gain bench).
 .options gminsteps=0
 
 .control

@@ -66,8 +66,8 @@ iout3p 0 o3p dc 0 ac 0
 iout3n 0 o3n dc 0 ac 0
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
-.options gminsteps=0
+* A reset before each operating point, and gmin stepping first, for the reasons given in the
+* gain bench.
 
 * SAVED NODES
 * Only the nodes read below are kept, which saves writing every node of 141 frequencies in each of
@@ -92,12 +92,14 @@ foreach index 0 1 2 3 4
   foreach cell 1 2 3
     setplot const
     let control = supply * $index / 4
-    alter vctl_source dc = $&control
+    reset
+    alter vctl_source dc = $&const.control
     alter vref{$cell} ac = 1
     ac dec 20 1k 10g
     let forward = (v(o{$cell}p) + v(o{$cell}n)) / 2 / v(xdut.xg{$cell}.pb)
     set forward_plot = $curplot
-    alter vref{$cell} ac = 0
+    reset
+    alter vctl_source dc = $&const.control
     alter iout{$cell}p ac = 0.5
     alter iout{$cell}n ac = 0.5
     ac dec 20 1k 10g
@@ -105,8 +107,6 @@ foreach index 0 1 2 3 4
     let loop_re = real(loop)
     let loop_im = imag(loop)
     wrdata cmfb_x{$cell}_{$index}.txt loop_re loop_im
-    alter iout{$cell}p ac = 0
-    alter iout{$cell}n ac = 0
     destroy all
   end
 end

@@ -40,6 +40,7 @@ destroy op1
 * The input sits a tenth of a step above the threshold, then moves below it at 0.6 us while the
 * clock runs, so the decision below starts from a latch that holds a high decision. The
 * prefilter has settled to well under a tenth of a step by the last high phase.
+reset
 alter @voffset[pwl] = [ 0 $above 600n $above 601n $below ]
 tran 0.1n 3.5u
 let split = v(xdut.lb) - v(xdut.la)

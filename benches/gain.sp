@@ -51,13 +51,11 @@ equad_s_x3 quad_s_x3 0 xdut.xg3.dp 0 1
 xqs1_x3 quad_d_x3 quad_g_x3 quad_s_x3 0 sg13_lv_nmos w=51.2u l=0.4u ng=8
 
 * OPERATING POINTS
-* Source stepping reaches each operating point in about a fifth of the Newton iterations that
-* gmin stepping takes, which loses a hundred at a time to a NaN near gmin = 1e-7. A point that
-* source stepping misses falls to ngspice's transient stand-in, which the post script refuses.
-* Note that under source stepping the first analysis after parsing lands on a slightly different
-* operating point from the later ones (tens of uV on floating comparator and loop filter nodes,
-* 0.0005 dB of gain), so the op below also puts every AC point of the sweep on the same footing.
-.options gminsteps=0
+* Every point of the sweep is solved after a reset, because an operating point that starts from
+* the last analysis' solution can miss. Gmin stepping runs first and source stepping second.
+* Source stepping alone takes about half the time, but it missed single points at ss_cold once
+* the comparator was extracted. A point that both miss falls to ngspice's transient stand-in,
+* which the post script refuses.
 
 * SAVED NODES
 * Only the nodes read below are kept. Writing every node of 62 analyses takes a tenth of the run.
@@ -104,6 +102,7 @@ echo "vctl gain_db" > gain_sweep.txt
 while k < points
   setplot const
   let control = supply * k / (points - 1)
+  reset
   alter vctl_source dc = $&control
   ac lin 1 40meg 40meg
   let gain = db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn)))

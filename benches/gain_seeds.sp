@@ -7,8 +7,8 @@
 vin vin_d 0 dc 0 ac 1
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
-.options gminsteps=0
+* A reset before each operating point, and gmin stepping first, for the reasons given in the
+* gain bench.
 
 * SAVED NODES
 * Only the nodes read below are kept, as in the gain bench.
@@ -26,6 +26,7 @@ echo "vctl gain_db" > gain_sweep.txt
 while k < points
   setplot const
   let control = supply * k / (points - 1)
+  reset
   alter vctl_source dc = $&control
   ac lin 1 40meg 40meg
   let gain = db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn)))

@@ -7,7 +7,8 @@
 vin vin_d 0 dc 0 ac 1
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
+* Source stepping alone, which takes about half the time of gmin stepping. The deck solves one
+* operating point, as the first analysis after parsing (see the gain bench).
 .options gminsteps=0
 
 * SAVED NODES

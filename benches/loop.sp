@@ -7,14 +7,11 @@
 vin vin_d 0 dc 0 ac 1
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
-.options gminsteps=0
+* A reset before each operating point, and gmin stepping first, for the reasons given in the
+* gain bench.
 
 .control
 * CLOSED LOOP
-* The op is not read. It makes both AC runs later analyses than the first, which under source
-* stepping lands on a slightly different operating point, and T needs the two runs on the same one.
-op
 ac dec 20 10 10g
 let closed = (v(voutp) - v(voutn)) / v(vin_d)
 
@@ -22,6 +19,8 @@ let closed = (v(voutp) - v(voutn)) / v(vin_d)
 * The feedback pair's gates are grounded for AC through their wire loads, which nulls the
 * pair's differential current and leaves the bias point alone. With no feed-forward path
 * around the pair, T = open/closed - 1 exactly (Blackman).
+* Both runs start from the deck as parsed, so they land on the same operating point.
+reset
 alter c.xdut.cw_fp capacitance = 1
 alter c.xdut.cw_fn capacitance = 1
 ac dec 20 10 10g

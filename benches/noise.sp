@@ -7,7 +7,6 @@
 vin vin_d 0 dc 0 ac 1
 
 .control
-op
 noise v(voutp, voutn) vin lin 1 40meg 40meg
 let in_nv = inoise_spectrum * 1e9
 let out_uv = onoise_spectrum * 1e6
@@ -16,6 +15,7 @@ echo "out_uv = $&out_uv"
 destroy all
 
 * DENSITY AGAINST FREQUENCY
+reset
 noise v(voutp, voutn) vin dec 10 1meg 200meg
 setplot noise1
 set wr_singlescale

@@ -7,8 +7,8 @@
 vin vin_d 0 dc 0 ac 1
 
 * OPERATING POINTS
-* Source stepping, for the reasons given in the gain bench.
-.options gminsteps=0
+* A reset before each operating point, and gmin stepping first, for the reasons given in the
+* gain bench.
 
 * SAVED NODES
 * Only the nodes read here and in the search are kept, as in the gain bench.
@@ -19,13 +19,17 @@ vin vin_d 0 dc 0 ac 1
 .control
 * GAIN WITH AND WITHOUT OFFSET
 * The AC runs under offset keep their operating points for the output offset, so no op of their
-* own is solved.
+* own is solved. Each starts from a reset, which drops the alters, so VCTL is set again.
+reset
+alter vctl_source dc = $&const.middle
 ac lin 1 40meg 40meg
 let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 set gain_clean = "$&gain"
 echo "gain_35_db = $gain_clean"
 destroy all
 
+reset
+alter vctl_source dc = $&const.middle
 option keepopinfo
 alter vin dc = 0.03
 ac lin 1 40meg 40meg
@@ -36,6 +40,9 @@ let offset_out = v(voutp) - v(voutn)
 set out_plus = "$&offset_out"
 destroy all
 
+reset
+alter vctl_source dc = $&const.middle
+option keepopinfo
 alter vin dc = -0.03
 ac lin 1 40meg 40meg
 let gain = real(db((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))

@@ -209,16 +209,18 @@ def worst_error(control, model_db, transistor_db):
 
 # DECKS
 
-# Source stepping, for the reasons given in the gain bench
+# A reset before each operating point, and gmin stepping first, for the reasons given in the gain
+# bench
 def deck_head(title, header, netlist):
-    return f"* {title}\n.include {header}\n.include {netlist}\n.options gminsteps=0\n"
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
 
 
 def blocks_deck(root, header, netlist, vdd, controls):
     """Bias, gain control and one of each cell with its own load, each cell fed from VCM."""
     sweep = []
     for control in controls:
-        sweep.append(f"""alter vctl_source dc = {control:.6g}
+        sweep.append(f"""reset
+alter vctl_source dc = {control:.6g}
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let first = mag(v(o1p, o1n))
 let middle = mag(v(o2p, o2n))
@@ -227,7 +229,8 @@ echo "{control:.6g} $&first $&middle $&last" >> model_cells.txt
 destroy all""")
     dac = []
     for code in [0] + [1 << bit for bit in range(BITS)]:
-        dac.append(f"""{alter_code_lines(code, vdd)}
+        dac.append(f"""reset
+{alter_code_lines(code, vdd)}
 op
 let level = v(fp, fn) - v(o3p, o3n)
 echo "{code} $&level" >> model_dac.txt
@@ -280,7 +283,7 @@ echo "vctl first middle last" > model_cells.txt
 {chr(10).join(sweep)}
 
 * LOOP AT MAXIMUM GAIN
-alter vctl_source dc = 0
+reset
 ac lin 1 {DC_FREQUENCY:g} {DC_FREQUENCY:g}
 let middle_dc = mag(v(o2p, o2n))
 let last_dc = mag(v(o3p, o3n))
@@ -289,10 +292,12 @@ set middle_dc = "$&middle_dc"
 set last_dc = "$&last_dc"
 set buffer_dc = "$&buffer"
 destroy all
+reset
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let buffer = mag(v(voutp, voutn)) / mag(v(o3p, o3n))
 set buffer_hf = "$&buffer"
 destroy all
+reset
 alter vdrive ac = 0
 alter vloop ac = 1
 ac lin 1 {DC_FREQUENCY:g} {DC_FREQUENCY:g}
@@ -303,18 +308,17 @@ echo "middle_dc last_dc buffer_dc buffer_hf feedback" > model_loop.txt
 echo "$middle_dc $last_dc $buffer_dc $buffer_hf $feedback" >> model_loop.txt
 
 * LOWPASS, NORMAL AND FAST
-alter vloop ac = 0
-alter vdrive ac = 1
+reset
 ac dec 20 {LOWPASS_START:g} {LOWPASS_STOP:g}
 let lowpass = mag(v(fp, fn) / v(o3p, o3n))
 wrdata model_lowpass.txt lowpass
 destroy all
+reset
 alter vfast dc = {vdd}
 ac dec 20 {LOWPASS_START:g} {LOWPASS_STOP:g}
 let lowpass = mag(v(fp, fn) / v(o3p, o3n))
 wrdata model_lowpass_fast.txt lowpass
 destroy all
-alter vfast dc = 0
 
 * DAC LEVELS AT THE LOWPASS INPUT
 echo "code level" > model_dac.txt
@@ -327,7 +331,8 @@ echo "code level" > model_dac.txt
 def macro_deck(root, header, netlist, controls):
     sweep = []
     for control in controls:
-        sweep.append(f"""alter vctl_source dc = {control:.6g}
+        sweep.append(f"""reset
+alter vctl_source dc = {control:.6g}
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let gain = db(mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
 echo "{control:.6g} $&gain" >> model_macro.txt

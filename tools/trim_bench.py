@@ -107,24 +107,27 @@ def alter_code_lines(code, vdd):
     return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in reversed(range(BITS)))
 
 
-SOURCE_STEPPING = """
-* OPERATING POINTS
-* Source stepping reaches each operating point here in about a third of the Newton iterations
-* of gmin stepping, and moves the outputs by a few microvolts (seed 1 at tt).
-.options gminsteps=0
-"""
-
-
-def deck_head(title, root, header, netlist, source_stepping=True):
+# Every deck solves each operating point after a reset, with gmin stepping first, for the reasons
+# given in the gain bench.
+def deck_head(title, root, header, netlist):
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {root}/netlist/pisvga.spice", f".include {root}/benches/supply.inc",
              f".include {root}/benches/fixture.inc"]
-    return "\n".join(lines) + "\n" + (SOURCE_STEPPING if source_stepping else "")
+    return "\n".join(lines) + "\n"
+
+
+def test_mode_lines(vdd):
+    """A reset before the operating point, then the 35 dB setting and test mode again.
+
+    An operating point that starts from the last analysis' solution can miss, and the reset drops
+    every alter."""
+    return f"reset\nalter vctl_source dc = $&const.middle\nalter vshort dc = {vdd}\nalter vfast dc = {vdd}"
 
 
 def points_deck(root, header, netlist, vdd):
     measurements = []
     for code in POINT_CODES:
+        measurements.append(test_mode_lines(vdd))
         measurements.append(alter_code_lines(code, vdd))
         measurements.append("op\nlet out = v(voutp) - v(voutn)")
         measurements.append(f'echo "{code} $&out" >> trim_points.txt\ndestroy all')
@@ -143,18 +146,19 @@ echo "vctl_35db" > trim_vctl.txt
 echo "$&const.middle" >> trim_vctl.txt
 
 * TEST MODE
-alter vshort dc = {vdd}
-alter vfast dc = {vdd}
 echo "code out_v" > trim_points.txt
 {chr(10).join(measurements)}
 
 * NOISE BEHIND THE PREFILTER AND OUTPUT IMPEDANCE AT MID CODE
+{test_mode_lines(vdd)}
 {alter_code_lines(MID_CODE, vdd)}
 noise v(xdut.xcmp.fip, xdut.xcmp.fin) vin dec 10 1k 1g
 setplot noise2
 let sigma = onoise_total
 set prefilter_sigma = "$&sigma"
 destroy all
+{test_mode_lines(vdd)}
+{alter_code_lines(MID_CODE, vdd)}
 alter vin ac = 0
 alter iprobe ac = 1
 ac lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
@@ -180,10 +184,7 @@ def bisection_bracket(mid_output, impedance, span=BISECTION_SPAN):
 
 
 def threshold_deck(root, header, netlist, vdd, vctl, bracket):
-    # Gmin stepping here: source stepping failed the first operating point at ss_cold with a
-    # half-width DAC MSB, and the thresholds that both reach agree to a microvolt.
-    return deck_head("pisvga comparator threshold by bisection", root, header, netlist,
-                     source_stepping=False) + f"""
+    return deck_head("pisvga comparator threshold by bisection", root, header, netlist) + f"""
 .param vctl={vctl}
 vin vin_d 0 dc 0
 vshort short 0 {vdd}
@@ -208,6 +209,7 @@ echo "current differential decision" > trim_threshold.txt
 while step < {BISECTION_STEPS}
   setplot const
   let middle = (low + high) / 2
+  reset
   alter idrive_p dc = $&middle
   alter idrive_n dc = $&middle
   tran 1n 99n 0 25n
@@ -285,7 +287,7 @@ def clock_lines(root, folder, clock):
 
 
 def search_deck(root, folder, header, netlist, vdd, vctl, sigma, clock="digital"):
-    return deck_head("pisvga trim search from reset", root, header, netlist, source_stepping=False) + f"""
+    return deck_head("pisvga trim search from reset", root, header, netlist) + f"""
 {logic_lines(root, folder)}
 {clock_lines(root, folder, clock)}
 .param vctl={vctl} sigma={sigma}
@@ -356,6 +358,7 @@ echo "case out_v" > trim_trimmed.txt
 echo "0 $&out" >> trim_trimmed.txt
 
 * MAXIMUM GAIN, FAST OFF
+reset
 alter vctl_source dc = 0
 alter vfast dc = 0
 op
@@ -363,11 +366,12 @@ let out = v(voutp) - v(voutn)
 echo "1 $&out" >> trim_trimmed.txt
 
 * TEMPERATURE ENDS AT 35 DB
-alter vctl_source dc = {vctl}
+reset
 option temp = -40
 op
 let out = v(voutp) - v(voutn)
 echo "2 $&out" >> trim_trimmed.txt
+reset
 option temp = 85
 op
 let out = v(voutp) - v(voutn)
