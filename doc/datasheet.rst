@@ -77,7 +77,8 @@ Pins
      - comparator clock, decides on the rising edge
    * - CMPO
      - out
-     - latched decision, high when VOUTP > VOUTN
+     - latched decision, high when VOUTP > VOUTN; low at power-up and once CLKC has stayed low
+       for 0.35 us
    * - D4..D0
      - in
      - trim DAC code
@@ -307,7 +308,10 @@ Integration notes
 Layout
 ------
 
-gain_cell and ofc_pair are drawn by a KLayout script from the kit's PCells, with a
-common-centroid input pair, an interdigitated quad and a common-centroid feedback pair.
+gain_cell, ofc_pair, buffer and comparator are drawn by a KLayout script from the kit's PCells,
+with a common-centroid input pair, an interdigitated quad and a common-centroid feedback pair in
+the cells, interleaved followers and sinks in the buffer, and a mirrored StrongARM with a
+cross-quad input pair in the comparator. Left to right: gain_cell, ofc_pair, buffer and
+comparator.
 
 .. image:: core_layout.png

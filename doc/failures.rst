@@ -398,7 +398,9 @@ CI time of the operating-point benches
   stepping (gain bench at tt, one core, 24 December 2026).
 - Levers:
   - source stepping (``gminsteps=0``): gain 19,010 to 5,523 iterations, a seed 5,400 to 1,264,
-    gains within 0.001 dB and levels within 7 uV at every corner, taken except in power.
+    gains within 0.001 dB and levels within 7 uV at every corner, taken except in power, and
+    later kept only in decks with one operating point (Operating points after the first
+    analysis).
   - source stepping in the power deck: core_mw moved by −0.111 mW at ff_cold, because the
     comparator's latch started in another state, not taken (Comparator latch at rest).
   - gminfactor of 3, 5 or 100, and plain Newton first: worse, not taken.
@@ -599,3 +601,23 @@ Third harmonic window
   against −42.13 dBc, ff_cold −43.18 against −42.54 dBc). The stretch row stays missed at
   ss_cold, ss_hot and ff_hot, where x3 compresses (−30.0 dBc at its output at ff_hot against
   −53.9 dBc at x2's, scratch copy of that run saving each stage).
+
+Operating points after the first analysis
+-----------------------------------------
+
+- Failed: with the comparator and the buffer extracted, the signoff run of commit 84c17d0 fell
+  back to ngspice's transient operating point at ss_cold in the gain, offset, cmfb, search and
+  model benches, and in seed 10's trimmed-offset deck at tt, so those rows gave no figure.
+- Cause: every analysis after the first started its source stepping from the last analysis'
+  solution. In a scratch copy of the gain deck the same circuit converged as the first analysis
+  and fell back as the second. Which deck misses moves with any change of the netlist (the
+  schematic comparator passed, the extracted one with its arm segments merged missed more), so
+  no device was at fault.
+- Tried: rshunt of 1e10 in place of 3e11 (the gain deck passed, the search deck still missed two
+  points); a reset before each analysis with source stepping alone (1 miss in 61 points at
+  ss_cold); a reset with gmin stepping first and source stepping second (no miss in 61 points
+  at ss_cold, 174 s against 98 s of user time at tt).
+- Fix: every deck that solves several operating points resets the circuit before each and sets
+  its alters again, and lets ngspice try gmin stepping and then source stepping. Decks with one
+  operating point keep source stepping alone. The fallback in seed 10's deck had read 4.18 mV
+  at −40 C where the converged point gives 1.70 mV.
