@@ -96,8 +96,9 @@ attempts in `doc/failures.rst`. What is not met or not built yet is listed in
 
 ## Layout
 
-gain_cell and ofc_pair are drawn by `layout/core.py`, a KLayout script that places the kit's
-PCells (SG13_dev) in rows and wires them on Metal2 tracks that run to one Metal3 trunk a net.
+gain_cell, ofc_pair, buffer and comparator are drawn by `layout/core.py`, a KLayout script that
+places the kit's PCells (SG13_dev) in rows and wires them on Metal2 tracks that run to one Metal3
+trunk a net.
 The device sizes stand in a table at the top of the script, so a resized cell is a table edit.
 `make layout` writes `build/gds/`, and `make layout-png` redraws `doc/core_layout.png`.
 
@@ -131,7 +132,26 @@ The device sizes stand in a table at the top of the script, so a resized cell is
 - A net that stays on one track (tail, srcp, srcn and the arms' inner nodes) has no trunk.
 - Dummies have gate, source and drain on the rail, so LVS drops them.
 - Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
-- Ports are labelled on the Metal3 trunks.
+- Ports are labelled on the Metal3 trunks. A port that a block leaves unused (the buffer's NCI)
+  gets a short labelled trunk of its own.
+- The buffer's two sinks fill four NMOS rows, each holding a quarter of each sink in units of
+  four fingers, ordered p n n p p n n p between dummies. The two followers share one row in
+  one-finger units in the same order. The sink-bias devices stand at the end of the first sink
+  row and in a short PMOS row above it.
+- The comparator's StrongARM is drawn as one half and its mirror image, so every A net (DA, LA,
+  FIP, RB) is the mirror of its B net. The input pair is a cross-quad in two rows, xinn then xinp
+  on the left and the reverse on the right, which is common-centroid and mirror-symmetric at
+  once. The tail gives two fingers to each half. A and B nets meet their partners' straps in a
+  gap on the centre line, and the two crossings (DA/DB and LA/LB) run on neighbouring tracks
+  between rail tracks. In the extracted block DA and DB differ by 0.001 fF and LA and LB by less.
+- A rail track runs beside every track of RB and SB, the latch's inputs, because a clock or
+  latch node beside one kicks LA or LB through its inverter as evaluation starts.
+- The prefilter's two arms stand mirrored in the resistor column, each xrf drawn as three equal
+  rppd segments in series, which LVS merges. The two 36 × 36 um capacitor halves stand above all
+  tracks, the second turned by 180 degrees about a point between the FIP and FIN trunks, so each
+  input sees one top plate and one bottom plate wired alike.
+- Gates shorter than 0.3 um keep source and drain below the row, where the contacts of a raised
+  strap would crowd the gate pads.
 
 In the extracted gain cell of the second layout of this revision (64/0.5 um quads), OUTP
 carried 47.7 fF and OUTN 48.7 fF, to ground and to other nets. About 25 fF of each was the
@@ -139,16 +159,18 @@ devices' own metal (the quad's and the loads' source and drain strips, extracted
 routing), and the remaining 22 to 23 fF the cell's wiring. The quads are now 51.2/0.4 um.
 
 Each drawn cell has its own configuration, simulated on the extracted netlist at all five
-corners. The benches take bias and the quad gate voltages from the schematics of bias and
-gain_ctrl, which are not drawn. The table below comes from `signoff run` of each cell's
-configuration on commit d3ff52f (25 December 2026), with the rows simulated on the extracted
-cells.
+corners. The benches take bias, the quad gate voltages and the comparator's input level from the
+schematics of bias, gain_ctrl and buffer. The table below comes from `signoff run` of each cell's
+configuration (gain_cell and ofc_pair on commit d3ff52f, buffer and comparator on commit
+84c17d0, 25 December 2026), with the rows simulated on the extracted cells.
 
 | cell | size (um) | DRC | LVS | row | tt | worst corner |
 |---|---|---|---|---|---|---|
 | gain_cell | 102.7 × 83.1 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.23 | 20.16 (ss_hot) |
 | gain_cell | | | | pole into the next cell ≥ 100 MHz | 121.6 | 120.7 (ss_hot) |
 | ofc_pair | 45.2 × 25.1 | clean | match | gm at 1 kHz ≥ 212 uS | 419 | 353 (ss_hot) |
+| buffer | 71.8 × 92.5 | clean | match | gain at 40 MHz into 1 pF ≥ −1.7 dB | −1.36 | −1.50 (ss_hot) |
+| comparator | 79.7 × 160.8 | clean | match | right decisions a tenth of a step either side of the threshold = 2 | 2 | 2 at every corner |
 
 ## Use
 
@@ -191,7 +213,7 @@ of the review of the built macro open.
 | SHORT | in | test mode, shorts the cell inputs to VCM |
 | FAST | in | bypasses nine tenths of each rhigh arm of the loop |
 | CLKC | in | comparator clock |
-| CMPO | out | latched decision, high when VOUTP > VOUTN |
+| CMPO | out | latched decision, high when VOUTP > VOUTN; low at power-up and once CLKC has stayed low for 0.35 us |
 | D4..D0 | in | trim DAC code |
 
 The trim logic `pisvga_trim` runs from a 20 MHz clock. Out of reset it holds FAST for START
