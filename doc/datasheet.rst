@@ -88,9 +88,9 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/pisvga.toml`` on commit 7f456a9 (25 December 2026),
-the gain cell's third revision. gain_cell and ofc_pair are simulated from their extracted layouts, every other block from its
-schematic with the kit's junction areas and estimated wire loads. Min and max are over the
+The figures come from the clean-clone CI run of commit 3ae1934 (25 December 2026). gain_cell,
+ofc_pair, buffer and comparator are simulated from their extracted layouts, every other block from
+its schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
 seeds at tt, where the row says so.
 
@@ -105,56 +105,56 @@ seeds at tt, where the row says so.
      - note
    * - gain at 40 MHz, VCTL = 0 (dB)
      - 57.0
-     - 60.8
+     - 60.7
      - 62.1
      - ≥ 55
-     - seeds 60.3 to 61.2
+     - seeds 60.2 to 61.2
    * - gain at 40 MHz, VCTL = VDD (dB)
      - −25.2
      - −21.2
      - −17.6
      - ≤ −5
-     - seeds up to −8.02
+     - seeds up to −8.03
    * - continuous gain range (dB)
      - 75.4
-     - 82.0
+     - 81.9
      - 87.3
      - ≥ 60
-     - seeds from 69.3
+     - seeds from 69.2
    * - smallest cell pole with its real loads (MHz)
-     - 117.1
-     - 117.8
-     - 127.1
+     - 114.0
+     - 115.3
+     - 125.1
      - ≥ 100 (own row)
      - at maximum gain
    * - response above its 40 MHz value (dB)
-     - 1.6
-     - 1.84
-     - 1.86
+     - 1.63
+     - 1.87
+     - 1.90
      - ≤ 2 (own row)
      - at maximum gain
    * - gain lost with a 30 mV input offset, 35 dB (dB)
-     - 0.218
+     - 0.217
      - 0.241
      - 0.573
      - ≤ 1
      - 1.83 at the crossing ff_hot_wcs
    * - offset before trim, 35 dB (mV)
-     - 0.381
-     - 8.74 (seed 1)
-     - 17.0
+     - 0.004
+     - 2.69 (seed 1)
+     - 22.7
      - ≤ 32 (reported)
      - 30 seeds
    * - offset after the search, 35 dB (mV)
-     - 0.14
-     - 2.33 (seed 1)
-     - 4.82
+     - 0.094
+     - 0.143 (seed 1)
+     - 5.57
      - ≤ 15
      - 30 seeds
    * - offset with the 27 °C code at −40 / 85 °C (mV)
      - 
      - 
-     - 4.63 / 5.97
+     - 5.56 / 5.54
      - ≤ 15
      - 30 seeds
    * - high-pass corner at VCTL = 0 (MHz)
@@ -171,7 +171,7 @@ seeds at tt, where the row says so.
      - .noise
    * - core supply power (mW)
      - 
-     - 2.28
+     - 2.23
      - 
      - ≤ 3.6
      - tt only
@@ -182,19 +182,19 @@ seeds at tt, where the row says so.
      - ≥ 60
      - 
    * - offset loop peaking (dB)
-     - 0.21
+     - 0.211
      - 0.37
-     - 0.487
+     - 0.488
      - ≤ 1
      - 
    * - CMFB phase margin, worst cell (deg)
-     - 79.8
-     - 82.1
-     - 86.1
+     - 79.7
+     - 82.0
+     - 86.0
      - ≥ 60
      - 
    * - cell output common mode against VCM, worst cell (mV)
-     - 0.357
+     - 0.358
      - 0.878
      - 2.89
      - ≤ 15 (own row)
@@ -206,17 +206,17 @@ seeds at tt, where the row says so.
      - ≤ 300
      - 
    * - HD3 at 400 mVpp, 35 dB (dBc)
-     - −43.2
-     - −42.5
+     - −42.6
+     - −42.3
      - −30.3
      - ≤ −40 (stretch)
      - missed at ss_cold, ss_hot, ff_hot
    * - model against transistors, gain at 40 MHz (dB)
-     - 0.251
-     - 1.05
-     - 1.52
+     - 0.249
+     - no figure
+     - 1.65
      - ≤ 1.5
-     - model, missed at ff_hot
+     - model, missed at tt (no finite fit) and ff_hot
    * - VCM (V)
      - 0.74
      - 0.777
@@ -231,8 +231,8 @@ seeds at tt, where the row says so.
      - followers
 
 The rows that are missed stand in the project's pending list with their attempts in the
-design failure log. They share one cause, the CMFB's low gain at low frequency, which leaves
-the cells' output common mode 24 to 61 mV off VCM.
+design failure log: the stack margin at ss_hot and ff_hot (47 mV against 50 mV), the model's
+agreement at tt and ff_hot, and the stretch row HD3.
 
 The curves below come from the same run, drawn by ``make plots``.
 

@@ -242,3 +242,6 @@ Expected effects:
   thresholds and the 30 searched codes should not move. A seed whose code moves needs a vote
   within the comparator's noise of its threshold to explain it.
 - The nodesets on the latch in the benches are removed.
+
+The codes on 30 seeds, run with the reset in the schematic comparator, are compared with the
+run before it in the design failure log ("Comparator latch at rest").

@@ -41,49 +41,66 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from `signoff run signoff/pisvga.toml` on commit 7f456a9 (25 December
-2026), the gain cell's third revision, with gain_cell and ofc_pair extracted from their layouts
-and every other block schematic, with the kit's junction areas and estimated wire loads. signoff
-prints "on the schematic" for every row because seven blocks are still schematic. Corners are
+The figures below come from the clean-clone CI run of commit 3ae1934 (25 December 2026), with
+gain_cell, ofc_pair, buffer and comparator extracted from their layouts and every other block
+schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
+schematic" for every row because five blocks are still schematic. Corners are
 tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C), ff_cold (1.32 V, −40 °C) and
 ff_hot (1.32 V, 85 °C).
 
 | row | limit | tt | other corners | status |
 |---|---|---|---|---|
-| gain_max (dB) | ≥ 55 | 60.8 | 57.0 (ss_hot) to 62.1 (ff_hot) | met |
+| gain_max (dB) | ≥ 55 | 60.7 | 57.0 (ss_hot) to 62.1 (ff_hot) | met |
 | gain_min (dB) | ≤ −5 | −21.2 | −25.2 (ff_hot) to −17.6 (ss_cold) | met |
-| gain_range (dB) | ≥ 60 | 82.0 | 75.4 (ss_cold) to 87.3 (ff_hot) | met |
-| offset_tolerance (dB) | ≤ 1 | 0.241 | 0.218 (ff_cold) to 0.573 (ff_hot) | met (1.83 dB at the crossing ff_hot_wcs, pending) |
-| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.114 to 4.85 | | met |
-| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.14 to 4.82 | | met |
-| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.381 to 17.0 | | met |
-| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 4.63 and 5.97 | | met |
+| gain_range (dB) | ≥ 60 | 81.9 | 75.4 (ss_cold) to 87.3 (ff_hot) | met |
+| offset_tolerance (dB) | ≤ 1 | 0.241 | 0.217 (ff_cold) to 0.573 (ff_hot) | met (1.83 dB at the crossing ff_hot_wcs, pending) |
+| trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.092 to 5.78 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.094 to 5.57 | | met |
+| trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.004 to 22.7 | | met |
+| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 5.56 and 5.54 | | met |
 | hp_corner (MHz) | ≤ 2 | 0.41 | 0.187 (ss_cold) to 0.756 (ff_hot) | met |
 | noise (nV/√Hz) | ≤ 15 | 6.19 | 5.16 (ff_cold) to 7.12 (ss_hot) | met |
-| power (mW) | ≤ 3.6 | 2.28 | tt only | met |
+| power (mW) | ≤ 3.6 | 2.23 | tt only | met |
+| latch_at_rest, q − qb in normal mode (V, own row) | ≤ −1 | −1.20 | −1.32 (ff_cold) to −1.08 (ss_cold) | met |
 | loop_phase_margin (deg) | ≥ 60 | 87.4 | 86.4 (ff_hot) to 88.8 (ss_hot) | met |
-| loop_peaking (dB) | ≤ 1 | 0.37 | 0.21 (ss_hot) to 0.487 (ff_hot) | met |
+| loop_peaking (dB) | ≤ 1 | 0.37 | 0.211 (ss_hot) to 0.488 (ff_hot) | met |
 | loop_gain_dc (own row) | ≥ 100 | 276 | 170 (ss_hot) to 309 (ff_cold) | met |
-| cmfb_phase_margin (deg) | ≥ 60 | 82.1 | 79.8 (ff_hot) to 86.1 (ff_cold) | met |
-| startup (us) | ≤ 300 | 16.6 | 11.8 (ss_hot) to 16.6 (ff_cold) | met |
+| cmfb_phase_margin (deg) | ≥ 60 | 82.0 | 79.7 (ff_hot) to 86.0 (ff_cold) | met |
+| startup (us) | ≤ 300 | 16.6 | 11.8 (ss_hot) to 16.6 (ss_cold) | met |
 | main_gain (dB) | ≥ 55 | 60.6 | 56.8 (ss_hot) to 61.9 (ff_hot) | met |
 | stack_margin (mV, own row) | ≥ 50 | 72.1 | 47.1 (ff_hot) to 97.5 (ff_cold) | missed at ss_hot and ff_hot, pending |
-| cell_cm_error (mV, own row) | ≤ 15 | 0.878 | 0.357 (ss_cold) to 2.89 (ss_hot) | met |
+| cell_cm_error (mV, own row) | ≤ 15 | 0.878 | 0.358 (ss_cold) to 2.89 (ss_hot) | met |
 | cell_cm_error_seeds, 30 seeds at tt (mV, own row) | ≤ 15 | 1.56 to 10.9 | | met |
-| passband_rise (dB, own row) | ≤ 2 | 1.84 | 1.6 (ss_cold) to 1.86 (ff_hot) | met (2.05 to 2.42 dB at three crossings, pending) |
-| cell_pole (MHz, own row) | ≥ 100 | 118 | 117 (ff_hot) to 127 (ff_cold) | met |
-| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.593 | 0.42 (ff_hot) to 0.863 (ss_cold) | met |
+| passband_rise (dB, own row) | ≤ 2 | 1.87 | 1.63 (ss_cold) to 1.90 (ff_hot) | met (2.05 to 2.42 dB at three crossings, pending) |
+| cell_pole (MHz, own row) | ≥ 100 | 115 | 114 (ss_hot) to 125 (ff_cold) | met |
+| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.595 | 0.416 (ff_hot) to 0.858 (ss_cold) | met |
 | bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 979 | 977 (ff_cold) to 983 (ss_hot) | met |
-| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 60.3 to 61.2 | | met |
-| gain_min_seeds (dB, own row) | ≤ −5 | −44.9 to −8.02 | | met |
-| gain_range_seeds (dB, own row) | ≥ 60 | 69.3 to 105 | | met |
-| hd3 (dBc, stretch) | ≤ −40 | −42.5 | −43.2 (ff_cold) to −30.3 (ff_hot) | missed at ss_cold, ss_hot and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | 1.05 | 0.251 (ss_hot) to 1.52 (ff_hot) | missed at ff_hot, pending |
+| gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 60.2 to 61.2 | | met |
+| gain_min_seeds (dB, own row) | ≤ −5 | −45.0 to −8.03 | | met |
+| gain_range_seeds (dB, own row) | ≥ 60 | 69.2 to 105 | | met |
+| hd3 (dBc, stretch) | ≤ −40 | −42.3 | −42.6 (ff_cold) to −30.3 (ff_hot) | missed at ss_cold, ss_hot and ff_hot, gates nothing |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | no figure (the fit ended in a non-finite output) | 0.249 (ss_hot) to 1.65 (ff_hot) | missed at tt and ff_hot, pending |
 | search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
 | logic_bench, failures (tt) | 0 | 0 | | met |
 | logic_reset, unknown outputs (tt) | 0 | 0 | | met |
 | flow_violations (tt) | 0 | 0 | | met |
 | flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.2779, 0.1171 | | met |
+
+Against the signoff run of commit 7f456a9 (gain_cell and ofc_pair extracted), these moved when
+the buffer and comparator were drawn and the comparator got its idle reset:
+
+- x3's pole fell from 118.7 to 115.3 MHz at tt and the passband rise grew by 0.03 dB, because x3
+  now drives the buffer's extracted input wiring (about 8.6 fF a side).
+- Power at tt fell from 2.28 to 2.23 mW, because the comparator's latch rests cleared instead of
+  at its metastable point, where the NAND pair drew crowbar current.
+- hd3 is read over exactly whole periods (−42.3 against −42.5 dBc at tt).
+- Every seed's pre-trim offset, comparator threshold and code moved. The extracted buffer and
+  comparator hold their devices (dummies included) in another number and order than their
+  schematics, and the kit draws mismatch in netlist order, so every device after the buffer
+  (loop filter, feedback pair, DAC, comparator) takes new draws. Over the 30 seeds the
+  comparator's threshold (with its half-step current) has a mean of 1.08 mV and a spread of
+  1.97 mV rms, against 1.39 and 1.64 mV on the schematic comparator.
+- The model's fit at tt ended in a non-finite output (pending model_agreement).
 
 The four planted faults are caught: the swapped feedback gates (loop_gain_dc), the layout's
 misplaced pair drain (LVS of gain_cell), the majority threshold off by one (logic_bench) and
@@ -143,7 +160,8 @@ The device sizes stand in a table at the top of the script, so a resized cell is
   on the left and the reverse on the right, which is common-centroid and mirror-symmetric at
   once. The tail gives two fingers to each half. A and B nets meet their partners' straps in a
   gap on the centre line, and the two crossings (DA/DB and LA/LB) run on neighbouring tracks
-  between rail tracks. In the extracted block DA and DB differ by 0.001 fF and LA and LB by less.
+  between rail tracks. In the extracted block DA and DB differed by 0.001 fF and LA and LB by less (signoff extract
+  on commit db040ae).
 - A rail track runs beside every track of RB and SB, the latch's inputs, because a clock or
   latch node beside one kicks LA or LB through its inverter as evaluation starts.
 - The prefilter's two arms stand mirrored in the resistor column, each xrf drawn as three equal
