@@ -88,7 +88,7 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 3ae1934 (25 December 2026). gain_cell,
+The figures come from the clean-clone CI run of commit bdaa723 (25 December 2026). gain_cell,
 ofc_pair, buffer and comparator are simulated from their extracted layouts, every other block from
 its schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch

@@ -621,3 +621,15 @@ Operating points after the first analysis
   its alters again, and lets ngspice try gmin stepping and then source stepping. Decks with one
   operating point keep source stepping alone. The fallback in seed 10's deck had read 4.18 mV
   at −40 C where the converged point gives 1.70 mV.
+
+Layout fault patch out of context
+---------------------------------
+
+- Failed: the first clean-clone CI run after the buffer and comparator were merged (commit
+  3ae1934) failed gain_cell's configuration. The planted fault layout_pair_drain did not apply
+  ("1 out of 1 hunk FAILED"), and an unapplied fault is an error, not a catch.
+- Cause: the patch's context lines were the old end of the size table, which the buffer's and
+  comparator's tables moved, and the block configurations had not been run after the merge.
+- Fix: the patch was renewed against the new layout script and caught by LVS again
+  (``signoff run signoff/gain_cell.toml`` on commit bdaa723, faults 1 of 1 passed). That run of
+  CI was stopped and CI was run again on bdaa723.

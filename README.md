@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 3ae1934 (25 December 2026), with
+The figures below come from the clean-clone CI run of commit bdaa723 (25 December 2026), with
 gain_cell, ofc_pair, buffer and comparator extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because five blocks are still schematic. Corners are
