@@ -210,13 +210,14 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The last clean-clone CI run (`.ci/run` on commit 286dc4a, 25 December 2026, empty HOME, no
+The last clean-clone CI run (`.ci/run` on commit bdaa723, 25 December 2026, empty HOME, no
 PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
-(SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell and ofc_pair, exit 0) and took 1,252 s of
-wall time and 140 CPU-minutes of user time. The run of 971baf3 took 3,170 s and 369 CPU-minutes
-on 24 December 2026, but the two were not run one after the other, and this host's speed varies
-by up to two times between runs, so they do not compare. The pending row ci_time keeps the halving
-of the review of the built macro open.
+(SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell, ofc_pair, buffer and comparator, exit 0)
+and took 3,464 s of wall time and 398 CPU-minutes of user time. It was not run in a pair with an
+older commit, so it shows no change by itself. Since the run before it, the multi-point decks
+solve each operating point after a reset with gmin stepping first, which took 1.8 times the
+user time of source stepping on the gain deck at tt (scratch pair, one core each). The pending
+row ci_time keeps the halving of the review of the built macro open.
 
 ## Pins
 
