@@ -116,19 +116,19 @@ def deck_head(title, root, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def test_mode_lines(vdd):
-    """A reset before the operating point, then the 35 dB setting and test mode again.
+def test_mode_lines(code, vdd):
+    """A reset before the operating point, then the 35 dB setting, test mode and the code again.
 
     An operating point that starts from the last analysis' solution can miss, and the reset drops
     every alter."""
-    return f"reset\nalter vctl_source dc = $&const.middle\nalter vshort dc = {vdd}\nalter vfast dc = {vdd}"
+    return (f"reset\nalter vctl_source dc = $&const.middle\nalter vshort dc = {vdd}\nalter vfast dc = {vdd}\n"
+            + alter_code_lines(code, vdd))
 
 
 def points_deck(root, header, netlist, vdd):
     measurements = []
     for code in POINT_CODES:
-        measurements.append(test_mode_lines(vdd))
-        measurements.append(alter_code_lines(code, vdd))
+        measurements.append(test_mode_lines(code, vdd))
         measurements.append("op\nlet out = v(voutp) - v(voutn)")
         measurements.append(f'echo "{code} $&out" >> trim_points.txt\ndestroy all')
     return deck_head("pisvga trim operating points", root, header, netlist) + f"""
@@ -150,15 +150,13 @@ echo "code out_v" > trim_points.txt
 {chr(10).join(measurements)}
 
 * NOISE BEHIND THE PREFILTER AND OUTPUT IMPEDANCE AT MID CODE
-{test_mode_lines(vdd)}
-{alter_code_lines(MID_CODE, vdd)}
+{test_mode_lines(MID_CODE, vdd)}
 noise v(xdut.xcmp.fip, xdut.xcmp.fin) vin dec 10 1k 1g
 setplot noise2
 let sigma = onoise_total
 set prefilter_sigma = "$&sigma"
 destroy all
-{test_mode_lines(vdd)}
-{alter_code_lines(MID_CODE, vdd)}
+{test_mode_lines(MID_CODE, vdd)}
 alter vin ac = 0
 alter iprobe ac = 1
 ac lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
