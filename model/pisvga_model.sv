@@ -34,12 +34,14 @@ module pisvga_model #(
     parameter real offset_in_v           = 0,       // input-referred offset of the cascade
 
     // TRIM DAC AT VOUT
-    parameter real dac_zero_v            = -0.04601, // output shift at code 0
+    // The DAC's drop on R_T, times the buffer's gain. The loop passes (T - r)/(1 + T) of it.
+    parameter real dac_zero_v            = -0.04601, // at code 0
     parameter real dac_bit0_v            = 0.002954,
     parameter real dac_bit1_v            = 0.005909,
     parameter real dac_bit2_v            = 0.01182,
     parameter real dac_bit3_v            = 0.0237,
     parameter real dac_bit4_v            = 0.04751,
+    parameter real dac_direct            = 1.6,     // x3's own move against the DAC's drop on R_T, before the loop answers
 
     // COMPARATOR
     parameter real prefilter_hz          = 3.1e5,   // RC prefilter, differential
@@ -67,7 +69,7 @@ module pisvga_model #(
     real cell_share;      // cell gain over its gm*Ro
     real chain_gain;      // VINP - VINN to x3 at 40 MHz
     real loop_gain;
-    real dac_out;         // trim shift at VOUT with the loop closed
+    real dac_out;         // DAC's drop on R_T, at VOUT
     real drive;           // cascade input, with offset
     real filtered;        // loop lowpass output, referred to x3
     real x3;              // x3 output, differential
@@ -131,15 +133,16 @@ module pisvga_model #(
                 + (d[2] ? dac_bit2_v : 0.0) + (d[3] ? dac_bit3_v : 0.0) + (d[4] ? dac_bit4_v : 0.0);
         drive = (short === 1'b1 ? 0.0 : vinp - vinn) + offset_in_v;
 
-        // Offset loop: x3 = A*drive - T*filtered, and the lowpass follows x3 less the DAC's drop on R_T
-        target = (chain_gain * drive - dac_out / buffer_gain) / (1.0 + loop_gain);
+        // Offset loop: x3 = A*drive - T*filtered - r*D, where D is the DAC's drop on R_T and r*D
+        // the move that the DAC's current gives x3's output at once. The lowpass follows x3 less D.
+        target = (chain_gain * drive - (1.0 + dac_direct) * dac_out / buffer_gain) / (1.0 + loop_gain);
         tau = 1.0e9 / (2.0 * PI * (fast === 1'b1 ? lowpass_fast_hz : lowpass_hz));
         if (!settled) begin
             filtered = target;
             settled = 1;
         end else
             filtered = target + (filtered - target) * $exp(-step_ns * (1.0 + loop_gain) / tau);
-        x3 = chain_gain * drive - loop_gain * filtered;
+        x3 = chain_gain * drive - loop_gain * filtered - dac_direct * dac_out / buffer_gain;
         vout = buffer_gain * x3;
 
         voutp = vout_cm_v + 0.5 * vout;

@@ -14,13 +14,16 @@ module pisvga_search_tb #(
     parameter integer SEED    = 1,         // also the first noise seed, one more each point
     parameter real    THRESHOLD = 1.443e-3, // V, comparator threshold at VOUT
     parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
+    parameter real    VCTL    = 0.0,       // V, gain setting of the search
+    parameter real    DAC_SHARE = 1.0,     // see pisvga_trim_unit
+    parameter real    DAC_DIRECT = 1.6,
+    parameter real    LOWPASS_FAST_HZ = 1.402e4,
+    parameter real    PREFILTER_HZ = 3.1e5,
     parameter real    STEP_NS = 25.0       // model step, a twentieth of the prefilter's time constant
 );
 
-    localparam real PERIOD = 50.0;  // 20 MHz
-    localparam int  START  = 92;
-    localparam int  SETTLE = 48;
-    localparam int  CYCLES = 2 * START + 5 * (SETTLE + 32);
+    localparam real PERIOD   = 50.0;  // 20 MHz
+    localparam int  WATCHDOG = 4000;  // cycles, several searches long
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -49,6 +52,8 @@ module pisvga_search_tb #(
     endfunction
 
     // ONE SEARCH A POINT
+    logic [POINTS-1:0] finished;
+
     for (genvar index = 0; index < POINTS; index++) begin : point
         logic       short, fast, clkc, done, cmpo;
         logic [4:0] dac, code;
@@ -57,23 +62,33 @@ module pisvga_search_tb #(
             .OFFSET(point_offset(index)),
             .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2), .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4),
             .STEP_NS(STEP_NS),
-            .SEED(SEED + index), .THRESHOLD(THRESHOLD), .NOISE(NOISE)
+            .SEED(SEED + index), .THRESHOLD(THRESHOLD), .NOISE(NOISE),
+            .VCTL(VCTL), .DAC_SHARE(DAC_SHARE), .DAC_DIRECT(DAC_DIRECT),
+            .LOWPASS_FAST_HZ(LOWPASS_FAST_HZ), .PREFILTER_HZ(PREFILTER_HZ)
         ) unit (
             .clk(clk), .rst_n(rst_n), .test(test), .fuse(5'b00000), .drive_cmp(1'b0), .bench_cmp(1'b0),
             .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)
         );
+
+        assign finished[index] = done;
 
         always @(posedge report) $display("point %0d %0d %b %.9e", index, dac, done, point_offset(index));
     end
 
     // RESET, THEN TEST MODE
     // test rises straight after reset, so the search starts from the cold start's first cycle.
+    // A point that never finishes is reported with done low.
     initial begin
+        int cycles;
         #(PERIOD / 5) rst_n = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         test = 1'b1;
-        repeat (CYCLES) @(negedge clk);
+        cycles = 0;
+        while (finished !== '1 && cycles < WATCHDOG) begin
+            @(negedge clk);
+            cycles++;
+        end
         report = 1'b1;
         #1;
         $display("points = %0d", POINTS);

@@ -11,7 +11,12 @@ module pisvga_trim_unit #(
     parameter real    STEP_NS = 5.0,      // the model solves its gain law at every step, so 0.5 ns is slow
     parameter integer SEED    = 1,
     parameter real    THRESHOLD = 1.443e-3, // V, comparator threshold at VOUT
-    parameter real    NOISE   = 1.28e-6  // V/sqrt(Hz) at VOUT, test mode
+    parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
+    parameter real    VCTL    = 0.0,      // V, gain setting of the search
+    parameter real    DAC_SHARE = 1.0,    // share of the DAC's drop that the loop passes at VCTL
+    parameter real    DAC_DIRECT = 1.6,   // the model's dac_direct
+    parameter real    LOWPASS_FAST_HZ = 1.402e4,  // the model's lowpass_fast_hz
+    parameter real    PREFILTER_HZ = 3.1e5  // the model's prefilter_hz
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,21 +35,25 @@ module pisvga_trim_unit #(
 
     real voutp, voutn;
     real vcm = 0.6;
-    real vctl = 0.0;  // maximum gain, where the loop passes 99.8 % of the DAC's shift
+    real vctl = VCTL;
     logic cmp;
 
     assign cmp = drive_cmp ? bench_cmp : cmpo;
 
     // OFFSET AS A DAC SHIFT
     // In test mode a static offset adds to the output as the DAC's own shift does, so the
-    // offset moves the code-0 output and the mid code lands exactly on OFFSET.
+    // offset moves the code-0 output and the mid code lands exactly on OFFSET. The weights are
+    // settled moves at VOUT, and the model takes the drops on R_T that give them.
     pisvga_model #(
-        .dac_zero_v(OFFSET - WEIGHT4),
-        .dac_bit0_v(WEIGHT0),
-        .dac_bit1_v(WEIGHT1),
-        .dac_bit2_v(WEIGHT2),
-        .dac_bit3_v(WEIGHT3),
-        .dac_bit4_v(WEIGHT4),
+        .dac_zero_v((OFFSET - WEIGHT4) / DAC_SHARE),
+        .dac_bit0_v(WEIGHT0 / DAC_SHARE),
+        .dac_bit1_v(WEIGHT1 / DAC_SHARE),
+        .dac_bit2_v(WEIGHT2 / DAC_SHARE),
+        .dac_bit3_v(WEIGHT3 / DAC_SHARE),
+        .dac_bit4_v(WEIGHT4 / DAC_SHARE),
+        .dac_direct(DAC_DIRECT),
+        .lowpass_fast_hz(LOWPASS_FAST_HZ),
+        .prefilter_hz(PREFILTER_HZ),
         .noise_seed(SEED),
         .comparator_offset_v(THRESHOLD),
         .noise_density(NOISE),

@@ -1,7 +1,9 @@
 import io
+import math
 import os
 import re
 import sys
+import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 from unittest import mock
@@ -113,6 +115,120 @@ class Defaults(unittest.TestCase):
         for path in ("tb/pisvga_search_tb.sv", "tb/pisvga_trim_unit.sv"):
             self.assertEqual(default(path, "THRESHOLD"), threshold)
             self.assertEqual(default(path, "NOISE"), noise)
+        for path in ("tb/pisvga_search_tb.sv", "tb/pisvga_trim_unit.sv", "tb/pisvga_settle_tb.sv"):
+            for name, model_name in (("DAC_DIRECT", "dac_direct"), ("LOWPASS_FAST_HZ", "lowpass_fast_hz"),
+                                     ("PREFILTER_HZ", "prefilter_hz")):
+                self.assertEqual(default(path, name), default("model/pisvga_model.sv", model_name), f"{name} in {path}")
+
+
+# TRIAL STEP
+
+def step_wave(time_constant, start_share, height=22e-3, start=1e-6, span=12e-6, offset=1.3e-3):
+    """A step of a single pole with a starting remainder, on an uneven grid."""
+    moments = [0.0]
+    while moments[-1] < start + span:
+        moments.append(moments[-1] + (7e-9 if len(moments) % 3 else 19e-9))
+    time = sorted(set(moments + [start]))
+    values = [offset if moment <= start
+              else offset + height * (1 - start_share * math.exp(-(moment - start) / time_constant))
+              for moment in time]
+    return time, values
+
+
+class TrialStep(unittest.TestCase):
+    def test_fit_finds_the_pole_and_the_wrong_way_start(self):
+        time, values = step_wave(0.74e-6, 2.59)
+        time_constant, start_share = search_bench.fit_settling(time, values, 1e-6)
+        self.assertAlmostEqual(time_constant / 0.74e-6, 1.0, delta=1e-3)
+        self.assertAlmostEqual(start_share, 2.59, delta=3e-3)
+
+    def test_fit_of_a_plain_falling_step(self):
+        time, values = step_wave(0.35e-6, 1.0, height=-20e-3)
+        time_constant, start_share = search_bench.fit_settling(time, values, 1e-6)
+        self.assertAlmostEqual(time_constant / 0.35e-6, 1.0, delta=1e-3)
+        self.assertAlmostEqual(start_share, 1.0, delta=3e-3)
+
+    def test_remaining_share_at_a_moment(self):
+        time, values = step_wave(0.5e-6, 2.0)
+        self.assertAlmostEqual(search_bench.remaining(time, values, 1e-6, 2e-6), 2 * math.exp(-2), delta=1e-3)
+        self.assertAlmostEqual(search_bench.remaining(time, values, 1e-6, 4e-6), 2 * math.exp(-6), delta=1e-5)
+
+    def test_a_step_still_moving_at_the_end_fails(self):
+        time, values = step_wave(2e-6, 2.0, span=6e-6)
+        with self.assertRaises(MeasureError):
+            search_bench.fit_settling(time, values, 1e-6)
+
+    def test_an_overshoot_in_the_window_fails(self):
+        time, values = step_wave(0.5e-6, 1.0)
+        values = [value + 5e-3 * math.sin(2 * math.pi * moment / 0.8e-6) * math.exp(-moment / 3e-6)
+                  if moment > 1e-6 else value for moment, value in zip(time, values)]
+        with self.assertRaises(MeasureError):
+            search_bench.fit_settling(time, values, 1e-6)
+
+    def test_flat_or_short_waveforms_fail(self):
+        with self.assertRaises(MeasureError):
+            search_bench.remaining([0, 1e-6, 2e-6], [1.0, 1.0, 1.0], 0.5e-6, 1.5e-6)
+        with self.assertRaises(MeasureError):
+            search_bench.remaining([0, 1e-6], [0.0, 1.0], 0.5e-6, 3e-6)
+        with self.assertRaises(MeasureError):
+            search_bench.remaining([0, 2e-6, 1e-6], [0.0, 1.0, 1.0], 0.5e-6, 0.8e-6)
+        with self.assertRaises(MeasureError):
+            search_bench.remaining([0], [0.0], 0.0, 0.0)
+
+
+class ModelLoop(unittest.TestCase):
+    def test_known_loop(self):
+        settings = search_bench.model_loop(99.0, 1e-6, 2.0)
+        self.assertAlmostEqual(settings["dac_direct"], 99 / 101)
+        self.assertAlmostEqual(settings["dac_share"], (99 - 99 / 101) / 100)
+        self.assertAlmostEqual(settings["lowpass_fast_hz"], 1 / (2 * math.pi * 1e-6 * 100))
+
+    def test_start_is_the_direct_move_over_the_settled_one(self):
+        for loop_gain, start_share in ((15.0, 2.6), (565.0, 1.3), (40.0, 0.8)):
+            settings = search_bench.model_loop(loop_gain, 0.6e-6, start_share)
+            self.assertAlmostEqual(1 + settings["dac_direct"] / settings["dac_share"], start_share)
+
+    def test_bad_inputs_fail(self):
+        for arguments in ((0.0, 1e-6, 2.0), (20.0, -1e-6, 2.0), (20.0, 1e-6, 0.0)):
+            with self.assertRaises(MeasureError):
+                search_bench.model_loop(*arguments)
+
+    def test_the_model_settles_as_the_macro(self):
+        root = os.path.join(os.path.dirname(__file__), "..")
+        weights = [2.7e-3 * (1 << bit) for bit in range(5)]
+        with tempfile.TemporaryDirectory() as folder:
+            settings = search_bench.model_settings(root, folder, weights, 0.7, 0.7e-6, 2.6, 300e3, 2.4e-6)
+            _, samples = search_bench.run_settle(root, folder, "settle", weights, settings, 2.4e-6)
+        self.assertAlmostEqual(samples["end"][0] - samples["before"][0], weights[3], delta=1e-3 * weights[3])
+        self.assertAlmostEqual(search_bench.settled_share(samples, 0) / (2.6 * math.exp(-2.4 / 0.7)), 1.0,
+                               delta=0.02)
+        self.assertGreater(search_bench.settled_share(samples, 1), search_bench.settled_share(samples, 0))
+
+
+def settle_report(loop_gain="9.6e+01", first="1.5e-02 1.4e-02"):
+    return "\n".join([f"loop_gain = {loop_gain}", "settle before 0.0 0.0", f"settle first {first}",
+                      "settle end 1.6e-02 1.6e-02", "tb/pisvga_settle_tb.sv:57: $finish called"]) + "\n"
+
+
+class ReadSettle(unittest.TestCase):
+    def test_values(self):
+        loop_gain, samples = search_bench.read_settle(settle_report())
+        self.assertEqual(loop_gain, 96.0)
+        self.assertAlmostEqual(search_bench.settled_share(samples, 0), 1e-3 / 16e-3)
+        self.assertAlmostEqual(search_bench.settled_share(samples, 1), 2e-3 / 16e-3)
+
+    def test_missing_repeated_or_garbled_fails(self):
+        text = settle_report()
+        for broken in (text.replace("settle first", "settle firs"), text + "settle end 1.0 1.0\n",
+                       text.replace("loop_gain = 9.6e+01", ""), settle_report(loop_gain="nan"),
+                       settle_report(first="1.5e-02 x"), ""):
+            with self.assertRaises(MeasureError):
+                search_bench.read_settle(broken)
+
+    def test_a_step_that_does_not_move_fails(self):
+        _, samples = search_bench.read_settle(settle_report().replace("1.6e-02 1.6e-02", "0.0 0.0"))
+        with self.assertRaises(MeasureError):
+            search_bench.settled_share(samples, 0)
 
 
 # RECORDS
@@ -201,6 +317,17 @@ class Main(unittest.TestCase):
         self.assertIn("-Ppisvga_search_tb.WEIGHT0=1.000000000e-03", options)
         self.assertIn("-Ppisvga_search_tb.THRESHOLD=1.200000000e-03", options)
         self.assertIn("-Ppisvga_search_tb.NOISE=1.900000000e-06", options)
+
+    def test_the_models_loop_reaches_the_compiler(self):
+        settings = {"vctl": 0.7, "dac_share": 0.95, "dac_direct": 1.5, "lowpass_fast_hz": 2e3,
+                    "prefilter_hz": 2.5e5, "loop_gain": 20.0}
+        options = search_bench.parameter_options(NOMINAL, 1.2e-3, 1.9e-6, settings=settings)
+        for name, value in (("VCTL", "7.000000000e-01"), ("DAC_SHARE", "9.500000000e-01"),
+                            ("DAC_DIRECT", "1.500000000e+00"), ("LOWPASS_FAST_HZ", "2.000000000e+03"),
+                            ("PREFILTER_HZ", "2.500000000e+05")):
+            self.assertIn(f"-Ppisvga_search_tb.{name}={value}", options)
+        self.assertFalse(any("loop_gain" in option.lower() for option in options))
+        self.assertFalse(any("VCTL" in option for option in search_bench.parameter_options(NOMINAL, 1.2e-3, 1.9e-6)))
 
 
 if __name__ == "__main__":

@@ -14,6 +14,32 @@ STEP = 2e-3
 WEIGHTS = [STEP * (1 << bit) for bit in range(5)]
 
 
+# LOGIC TIMING
+
+class LogicTiming(unittest.TestCase):
+    def timing(self, text):
+        with tempfile.TemporaryDirectory() as root:
+            os.makedirs(os.path.join(root, "rtl"))
+            with open(os.path.join(root, "rtl", "pisvga_trim.sv"), "w") as handle:
+                handle.write(text)
+            return trim_bench.logic_timing(root)
+
+    def test_reads_both_parameters(self):
+        text = "    parameter int START  = 92,\n    parameter int SETTLE = 112\n"
+        self.assertEqual(self.timing(text), {"START": 92, "SETTLE": 112})
+
+    def test_missing_or_repeated_parameter_fails(self):
+        for text in ("parameter int START = 92\n", "parameter int SETTLE = 9\nparameter int SETTLE = 9\n"
+                     "parameter int START = 92\n", ""):
+            with self.assertRaises(MeasureError):
+                self.timing(text)
+
+    def test_the_logic_in_the_project(self):
+        timing = trim_bench.logic_timing(os.path.join(os.path.dirname(__file__), ".."))
+        self.assertGreater(timing["SETTLE"], 0)
+        self.assertGreater(timing["START"], 0)
+
+
 # SEARCH ARITHMETIC
 
 class IdealSearch(unittest.TestCase):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -26,6 +27,25 @@ NOISE_WINDOW = (3.85e-6, 4.85e-6)  # the last microsecond of START, with the com
 XTRTOL = 1                  # the search deck's truncation-error tolerance (see its ACCURACY)
 CLOCKS = ("digital", "analog")  # the search deck's clock, analog where the digital run failed
 REVERSAL_MARKS = ("time reversal", "XSPICE time is behind")
+
+
+# LOGIC TIMING
+# START and SETTLE are read from the trim logic's own parameters.
+
+LOGIC_SOURCE = "rtl/pisvga_trim.sv"
+LOGIC_PARAMETER = re.compile(r"parameter int (START|SETTLE)\s*=\s*(\d+)")
+
+
+def logic_timing(root):
+    path = os.path.join(root, LOGIC_SOURCE)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        found = LOGIC_PARAMETER.findall(handle.read())
+    names = [name for name, _ in found]
+    if sorted(names) != ["SETTLE", "START"]:
+        raise MeasureError(f"{LOGIC_SOURCE}: START and SETTLE must each be given once, found {names}")
+    return {name: int(value) for name, value in found}
 
 
 # OFFSET ARITHMETIC
