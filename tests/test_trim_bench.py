@@ -202,7 +202,7 @@ class SearchRetries(unittest.TestCase):
         trim_bench.logic_lines = lambda root, folder: ""
         try:
             with tempfile.TemporaryDirectory() as folder:
-                result = trim_bench.run_search(folder, "root", "h", "n", 1.2, 0.7, 1e-5)
+                result = trim_bench.run_search(folder, "root", "h", "n", 1.2, 0.7, 1e-5, 25e-6)
                 kept = sorted(os.listdir(folder))
         finally:
             trim_bench.run_deck, trim_bench.logic_lines = original
@@ -244,15 +244,21 @@ class SearchRetries(unittest.TestCase):
 # SEARCH TIMING
 
 class Done(unittest.TestCase):
+    # 494 clocks with SETTLE = 48, as seen on the macro: done at 24.902 us with the digital clock
+    # and 24.906 us with the analog one
+    def test_done_time_counts_every_cycle(self):
+        self.assertAlmostEqual(trim_bench.done_time({"START": 92, "SETTLE": 48}), 24.905e-6)
+        self.assertAlmostEqual(trim_bench.done_time({"START": 92, "SETTLE": 112}), 40.905e-6)
+
     def test_on_time_passes(self):
-        trim_bench.check_done(24.9052e-6)
-        trim_bench.check_done(24.9061e-6)
+        trim_bench.check_done(24.9017e-6, 24.905e-6)
+        trim_bench.check_done(24.9061e-6, 24.905e-6)
 
     def test_a_clock_late_or_early_fails(self):
         with self.assertRaises(MeasureError):
-            trim_bench.check_done(24.955e-6)
+            trim_bench.check_done(24.955e-6, 24.905e-6)
         with self.assertRaises(MeasureError):
-            trim_bench.check_done(24.855e-6)
+            trim_bench.check_done(24.855e-6, 24.905e-6)
 
 
 # DAC PINS

@@ -18,11 +18,13 @@ BISECTION_STEPS = 8         # 0.12 mV at the outputs
 NOISE_STEP = 50e-9          # hold time of the injected noise samples, well above the prefilter corner
 CLOCK_PERIOD = 50e-9        # the logic's 20 MHz clock
 CLOCK_LEAD = 0.2e-9         # the digital clock rises this long after each of the noise source's steps
-# The logic leaves reset at RESET_END and counts from the next rising edge: 200.2 ns with the
-# digital clock, 203.5 ns with the analog one, so done rises at 24.902 or 24.906 us.
+# The logic leaves reset at RESET_END and counts from the next rising edge, 200.2 ns with the
+# digital clock and 203.5 ns with the analog one. done rises one clock after the last decision,
+# 2 + START + 5 (SETTLE + 32) clocks later, and a few nanoseconds more through the bridges.
 RESET_END = {"digital": 0.15e-6, "analog": 0.2e-6}
-DONE_AT = 24.905e-6         # done rises 494 clocks after reset, one after the last decision
-SEARCH_END = 25.0e-6        # the pins are read 20 ns before this
+FIRST_EDGE = 0.2e-6
+DONE_LATE = 5e-9
+DONE_MARGIN = 95e-9         # the run ends this long after done, and the pins are read 20 ns before
 NOISE_WINDOW = (3.85e-6, 4.85e-6)  # the last microsecond of START, with the comparator idle
 XTRTOL = 1                  # the search deck's truncation-error tolerance (see its ACCURACY)
 CLOCKS = ("digital", "analog")  # the search deck's clock, analog where the digital run failed
@@ -46,6 +48,10 @@ def logic_timing(root):
     if sorted(names) != ["SETTLE", "START"]:
         raise MeasureError(f"{LOGIC_SOURCE}: START and SETTLE must each be given once, found {names}")
     return {name: int(value) for name, value in found}
+
+
+def done_time(timing):
+    return FIRST_EDGE + (2 + timing["START"] + BITS * (timing["SETTLE"] + 32)) * CLOCK_PERIOD + DONE_LATE
 
 
 # OFFSET ARITHMETIC
@@ -271,7 +277,7 @@ def logic_lines(root, folder):
 CLOCK_FILE = "trim_clock.txt"
 
 
-def write_clock(folder, end=SEARCH_END):
+def write_clock(folder, end):
     """The digital clock's edges for d_source: rising CLOCK_LEAD after each of the noise
     source's steps, falling half a period later."""
     if NOISE_STEP != CLOCK_PERIOD:
@@ -285,7 +291,7 @@ def write_clock(folder, end=SEARCH_END):
         handle.write("\n".join(lines) + "\n")
 
 
-def clock_lines(root, folder, clock):
+def clock_lines(root, folder, clock, end):
     """The logic clock onto the digital node clk.
 
     digital: a d_source whose rising edges sit 0.2 ns after the injected noise's steps, where
@@ -296,7 +302,7 @@ def clock_lines(root, folder, clock):
     analog: the main bench's pulse through a bridge (benches/clock.inc), whose four
     breakpoints a period hold the analog steps on the logic's edges."""
     if clock == "digital":
-        write_clock(folder)
+        write_clock(folder, end)
         return f"""aclk [clk] logic_clock
 .model logic_clock d_source(input_file="{CLOCK_FILE}")"""
     if clock == "analog":
@@ -304,10 +310,10 @@ def clock_lines(root, folder, clock):
     raise MeasureError(f"unknown search clock '{clock}'")
 
 
-def search_deck(root, folder, header, netlist, vdd, vctl, sigma, clock="digital"):
+def search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock="digital"):
     return deck_head("pisvga trim search from reset", root, header, netlist) + f"""
 {logic_lines(root, folder)}
-{clock_lines(root, folder, clock)}
+{clock_lines(root, folder, clock, end)}
 .param vctl={vctl} sigma={sigma}
 vin vin_d 0 dc 0
 
@@ -341,16 +347,16 @@ inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 .save v(voutp) v(voutn) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 .control
 set xtrtol={XTRTOL}
-tran 25n {SEARCH_END:.4g}
+tran 25n {end:.4g}
 let differential = v(voutp) - v(voutn)
 meas tran done_at when v(done)={vdd / 2} rise=1
 meas tran noise_mean avg differential from={NOISE_WINDOW[0]:.4g} to={NOISE_WINDOW[1]:.4g}
 meas tran noise_rms rms differential from={NOISE_WINDOW[0]:.4g} to={NOISE_WINDOW[1]:.4g}
-meas tran d4_end find v(d4) at={SEARCH_END - 20e-9:.4g}
-meas tran d3_end find v(d3) at={SEARCH_END - 20e-9:.4g}
-meas tran d2_end find v(d2) at={SEARCH_END - 20e-9:.4g}
-meas tran d1_end find v(d1) at={SEARCH_END - 20e-9:.4g}
-meas tran d0_end find v(d0) at={SEARCH_END - 20e-9:.4g}
+meas tran d4_end find v(d4) at={end - 20e-9:.4g}
+meas tran d3_end find v(d3) at={end - 20e-9:.4g}
+meas tran d2_end find v(d2) at={end - 20e-9:.4g}
+meas tran d1_end find v(d1) at={end - 20e-9:.4g}
+meas tran d0_end find v(d0) at={end - 20e-9:.4g}
 echo "done_at noise_mean noise_rms d4 d3 d2 d1 d0" > trim_search.txt
 echo "$&done_at $&noise_mean $&noise_rms $&d4_end $&d3_end $&d2_end $&d1_end $&d0_end" >> trim_search.txt
 .endc
@@ -433,7 +439,7 @@ def measure_threshold(folder, root, header, netlist, vdd, vctl, mid_output, impe
     return comparator_threshold([row[1] for row in decisions], [row[2] > vdd / 2 for row in decisions])
 
 
-def run_search(folder, root, header, netlist, vdd, vctl, sigma):
+def run_search(folder, root, header, netlist, vdd, vctl, sigma, end):
     """Run the search deck with the digital clock and, where Icarus's time ran back or ngspice
     stopped, again with the analog clock. Return the clock of the run that finished. The log
     of a digital run that was not taken is kept beside the analog one."""
@@ -441,7 +447,7 @@ def run_search(folder, root, header, netlist, vdd, vctl, sigma):
     for clock in CLOCKS:
         error = None
         try:
-            run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma, clock))
+            run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock))
         except MeasureError as caught:
             error = caught
         with open(log_path, errors="replace") as handle:
@@ -459,11 +465,11 @@ def run_search(folder, root, header, netlist, vdd, vctl, sigma):
     raise MeasureError("trim_search: no clock left")
 
 
-def check_done(done_at):
+def check_done(done_at, expected):
     """The logic's timing is fixed by its clock, so a clock edge lost or gained between the
     bridges and the logic shows as a moved done."""
-    if abs(done_at - DONE_AT) > 10e-9:
-        raise MeasureError(f"the search was done at {done_at * 1e6:.3f} us, not at {DONE_AT * 1e6:.3f} us")
+    if abs(done_at - expected) > 10e-9:
+        raise MeasureError(f"the search was done at {done_at * 1e6:.3f} us, not at {expected * 1e6:.3f} us")
 
 
 def decode_bits(levels, vdd):
@@ -507,9 +513,10 @@ def main():
 
         # LOGIC SEARCH ON THE MACRO
         sigma = injected_sigma(density, impedance, NOISE_STEP)
-        clock = run_search(folder, root, header, netlist, vdd, vctl, sigma)
+        expected_done = done_time(logic_timing(root))
+        clock = run_search(folder, root, header, netlist, vdd, vctl, sigma, expected_done + DONE_MARGIN)
         done_at, noise_mean, noise_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
-        check_done(done_at)
+        check_done(done_at, expected_done)
         searched = decode_bits(levels, vdd)
         noise_ac = math.sqrt(max(noise_rms ** 2 - noise_mean ** 2, 0.0))
 
