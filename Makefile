@@ -78,19 +78,28 @@ plots:
 # Outside CI: the trim search on the model from drawn offsets, with the residual's histogram.
 # TRIM_WEIGHTS (mV, LSB first), TRIM_THRESHOLD (mV) and TRIM_NOISE (nV/rtHz) take a corner's
 # figures from the search bench; left empty, the nominal 2 mV steps and the model's tt
-# threshold and noise are used.
+# threshold and noise are used. TRIM_VCTL (V), TRIM_TIME_CONSTANT (us), TRIM_START_SHARE and
+# TRIM_PREFILTER (kHz) take the corner's vctl_35db, step_time_constant_us, step_start_share and
+# prefilter_khz together; left empty, the model's own loop at VCTL = 0 is used.
 TRIM_RECORDS ?= 1000
 TRIM_SEED ?= 1
 TRIM_WEIGHTS ?=
 TRIM_THRESHOLD ?=
 TRIM_NOISE ?=
+TRIM_VCTL ?=
+TRIM_TIME_CONSTANT ?=
+TRIM_START_SHARE ?=
+TRIM_PREFILTER ?=
 
 .PHONY: trim-records
 trim-records:
 	@mkdir -p build/trim_records
 	$(PYTHON) tools/search_bench.py --records $(TRIM_RECORDS) --seed $(TRIM_SEED) \
 	  $(if $(TRIM_WEIGHTS),--weights $(TRIM_WEIGHTS)) $(if $(TRIM_THRESHOLD),--threshold $(TRIM_THRESHOLD)) \
-	  $(if $(TRIM_NOISE),--noise $(TRIM_NOISE)) --out build/trim_records > build/trim_records.txt
+	  $(if $(TRIM_NOISE),--noise $(TRIM_NOISE)) $(if $(TRIM_VCTL),--vctl $(TRIM_VCTL)) \
+	  $(if $(TRIM_TIME_CONSTANT),--time-constant $(TRIM_TIME_CONSTANT)) \
+	  $(if $(TRIM_START_SHARE),--start-share $(TRIM_START_SHARE)) \
+	  $(if $(TRIM_PREFILTER),--prefilter $(TRIM_PREFILTER)) --out build/trim_records > build/trim_records.txt
 	@cat build/trim_records.txt
 
 clean:

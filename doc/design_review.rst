@@ -483,13 +483,11 @@ with a behavioural Monte Carlo of the search that reproduced the plan's model ta
        die.
      - trim bench on 30 seeds (trim_residual, trim_search)
    * - T2
-     - The plan counts only the prefilter in SETTLE. If the loop's trial step were 0.8 us,
-       13 % of an 8-code change would remain at the first vote.
-     - the one-step row, if the loop were that slow
-     - None needed. With FAST on at the 35 dB setting the loop gain is 77 and its time
-       constant 0.145 us (model at tt, lowpass_fast_hz 14 kHz), so SETTLE is 16 of them. The
-       prefilter's 0.51 us sets the settle time.
-     - search bench (the model's loop), trim bench (the macro)
+     - SETTLE counted only the prefilter. At ss_cold the macro's trial step starts the wrong
+       way and leaves 2.5 steps at the first vote.
+     - the one-step row
+     - SETTLE is 128 clocks (Trim path plan, "Trial settling").
+     - search bench at five corners
    * - T3
      - The plan's table mixes counts and corners, and "0 of 6,000" fits a rate of about
        1e-4, which a 257-point grid at five corners meets about once in eight runs.
@@ -703,3 +701,47 @@ nothing else. Finding 23 of the same review is the hd3 measurement.
      - a claim only
      - The plan says that the reset lets go within 2 ns, before the StrongARM has decided.
      - reviewer's runs at five corners, the comparator's decision row
+
+Review of the trial settling
+----------------------------
+
+The longer SETTLE (Trim path plan, "Trial settling") was read by one reviewer who had no part
+in it, with the specification and the changed plan only. The reviewer ran, on its own copy of
+the project before the change with SETTLE set by hand, the search bench at ss_cold (nominal and
+seeds 1 and 2), ss_hot and the crossings ss_cold_hv and ss_cold_bcs, the logic bench at tt,
+scratch step decks at ss_cold (16 to 8, 0 to 8, 31 to 23 and 0 to 16 with SHORT rising, and the
+16 to 24 step at nine VCTL values), the transistor search at ss_cold with SETTLE 48 and 112, and
+model searches from 1,000 offsets at three VCTL values. It did not run tt or the fast corners on
+transistors, other seeds, or the idle reset. It found an 8-code trial at ss_cold leaving 0.051
+to 0.061 of a step at 112 clocks on every case it ran, and the three faults below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - S1
+     - The self-checking testbench still held SETTLE = 48 and failed 29 timing checks with the
+       logic at 112. The transistor search's done time and run length (24.905 and 25.0 us)
+       were written in, so its deck would have stopped mid-search.
+     - CI red at once
+     - The testbench's SETTLE follows the logic, and the trim bench takes its done time and
+       run length from the logic's START and SETTLE.
+     - logic bench, trim bench's done check
+   * - S2
+     - A tenth of a step holds only near 35 dB. At ss_cold and 112 clocks an 8-code trial left
+       0.131 step at 32.6 dB and 0.207 at 31.3 dB, and the plan did not bound the trim gain.
+     - a stated criterion with a gap; no search two codes off in 3,000 model searches
+     - SETTLE is 128 clocks, which the reviewer's waveforms need at 31.3 dB (127), and the plan
+       and datasheet bound the trim gain at 3.5 dB below 35 dB.
+     - trial_settle at 35 dB at five corners; the bound is not simulated in CI
+   * - S3
+     - The plan's prefilter section gave 1.3 mV rms a decision at ss_hot, where the search
+       bench reads 0.87 mV.
+     - a claim only
+     - The plan gives 0.9 mV.
+     - search bench figure prefilter_noise_mv
+

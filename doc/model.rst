@@ -13,10 +13,11 @@ Equations
   quad turns the share into VQS − VQC, which falls from dv_max_v to dv_min_v.
 - Each cell's gain is its gm·Ro times a share of the quad's split, tanh((ΔV − quad_null_v) /
   quad_slope_v), with Ro rising with the split by split_load_ratio.
-- Offset loop: x3 = A·u − T·f, and f follows x3 less the DAC's drop on R_T with the lowpass
-  corner (or its fast value). T scales with the square of the cell gain, from loop_gain_max at
-  VCTL = 0.
-- The DAC moves VOUT by dac_zero_v plus its bit weights, times T/(1 + T).
+- Offset loop: x3 = A·u − T·f − r·D, and f follows x3 less the DAC's drop D on R_T with the
+  lowpass corner (or its fast value). T scales with the square of the cell gain, from
+  loop_gain_max at VCTL = 0. The DAC's current first pulls x3's output through R_T, by r·D
+  (dac_direct), before the loop takes it over, so a code step starts the wrong way.
+- D at VOUT is dac_zero_v plus the bit weights, and the loop passes (T − r)/(1 + T) of it.
 - The comparator decides on the prefiltered output plus white noise of noise_density, against
   comparator_offset_v.
 
@@ -24,6 +25,20 @@ The defaults are tt with the extracted core. The comparator offset (−0.023 mV)
 density (1.45 uV/√Hz at VOUT in test mode, from .noise at 300 kHz) come from the trim bench at
 tt without mismatch. The noise density is an estimate, and the search sees it through the
 prefilter.
+
+Trial step in test mode
+-----------------------
+
+The search bench (Trim search records) runs the model in test mode at each corner's 35 dB
+setting, with the settling of an 8-code trial step taken from the macro at the same corner:
+the time constant and starting remainder of the macro's step at VOUT, and the comparator's
+prefilter corner from an AC run. At that VCTL the fitted gain law gives the model a loop gain
+far above the macro's (186 at tt on the search bench's tt run of commit f16a0e6, where the
+macro's 0.49 us step with the fast lowpass near 14 kHz implies about 22), so the bench sets
+the fast lowpass corner that makes the model's pole the macro's (1.73 kHz at tt), and the
+DAC direct share and the DAC's drop that give the macro's wrong-way start and settled weights.
+The model's own lowpass_fast_hz (the block's corner) then holds only at maximum gain. The
+default dac_direct (1.55) is the tt figure of that run.
 
 Agreement bench
 ---------------

@@ -2,8 +2,8 @@ Trim path plan
 ==============
 
 The trim search runs in test mode at the 35 dB setting, with the input shorted to VCM and
-FAST on. For each bit from the MSB, the logic sets the trial code, waits SETTLE (48 cycles of
-20 MHz, 2.4 us) and clocks the comparator 16 times, once every 100 ns. The bit is kept when at
+FAST on. For each bit from the MSB, the logic sets the trial code, waits SETTLE (128 cycles of
+20 MHz, 6.4 us) and clocks the comparator 16 times, once every 100 ns. The bit is kept when at
 least 9 of the 16 decisions say that VOUTP − VOUTN lies below the comparator's threshold. The
 search therefore ends on the highest code whose output lies below the threshold. The
 comparator reads the buffer's outputs (VOUT, common mode about 0.51 V at tt) through an RC
@@ -81,14 +81,12 @@ Prefilter at 310 kHz
   Each arm becomes 66 kohm of rppd (6.2 kohm to the tap and 60 kohm on, with the VOUTP arm
   drawn the same). The floating capacitor grows from 1.95 to 3.9 pF as two 1.95 pF cap_cmim
   halves turned opposite ways, so that each input carries one bottom plate, and
-  2·R·C = 510 ns. Each decision then sees about 1.3 mV rms at ss_hot, and the 16 decisions
+  2·R·C = 510 ns. Each decision then sees about 0.9 mV rms at ss_hot, and the 16 decisions
   span about three time constants, so the majority is close to the sign of the output averaged
   over 1.6 us.
 
-  The settling after a trial code is SETTLE, 2.4 us, which is 4.7 time constants of the
-  prefilter. The loop settles faster: with FAST on at the 35 dB setting its gain is 77 and its
-  time constant 0.145 us. An 8-code change of the next trial leaves about 1 % of 23 mV when
-  voting starts, and it falls further during the 1.6 us of voting.
+  The loop's settling after a trial code, which SETTLE must also cover, is set out under
+  "Trial settling" below.
 
 DAC unit current 25 % up
   I_LSB goes from 0.625 to 0.78 uA. The replica branch, the cascode-bias branch and the
@@ -230,7 +228,7 @@ threshold, 4 us transient with three 20 MHz clock periods after 2 us of idle) ga
 
 The operating point with CLKC low has Q = 0 and QB = VDD at all five corners with no nodeset.
 The shortest idle delay (138 ns at ff_cold) is close to three low phases of the search, and the
-latch holds every decision until the logic has read it. Between bits (SETTLE, 2.4 us) the
+latch holds every decision until the logic has read it. Between bits (SETTLE, 6.4 us) the
 latch is cleared, which the logic does not see, because it reads no decision there.
 
 Expected effects:
@@ -245,3 +243,96 @@ Expected effects:
 
 The codes on 30 seeds, run with the reset in the schematic comparator, are compared with the
 run before it in the design failure log ("Comparator latch at rest").
+
+Trial settling
+--------------
+
+Each trial code must have settled at the comparator's input when the first of its 16 decisions
+is taken. Bit k's trial moves the DAC by 2^k codes from the code before it, whichever way the
+bit above went, so the largest trial step is 8 codes (bit 3). Bit 4 tries the mid code. With
+blank fuses the DAC holds it from reset, and with any other fused code it moves there as SHORT
+rises, START + SETTLE clocks before bit 4's first decision.
+
+The macro does not settle as one lowpass. In test mode at the 35 dB setting the DAC's new
+current first pulls x3's outputs through R_T, so VOUT moves against the step by about 1.5 times
+its settled size. The loop then takes it over with one pole whose time constant (0.32 to
+0.74 us over the corners) is two to five times the 0.145 us that the first plan took from the
+model, and the comparator's prefilter lags the result. We ran an 8-code step (code 16 to 24
+through a 1 ns edge) on the macro at each corner's 35 dB setting, with SHORT and FAST high,
+gain_cell, ofc_pair, buffer and comparator extracted and no mismatch (scratch decks on commit
+b5e7dca, 25 December 2026). The pole is fitted to VOUT from 0.5 to
+2.4 us after the step, and its starting remainder counts the wrong-way start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop time constant (us)
+     - starting remainder
+     - prefilter corner (kHz)
+     - left at the comparator input after 2.4 us (steps)
+     - after 6.4 us (steps)
+   * - tt
+     - 0.491
+     - 2.57
+     - 304
+     - 0.91
+     - 0.001
+   * - ss_cold
+     - 0.743
+     - 2.59
+     - 255
+     - 2.53
+     - 0.019
+   * - ss_hot
+     - 0.655
+     - 2.51
+     - 250
+     - 2.03
+     - 0.010
+   * - ff_cold
+     - 0.364
+     - 2.56
+     - 378
+     - 0.29
+     - below 0.001
+   * - ff_hot
+     - 0.323
+     - 2.46
+     - 370
+     - 0.22
+     - below 0.001
+
+At the old SETTLE of 48 clocks (2.4 us) an 8-code trial still lies 2.5 steps short of its value
+at the comparator's input at ss_cold when voting starts, and the search can end two codes from
+the best. The search bench could not see it while its model ran at maximum gain with the tt
+loop.
+
+Change
+  SETTLE goes from 48 to 128 clocks (6.4 us), so that an 8-code trial leaves at most a tenth of
+  a step at the comparator's input at the first decision at every corner (0.019 step at
+  ss_cold). A tenth of a step is about a third of one decision's prefiltered noise (0.7 to
+  0.9 mV rms against steps of 2.5 to 2.9 mV), so it moves only offsets that noise already
+  splits. The loop settles more slowly at lower gain, and at ss_cold 128 clocks keep the tenth
+  of a step down to a trim gain of about 31.5 dB, so VCTL on the tester must set the gain no more
+  than 3.5 dB below 35 dB. One bit a step, 16 decisions a bit, the keep rule of 9, START, the
+  loop, the DAC and the comparator are unchanged. The search takes
+  2 + START + 5 × (SETTLE + 32) = 894 clocks, so ``done`` rises 44.7 us after the logic's first
+  clock instead of 24.7 us. The transistor-level search in CI simulates 45 us instead of 25 us,
+  but the settling phases take few time steps, because the comparator is idle.
+
+  A faster FAST state is not taken. The prefilter alone needs about 2.8 us at ss_cold to leave
+  a tenth of a step of an 8-code trial, and FAST also runs at maximum gain during START, where a
+  loop five times faster would cross over near 20 MHz and need its own stability work. A settle
+  time that shrinks with the trial's size would save about 3.5 us of the search, or about 9 us
+  if bit 4, whose trial code the DAC already holds, skipped its wait, at the cost of a table in
+  the logic. It is not taken either.
+
+The search bench now takes the model's settling from the macro at each corner: the 8-code step
+above gives the loop's time constant and starting remainder, and an AC run gives the
+prefilter's corner. The model runs at the corner's 35 dB VCTL, and its fast lowpass corner and
+DAC direct share are set so that at its own loop gain there it follows the macro's pole and
+start. The bench holds the model's remainder at the comparator's input at the first decision
+against the macro's (own row settle_model), and the macro's against a tenth of a step (own row
+trial_settle).
+

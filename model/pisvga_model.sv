@@ -41,7 +41,7 @@ module pisvga_model #(
     parameter real dac_bit2_v            = 0.01182,
     parameter real dac_bit3_v            = 0.0237,
     parameter real dac_bit4_v            = 0.04751,
-    parameter real dac_direct            = 1.6,     // x3's own move against the DAC's drop on R_T, before the loop answers
+    parameter real dac_direct            = 1.552,   // x3's own move against the DAC's drop on R_T, before the loop answers
 
     // COMPARATOR
     parameter real prefilter_hz          = 3.1e5,   // RC prefilter, differential

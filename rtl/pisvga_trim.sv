@@ -3,7 +3,7 @@
 
 module pisvga_trim #(
     parameter int START  = 92,  // cold-start cycles with fast = 1
-    parameter int SETTLE = 48   // cycles between a trial code and its first comparison
+    parameter int SETTLE = 128  // cycles between a trial code and its first comparison
 ) (
     input  logic       clk,
     input  logic       rst_n,

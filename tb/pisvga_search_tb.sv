@@ -16,7 +16,7 @@ module pisvga_search_tb #(
     parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
     parameter real    VCTL    = 0.0,       // V, gain setting of the search
     parameter real    DAC_SHARE = 1.0,     // see pisvga_trim_unit
-    parameter real    DAC_DIRECT = 1.6,
+    parameter real    DAC_DIRECT = 1.552,
     parameter real    LOWPASS_FAST_HZ = 1.402e4,
     parameter real    PREFILTER_HZ = 3.1e5,
     parameter real    STEP_NS = 25.0       // model step, a twentieth of the prefilter's time constant

@@ -9,7 +9,7 @@ module pisvga_settle_tb #(
     parameter real WEIGHT4 = 32.0e-3,
     parameter real VCTL    = 0.0,      // V, gain setting of the search
     parameter real DAC_SHARE = 1.0,    // see pisvga_trim_unit
-    parameter real DAC_DIRECT = 1.6,
+    parameter real DAC_DIRECT = 1.552,
     parameter real LOWPASS_FAST_HZ = 1.402e4,
     parameter real PREFILTER_HZ = 3.1e5,
     parameter real FIRST_NS = 2400.0,  // code change to the first decision

@@ -5,7 +5,7 @@ module pisvga_trim_tb;
 
     localparam real PERIOD = 50.0;  // 20 MHz
     localparam int  START  = 92;
-    localparam int  SETTLE = 48;
+    localparam int  SETTLE = 128;
     localparam int  BITS   = 5;
     localparam int  VOTES  = 16;
     localparam int  UNITS  = 3;

@@ -14,7 +14,7 @@ module pisvga_trim_unit #(
     parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
     parameter real    VCTL    = 0.0,      // V, gain setting of the search
     parameter real    DAC_SHARE = 1.0,    // share of the DAC's drop that the loop passes at VCTL
-    parameter real    DAC_DIRECT = 1.6,   // the model's dac_direct
+    parameter real    DAC_DIRECT = 1.552,   // the model's dac_direct
     parameter real    LOWPASS_FAST_HZ = 1.402e4,  // the model's lowpass_fast_hz
     parameter real    PREFILTER_HZ = 3.1e5  // the model's prefilter_hz
 ) (
