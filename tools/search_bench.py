@@ -37,7 +37,6 @@ STEP_AT = 1e-6
 STEP_SPAN = 12e-6
 FIT_WINDOW = (0.5e-6, 2.4e-6)
 FIT_POINTS = 20
-CLOCK_PERIOD = 50e-9
 SETTLE_TOP = "pisvga_settle_tb"
 SETTLE_SOURCES = ("tb/pisvga_settle_tb.sv", "model/pisvga_model.sv")
 SETTLE_LINE = re.compile(r"^settle (before|first|end) (\S+) (\S+)$")
@@ -282,8 +281,8 @@ def simulate(root, folder, weights, threshold, noise, points=POINTS, drawn=False
 
 
 def run_settle(root, folder, name, weights, settings, first):
-    """The model's 8-code step at the setting, read at the first decision, first after the code
-    change."""
+    """The model's 8-code step at the setting, read at the first decision, which comes first
+    seconds after the code change."""
     options = setting_options(SETTLE_TOP, weights, settings) + [f"-P{SETTLE_TOP}.FIRST_NS={first * 1e9:.9e}"]
     return read_settle(logic_bench.simulate(root, folder, name, SETTLE_SOURCES, ["-s", SETTLE_TOP] + options))
 
@@ -298,6 +297,11 @@ def model_settings(root, folder, weights, vctl, time_constant, start_share, pref
 
 
 # TRIAL STEP ON THE TRANSISTORS
+
+def first_decision(root):
+    """Time from a trial code to its first decision: SETTLE clocks of the logic."""
+    return trim_bench.logic_timing(root)["SETTLE"] * trim_bench.CLOCK_PERIOD
+
 
 def step_deck(root, header, netlist, vdd, vctl):
     """The macro at the search's setting: the prefilter's response from VOUT at the mid code,
@@ -358,7 +362,7 @@ def records(arguments):
     try:
         settings = None
         if arguments.vctl is not None:
-            first = trim_bench.logic_timing(root)["SETTLE"] * CLOCK_PERIOD
+            first = first_decision(root)
             settings = model_settings(root, arguments.out, weights, arguments.vctl, arguments.time_constant * 1e-6,
                                       arguments.start_share, arguments.prefilter * 1e3, first)
         drawn, codes = read_points(simulate(root, arguments.out, weights, arguments.threshold * 1e-3,
@@ -427,8 +431,7 @@ def main(argv=None):
         density, prefilter_sigma, impedance = trim_bench.read_noise(folder)
 
         # TRIAL STEP ON THE TRANSISTORS
-        # The first decision comes SETTLE clocks after the code changes.
-        first = trim_bench.logic_timing(root)["SETTLE"] * CLOCK_PERIOD
+        first = first_decision(root)
         trim_bench.run_deck(folder, "trim_step", step_deck(root, header, netlist, vdd, vctl))
         prefilter_hz = lowpass_corner(*columns(read_table(os.path.join(folder, "trim_prefilter.txt"), 2)))
         time, out, sensed = columns(read_table(os.path.join(folder, "trim_step.txt"), 3))
