@@ -245,17 +245,18 @@ The curves below come from the same run, drawn by ``make plots``.
 Trim procedure
 --------------
 
-The trim runs once on the tester with VCTL at the 35 dB setting. In test mode SHORT opens the
-series switches from the input pins and shorts the cells' inputs to VCM, so the source need
-not be removed.
+The trim runs once on the tester with VCTL at the 35 dB setting. The gain there may lie above
+35 dB, but no more than 3.5 dB below it, because the loop settles more slowly at lower gain. In
+test mode SHORT opens the series switches from the input pins and shorts the cells' inputs to
+VCM, so the source need not be removed.
 
 1. Hold ``rst_n`` low, then release it with ``test`` high and the fuses blank.
 2. The logic raises SHORT and FAST and waits START (92) clocks at 20 MHz for the loop.
-3. For each bit from D4 down, it sets the bit, waits SETTLE (48) clocks, clocks the comparator
+3. For each bit from D4 down, it sets the bit, waits SETTLE (128) clocks, clocks the comparator
    16 times, one decision every two clocks, and keeps the bit when 9 or more decisions say
    that the output lies below the comparator's threshold. A tie of 8 clears it. The threshold
    sits half a step above zero, so the search ends on the code nearest zero.
-4. After the fifth bit it raises ``done`` about 24.7 us after reset and holds the code.
+4. After the fifth bit it raises ``done`` 894 clocks (44.7 us) after reset and holds the code.
 5. The tester reads ``code`` and blows the fuses to it.
 
 Fuse map: the DAC takes ``fuse XOR 10000`` in normal mode, so blank fuses give the mid code
@@ -275,8 +276,10 @@ design-rule violation, and with 0.28 ns of worst (hold) slack at the slow librar
 0.12 ns at the fast one, with a 5 % derate. The kit's density rules are not applied to the
 block, because the chip's fill meets them. These figures come from the same CI run.
 
-On the model, with each corner's DAC weights, threshold and noise from the transistors, the
-search ends within one code of the best from every offset within ±32 mV at all five corners.
+On the model, with each corner's DAC weights, comparator threshold and prefilter, noise and the
+settling of an 8-code trial step from the transistors, the search ends within one code of the
+best from every offset within ±32 mV at all five corners. An 8-code trial leaves at most
+0.02 step at the comparator's input at its first decision on the macro (ss_cold).
 In 28,000 drawn offsets at tt, ss_hot and ff_cold, about four in five ended on the best code
 and none two codes off (Trim search records). The transistor-level search on the 30 seeds
 leaves at most 2.9 mV (schematic with the drawn core extracted, clean-clone CI run of commit

@@ -633,3 +633,22 @@ Layout fault patch out of context
 - Fix: the patch was renewed against the new layout script and caught by LVS again
   (``signoff run signoff/gain_cell.toml`` on commit bdaa723, faults 1 of 1 passed). That run of
   CI was stopped and CI was run again on bdaa723.
+
+Trial code not settled at the first vote
+----------------------------------------
+
+- Failed: with the search bench's model settling as the macro, the search ended two codes from
+  the best at ss_cold (code_error_lsb 2, signoff sim of the search bench on commit b4587f0). On
+  the macro, 2.53 steps of an 8-code trial remained at the comparator's input at the first of
+  its 16 decisions (0.82 step at VOUT), 2.4 us after the code change.
+- Cause: SETTLE (48 clocks) was sized for the prefilter, on a loop time constant of 0.145 us
+  from the model at maximum gain. On the macro at the 35 dB setting the DAC's current first
+  pulls x3 through R_T, so VOUT starts 1.5 steps the wrong way, and the loop then settles with
+  0.32 to 0.74 us. The search bench ran the model at maximum gain with the tt loop at every
+  corner and saw none of it.
+- Fix: the search bench takes the model's settling from the macro's 8-code step and the
+  prefilter's corner at each corner's 35 dB setting (rows settle_model and trial_settle), and
+  SETTLE is 128 clocks (Trim path plan, "Trial settling"). The review's case of a trim gain
+  below 35 dB raised the plan's first 112 clocks to 128.
+- Figure: the search bench at ss_cold on commit b6ad8cf reads 1 step, with 0.019 step left at
+  the comparator's input on the macro and 0.019 on the model.

@@ -238,7 +238,7 @@ row ci_time keeps the halving of the review of the built macro open.
 The trim logic `pisvga_trim` runs from a 20 MHz clock. Out of reset it holds FAST for START
 (92) cycles. In normal mode the DAC takes `fuse XOR 10000`, so blank fuses give the mid
 code 16. With `test` high it raises SHORT and FAST, waits START cycles and decides one bit
-per step from the MSB, each after SETTLE (48) cycles, by 16 comparator decisions. A bit is
+per step from the MSB, each after SETTLE (128) cycles, by 16 comparator decisions. A bit is
 kept on 9 or more decisions that the output lies below the comparator's threshold, so a tie
 clears it. The threshold sits half a step above zero, so the search ends on the code nearest
 zero (Trim path plan). When the search is done it raises `done`, holds the code on the DAC,
