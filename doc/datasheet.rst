@@ -280,8 +280,8 @@ On the model, with each corner's DAC weights, comparator threshold and prefilter
 settling of an 8-code trial step from the transistors, the search ends within one code of the
 best from every offset within ±32 mV at all five corners. An 8-code trial leaves at most
 0.02 step at the comparator's input at its first decision on the macro (ss_cold).
-In 28,000 drawn offsets at tt, ss_hot and ff_cold, about four in five ended on the best code
-and none two codes off (Trim search records). The transistor-level search on the 30 seeds
+In 16,000 drawn offsets at tt, ss_cold, ss_hot and ff_cold, about five in six ended on the best
+code and none two codes off (Trim search records). The transistor-level search on the 30 seeds
 leaves at most 2.9 mV (schematic with the drawn core extracted, clean-clone CI run of commit
 971baf3, from an operating point at the searched code), on the same codes as the run of
 76cd3c8.
