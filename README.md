@@ -257,6 +257,6 @@ exactly the searched code.
 | `tests/` | tests of the measurement scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the real-number model of the macro and its gain-step testbench |
-| `tb/` | the trim logic's reset test and self-checking testbench |
+| `tb/` | the trim logic's reset test and self-checking testbench, and the model's search and trial-step testbenches |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the trim logic |
 | `doc/` | the datasheet, the design review table, the log of design failures and the records |
