@@ -17,7 +17,8 @@ zero, and a replica quad in gain_ctrl sets the smallest split and so the minimum
 loads are PMOS at the outputs' own density, half of them held by a two-stage resistive-sense
 CMFB at the bias block's VCM, and the sense arms set Ro with a share of rsil whose resistance
 rises with temperature as gm falls. Each cell's pole lies near 120 MHz with its real loads, so the
-gain at 40 MHz is gm·Ro and the response is flat within 2 dB from the high-pass corner to the IF.
+gain at 40 MHz is gm·Ro, and from the high-pass corner to the IF the response is flat within
+2 dB at the five corners, and within 2.42 dB at the crossings (Crossing runs).
 
 The offset loop senses x3's outputs through an rppd and rhigh lowpass with one floating
 cap_cmim (32 pF) and feeds a degenerated pair back into x1's outputs. Its high-pass corner
