@@ -67,6 +67,7 @@ module pisvga_search_tb #(
             .LOWPASS_FAST_HZ(LOWPASS_FAST_HZ), .PREFILTER_HZ(PREFILTER_HZ)
         ) unit (
             .clk(clk), .rst_n(rst_n), .test(test), .fuse(5'b00000), .drive_cmp(1'b0), .bench_cmp(1'b0),
+            .drive_dac(1'b0), .bench_dac(5'd0),
             .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)
         );
 

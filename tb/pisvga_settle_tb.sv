@@ -16,44 +16,44 @@ module pisvga_settle_tb #(
     parameter real STEP_NS  = 25.0     // as in the search testbench
 );
 
-    localparam real STEP_AT = 2000.0 + STEP_NS / 2;  // between two model updates
+    localparam real PERIOD  = 50.0;
+    localparam real STEP_AT = 2000.0 + STEP_NS / 2;  // between two model updates, SHORT and FAST high
     localparam real END_NS  = 20000.0;
 
-    real vctl = VCTL;
-    real vcm = 0.6;
-    real voutp, voutn;
-    logic [4:0] d = 5'd16;
-    logic cmpo;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic [4:0] code_in = 5'd16;
+    logic short, fast, clkc, done, cmpo;
+    logic [4:0] dac, code;
 
-    pisvga_model #(
-        .dac_zero_v(-WEIGHT4 / DAC_SHARE),
-        .dac_bit0_v(WEIGHT0 / DAC_SHARE),
-        .dac_bit1_v(WEIGHT1 / DAC_SHARE),
-        .dac_bit2_v(WEIGHT2 / DAC_SHARE),
-        .dac_bit3_v(WEIGHT3 / DAC_SHARE),
-        .dac_bit4_v(WEIGHT4 / DAC_SHARE),
-        .dac_direct(DAC_DIRECT),
-        .lowpass_fast_hz(LOWPASS_FAST_HZ),
-        .prefilter_hz(PREFILTER_HZ),
-        .noise_density(0.0),
-        .step_ns(STEP_NS)
-    ) model (
-        .vinp(vcm), .vinn(vcm), .vctl(vctl),
-        .short(1'b1), .fast(1'b1), .clkc(1'b0), .d(d),
-        .voutp(voutp), .voutn(voutn), .cmpo(cmpo)
+    always #(PERIOD / 2) clk = ~clk;
+
+    // The logic only holds the model in test mode here. The bench sets its DAC code.
+    pisvga_trim_unit #(
+        .WEIGHT0(WEIGHT0), .WEIGHT1(WEIGHT1), .WEIGHT2(WEIGHT2), .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4),
+        .STEP_NS(STEP_NS), .NOISE(0.0),
+        .VCTL(VCTL), .DAC_SHARE(DAC_SHARE), .DAC_DIRECT(DAC_DIRECT),
+        .LOWPASS_FAST_HZ(LOWPASS_FAST_HZ), .PREFILTER_HZ(PREFILTER_HZ)
+    ) unit (
+        .clk(clk), .rst_n(rst_n), .test(1'b1), .fuse(5'b00000), .drive_cmp(1'b0), .bench_cmp(1'b0),
+        .drive_dac(1'b1), .bench_dac(code_in),
+        .short(short), .fast(fast), .clkc(clkc), .done(done), .dac(dac), .code(code), .cmpo(cmpo)
     );
 
     // MID CODE, THEN BIT 3
     initial begin
-        #(STEP_AT - STEP_NS);
-        $display("loop_gain = %.9e", model.loop_gain);
-        $display("settle before %.9e %.9e", voutp - voutn, model.sensed);
+        #(PERIOD / 5) rst_n = 1'b1;
+        #(STEP_AT - STEP_NS - PERIOD / 5);
+        if (short !== 1'b1 || fast !== 1'b1) $display("error: the model is not in test mode at the step");
+        $display("loop_gain = %.9e", unit.model.loop_gain);
+        $display("settle before %.9e %.9e", unit.voutp - unit.voutn, unit.model.sensed);
         #(STEP_NS);
-        d = 5'd24;
+        code_in = 5'd24;
         #(FIRST_NS);
-        $display("settle first %.9e %.9e", voutp - voutn, model.sensed);
+        $display("settle first %.9e %.9e", unit.voutp - unit.voutn, unit.model.sensed);
         #(END_NS - FIRST_NS);
-        $display("settle end %.9e %.9e", voutp - voutn, model.sensed);
+        if (short !== 1'b1 || fast !== 1'b1) $display("error: the model left test mode");
+        $display("settle end %.9e %.9e", unit.voutp - unit.voutn, unit.model.sensed);
         $finish;
     end
 

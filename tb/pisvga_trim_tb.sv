@@ -48,16 +48,19 @@ module pisvga_trim_tb;
     // UNITS AT BOTH ENDS OF THE RANGE AND AT ZERO
     pisvga_trim_unit #(.OFFSET(32e-3), .SEED(1)) unit_high (
         .clk(clk), .rst_n(rst_n), .test(test), .fuse(fuse[0]), .drive_cmp(drive_cmp), .bench_cmp(bench_cmp),
+        .drive_dac(1'b0), .bench_dac(5'd0),
         .short(short[0]), .fast(fast[0]), .clkc(clkc[0]), .done(done[0]), .dac(dac[0]), .code(code[0]), .cmpo(cmpo[0])
     );
 
     pisvga_trim_unit #(.OFFSET(0.0), .SEED(2)) unit_zero (
         .clk(clk), .rst_n(rst_n), .test(test), .fuse(fuse[1]), .drive_cmp(drive_cmp), .bench_cmp(bench_cmp),
+        .drive_dac(1'b0), .bench_dac(5'd0),
         .short(short[1]), .fast(fast[1]), .clkc(clkc[1]), .done(done[1]), .dac(dac[1]), .code(code[1]), .cmpo(cmpo[1])
     );
 
     pisvga_trim_unit #(.OFFSET(-32e-3), .SEED(3)) unit_low (
         .clk(clk), .rst_n(rst_n), .test(test), .fuse(fuse[2]), .drive_cmp(drive_cmp), .bench_cmp(bench_cmp),
+        .drive_dac(1'b0), .bench_dac(5'd0),
         .short(short[2]), .fast(fast[2]), .clkc(clkc[2]), .done(done[2]), .dac(dac[2]), .code(code[2]), .cmpo(cmpo[2])
     );
 

@@ -24,6 +24,8 @@ module pisvga_trim_unit #(
     input  logic [4:0] fuse,
     input  logic       drive_cmp,  // bench decides in place of the comparator
     input  logic       bench_cmp,
+    input  logic       drive_dac,  // bench sets the model's DAC code in place of the logic
+    input  logic [4:0] bench_dac,
     output logic       short,
     output logic       fast,
     output logic       clkc,
@@ -37,8 +39,10 @@ module pisvga_trim_unit #(
     real vcm = 0.6;
     real vctl = VCTL;
     logic cmp;
+    logic [4:0] code_in;
 
     assign cmp = drive_cmp ? bench_cmp : cmpo;
+    assign code_in = drive_dac ? bench_dac : dac;
 
     // OFFSET AS A DAC SHIFT
     // In test mode a static offset adds to the output as the DAC's own shift does, so the
@@ -60,7 +64,7 @@ module pisvga_trim_unit #(
         .step_ns(STEP_NS)
     ) model (
         .vinp(vcm), .vinn(vcm), .vctl(vctl),
-        .short(short), .fast(fast), .clkc(clkc), .d(dac),
+        .short(short), .fast(fast), .clkc(clkc), .d(code_in),
         .voutp(voutp), .voutn(voutn), .cmpo(cmpo)
     );
 

@@ -221,7 +221,7 @@ class ReadSettle(unittest.TestCase):
         text = settle_report()
         for broken in (text.replace("settle first", "settle firs"), text + "settle end 1.0 1.0\n",
                        text.replace("loop_gain = 9.6e+01", ""), settle_report(loop_gain="nan"),
-                       settle_report(first="1.5e-02 x"), ""):
+                       settle_report(first="1.5e-02 x"), "error: the model left test mode\n" + text, ""):
             with self.assertRaises(MeasureError):
                 search_bench.read_settle(broken)
 

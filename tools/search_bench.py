@@ -38,7 +38,7 @@ STEP_SPAN = 12e-6
 FIT_WINDOW = (0.5e-6, 2.4e-6)
 FIT_POINTS = 20
 SETTLE_TOP = "pisvga_settle_tb"
-SETTLE_SOURCES = ("tb/pisvga_settle_tb.sv", "model/pisvga_model.sv")
+SETTLE_SOURCES = ("tb/pisvga_settle_tb.sv", "tb/pisvga_trim_unit.sv", "model/pisvga_model.sv", "rtl/pisvga_trim.sv")
 SETTLE_LINE = re.compile(r"^settle (before|first|end) (\S+) (\S+)$")
 LOOP_GAIN_LINE = re.compile(r"^loop_gain = (\S+)$")
 
@@ -151,6 +151,8 @@ def read_settle(text):
     samples = {}
     for line in text.splitlines():
         line = line.strip()
+        if line.startswith("error"):
+            raise MeasureError(f"settle run: {line}")
         if line.startswith("loop_gain"):
             match = LOOP_GAIN_LINE.match(line)
             if not match or loop_gain is not None:
