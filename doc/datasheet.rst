@@ -89,7 +89,7 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit bdaa723 (25 December 2026). gain_cell,
+The figures come from the clean-clone CI run of commit 10eecda (26 December 2026). gain_cell,
 ofc_pair, buffer and comparator are simulated from their extracted layouts, every other block from
 its schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
@@ -147,15 +147,15 @@ seeds at tt, where the row says so.
      - ≤ 32 (reported)
      - 30 seeds
    * - offset after the search, 35 dB (mV)
-     - 0.094
+     - 0.0043
      - 0.143 (seed 1)
-     - 5.57
+     - 5.76
      - ≤ 15
      - 30 seeds
    * - offset with the 27 °C code at −40 / 85 °C (mV)
      - 
      - 
-     - 5.56 / 5.54
+     - 5.09 / 6.10
      - ≤ 15
      - 30 seeds
    * - high-pass corner at VCTL = 0 (MHz)
@@ -213,7 +213,7 @@ seeds at tt, where the row says so.
      - ≤ −40 (stretch)
      - missed at ss_cold, ss_hot, ff_hot
    * - model against transistors, gain at 40 MHz (dB)
-     - 0.249
+     - 0.255
      - no figure
      - 1.65
      - ≤ 1.5
@@ -256,7 +256,10 @@ VCM, so the source need not be removed.
 3. For each bit from D4 down, it sets the bit, waits SETTLE (128) clocks, clocks the comparator
    16 times, one decision every two clocks, and keeps the bit when 9 or more decisions say
    that the output lies below the comparator's threshold. A tie of 8 clears it. The threshold
-   sits half a step above zero, so the search ends on the code nearest zero.
+   sits half a step above zero. With a comparator free of offset the search ends on the code
+   nearest zero. The comparator's own offset (1.97 mV rms over the 30 seeds, against steps of
+   2.4 to 2.9 mV) can leave it one code away, and two where its threshold lies more than a step
+   below zero (2 of the 30 seeds in the CI run above).
 4. After the fifth bit it raises ``done`` 894 clocks (44.7 us) after reset and holds the code.
 5. The tester reads ``code`` and blows the fuses to it.
 
@@ -272,8 +275,8 @@ Trim logic
 ``pisvga_trim`` passes its reset test (no output X or Z from reset until the first input
 change) and its self-checking testbench around the model (every case of the procedure above,
 the 8:8 tie, ``test`` dropped in each state, and the fuse copy-back) with no failure. The kit's
-stock OpenROAD flow takes it to a routed block of 218 cells at 20 MHz with no routing, DRC or
-design-rule violation, and with 0.28 ns of worst (hold) slack at the slow library corner and
+stock OpenROAD flow takes it to a routed block of 220 cells at 20 MHz with no routing, DRC or
+design-rule violation, and with 0.29 ns of worst (hold) slack at the slow library corner and
 0.12 ns at the fast one, with a 5 % derate. The kit's density rules are not applied to the
 block, because the chip's fill meets them. These figures come from the same CI run.
 
@@ -283,19 +286,19 @@ best from every offset within ±32 mV at all five corners. An 8-code trial leave
 0.02 step at the comparator's input at its first decision on the macro (ss_cold).
 In 16,000 drawn offsets at tt, ss_cold, ss_hot and ff_cold, about five in six ended on the best
 code and none two codes off (Trim search records). The transistor-level search on the 30 seeds
-leaves at most 2.9 mV (schematic with the drawn core extracted, clean-clone CI run of commit
-971baf3, from an operating point at the searched code), on the same codes as the run of
-76cd3c8.
+is given under Electrical characteristics.
 
 Model
 -----
 
 ``model/pisvga_model.sv`` is a real-number model for the chip's simulations, with the macro's
 pins as ports and real values for the analog ones. Its gain law is fitted at each corner to
-block simulations of the cells and gain_ctrl, and agrees with the extracted macro within
-0.43 to 0.67 dB at tt, ss_cold and ss_hot, but only within 1.67 dB at ff_cold and 2.14 dB at
-ff_hot near the minimum gain (13 VCTL points; the model's notes hold the 121-point records). The fitted
-parameters reproduce the gain, not the internal VQS − VQC.
+block simulations of the cells and gain_ctrl. In the CI run above it agrees with the extracted
+macro within 0.26 dB at ss_hot and 0.43 dB at ss_cold, but only within 1.45 dB at ff_cold and
+1.65 dB at ff_hot near the minimum gain, and at tt the fit ended in a non-finite output (13 VCTL
+points; the model's notes hold the 121-point records). The fitted parameters reproduce the gain,
+not the internal VQS − VQC. In test mode the model's trial step follows the macro's only with
+the settling that the search bench gives it at each corner.
 
 Integration notes
 -----------------
@@ -305,8 +308,10 @@ Integration notes
   the constant-gm core, so the gain depends on IREF by about half its error.
 - The outputs drive 1 pF a side. A larger ADC load lowers the buffer's pole (490 MHz or more at
   the crossings) and the 40 MHz gain a little.
-- The AGC drives VCTL. The gain law is steepest between 0.6 and 0.9 V, about 200 dB/V, and flat
-  below 0.5 V and above 1.0 V, so the AGC loop's gain must be set for the steep part.
+- The AGC drives VCTL. The gain falls fastest near 0.8 V. Over one step of the gain bench's
+  sweep (VDD/60) its steepest slope is 228 dB/V at tt and 290 dB/V at ss_cold, the largest of the
+  five corners (189 to 258 dB/V at the other three, CI run above). The AGC loop's gain must be
+  set for 290 dB/V.
 - Keep FAST low in normal operation; it raises the loop's high-pass corner.
 
 Layout

@@ -4,8 +4,11 @@ Trim search records
 The trim logic (``rtl/pisvga_trim.sv``) searches the DAC code from the MSB down. It keeps a bit
 when at least 9 of 16 comparator decisions say that the output lies below the comparator's
 threshold, so with a noiseless comparator the search ends on the highest code whose output
-lies below it. The threshold sits half a step above zero (Trim path plan), so that code is the
-one nearest zero. These notes record the search on the real-number model
+lies below it. The threshold sits half a step above zero (Trim path plan). With a comparator
+free of offset the search ends on the code nearest zero. The comparator's own offset (1.97 mV rms
+over the 30 seeds of the clean-clone CI run of commit 10eecda, against steps of 2.4 to 2.9 mV)
+can leave it one code away, and two where its threshold lies more than a step below zero (2 of
+those 30 seeds). These notes record the search on the real-number model
 (``model/pisvga_model.sv``) with the RTL in Icarus, from many output offsets, for the revised
 trim path (half-step threshold, 310 kHz prefilter, 0.78 uA DAC unit) with SETTLE at 128 clocks.
 

@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bdaa723 (25 December 2026), with
+The figures below come from the clean-clone CI run of commit 10eecda (26 December 2026), with
 gain_cell, ofc_pair, buffer and comparator extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because five blocks are still schematic. Corners are
@@ -55,9 +55,9 @@ ff_hot (1.32 V, 85 °C).
 | gain_range (dB) | ≥ 60 | 81.9 | 75.4 (ss_cold) to 87.3 (ff_hot) | met |
 | offset_tolerance (dB) | ≤ 1 | 0.241 | 0.217 (ff_cold) to 0.573 (ff_hot) | met (1.83 dB at the crossing ff_hot_wcs, pending) |
 | trim_residual, 30 seeds at tt (mV) | ≤ 15 | 0.092 to 5.78 | | met |
-| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.094 to 5.57 | | met |
+| trim_search, 30 seeds at tt (mV) | ≤ 15 | 0.0043 to 5.76 | | met |
 | trim_before, 30 seeds at tt (mV, stretch) | ≤ 32 | 0.004 to 22.7 | | met |
-| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 5.56 and 5.54 | | met |
+| trim_residual_cold and _hot, 30 seeds (mV, own rows) | ≤ 15 | up to 5.09 and 6.10 | | met |
 | hp_corner (MHz) | ≤ 2 | 0.41 | 0.187 (ss_cold) to 0.756 (ff_hot) | met |
 | noise (nV/√Hz) | ≤ 15 | 6.19 | 5.16 (ff_cold) to 7.12 (ss_hot) | met |
 | power (mW) | ≤ 3.6 | 2.23 | tt only | met |
@@ -79,28 +79,31 @@ ff_hot (1.32 V, 85 °C).
 | gain_min_seeds (dB, own row) | ≤ −5 | −45.0 to −8.03 | | met |
 | gain_range_seeds (dB, own row) | ≥ 60 | 69.2 to 105 | | met |
 | hd3 (dBc, stretch) | ≤ −40 | −42.3 | −42.6 (ff_cold) to −30.3 (ff_hot) | missed at ss_cold, ss_hot and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | no figure (the fit ended in a non-finite output) | 0.249 (ss_hot) to 1.65 (ff_hot) | missed at tt and ff_hot, pending |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | no figure (the fit ended in a non-finite output) | 0.255 (ss_hot) to 1.65 (ff_hot) | missed at tt and ff_hot, pending |
 | search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
+| trial_settle, 8-code trial left at the first decision (steps, own row) | ≤ 0.1 | 0.0009 | below 0.0001 (ff_cold, ff_hot) to 0.019 (ss_cold) | met |
+| settle_model, the macro's remainder less the model's (steps, own row) | ≤ 0.05 | below 0.0001 | below 0.0001 (ff_cold) to 0.0005 (ss_cold) | met |
 | logic_bench, failures (tt) | 0 | 0 | | met |
 | logic_reset, unknown outputs (tt) | 0 | 0 | | met |
 | flow_violations (tt) | 0 | 0 | | met |
-| flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.2779, 0.1171 | | met |
+| flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.2918, 0.1235 | | met |
 
-Against the signoff run of commit 7f456a9 (gain_cell and ofc_pair extracted), these moved when
-the buffer and comparator were drawn and the comparator got its idle reset:
+Against the clean-clone CI run of commit bdaa723, every figure of the analog rows is unchanged.
+With SETTLE at 128 clocks (Trim path plan, "Trial settling") these moved:
 
-- x3's pole fell from 118.7 to 115.3 MHz at tt and the passband rise grew by 0.03 dB, because x3
-  now drives the buffer's extracted input wiring (about 8.6 fF a side).
-- Power at tt fell from 2.28 to 2.23 mW, because the comparator's latch rests cleared instead of
-  at its metastable point, where the NAND pair drew crowbar current.
-- hd3 is read over exactly whole periods (−42.3 against −42.5 dBc at tt).
-- Every seed's pre-trim offset, comparator threshold and code moved. The extracted buffer and
-  comparator hold their devices (dummies included) in another number and order than their
-  schematics, and the kit draws mismatch in netlist order, so every device after the buffer
-  (loop filter, feedback pair, DAC, comparator) takes new draws. Over the 30 seeds the
-  comparator's threshold (with its half-step current) has a mean of 1.08 mV and a spread of
-  1.97 mV rms, against 1.39 and 1.64 mV on the schematic comparator.
-- The model's fit at tt ended in a non-finite output (pending model_agreement).
+- The trim search's largest offset is 5.76 mV (5.57 mV before), on seed 22. Its comparator
+  threshold lies 3.37 mV below zero, more than a step, and the ideal search with that threshold
+  ends on the same code, two codes from the one nearest zero. With the 27 °C codes the largest offsets at
+  −40 and 85 °C are 5.09 and 6.10 mV (5.56 and 5.54 mV before).
+- On seeds 1 and 2, run one after the other before and after the change (signoff sim of the trim
+  bench at tt on commits b5e7dca and b6ad8cf), seed 2's code moved from 20 to its ideal code 21,
+  and its offset from 2.52 to 0.29 mV.
+- The search bench takes the model's settling from the macro at each corner and holds it with
+  two own rows. Its search_model figure is 1 at every corner, as before.
+- The trim logic's counter is one bit wider, and the routed block has 220 cells in place of 218.
+
+Over the 30 seeds the comparator's threshold (with its half-step current) runs from −3.37 to
++4.30 mV, with a mean of 1.08 mV and a spread of 1.97 mV rms.
 
 The four planted faults are caught: the swapped feedback gates (loop_gain_dc), the layout's
 misplaced pair drain (LVS of gain_cell), the majority threshold off by one (logic_bench) and
@@ -210,14 +213,16 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The last clean-clone CI run (`.ci/run` on commit bdaa723, 25 December 2026, empty HOME, no
+The last clean-clone CI run (`.ci/run` on commit 10eecda, 26 December 2026, empty HOME, no
 PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
 (SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell, ofc_pair, buffer and comparator, exit 0)
-and took 3,464 s of wall time and 398 CPU-minutes of user time. It was not run in a pair with an
-older commit, so it shows no change by itself. Since the run before it, the multi-point decks
-solve each operating point after a reset with gmin stepping first, which took 1.8 times the
-user time of source stepping on the gain deck at tt (scratch pair, one core each). The pending
-row ci_time keeps the halving of the review of the built macro open.
+and took 4,940 s of wall time and 562 CPU-minutes of user time. It was not run in a pair with an
+older commit, so it shows no change by itself against the 398 CPU-minutes of bdaa723's run. The
+one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
+after the other on one machine: 1,283 s of user time on b5e7dca and 1,341 s on b6ad8cf, 4.5 %
+more, because the comparator is idle while a trial settles. The search bench also runs the
+8-code trial step on the macro at each corner. The pending row ci_time keeps the halving of the
+review of the built macro open.
 
 ## Pins
 
@@ -240,10 +245,12 @@ The trim logic `pisvga_trim` runs from a 20 MHz clock. Out of reset it holds FAS
 code 16. With `test` high it raises SHORT and FAST, waits START cycles and decides one bit
 per step from the MSB, each after SETTLE (128) cycles, by 16 comparator decisions. A bit is
 kept on 9 or more decisions that the output lies below the comparator's threshold, so a tie
-clears it. The threshold sits half a step above zero, so the search ends on the code nearest
-zero (Trim path plan). When the search is done it raises `done`, holds the code on the DAC,
-and drives `code` with the value to fuse (`dac XOR 10000`), so that normal mode returns
-exactly the searched code.
+clears it. With a comparator free of offset the search ends on the code nearest zero (Trim path
+plan). The comparator's own offset (1.97 mV rms over the 30 seeds, against steps of 2.4 to
+2.9 mV) can leave it one code away, and two where its threshold lies more than a step below zero
+(2 of the 30 seeds in the CI run of commit 10eecda). When the search is done it raises `done`,
+holds the code on the DAC, and drives `code` with the value to fuse (`dac XOR 10000`), so that
+normal mode returns exactly the searched code.
 
 ## Layout of the repository
 
