@@ -14,7 +14,7 @@ module pisvga_trim_unit #(
     parameter real    NOISE   = 1.28e-6,  // V/sqrt(Hz) at VOUT, test mode
     parameter real    VCTL    = 0.0,      // V, gain setting of the search
     parameter real    DAC_SHARE = 1.0,    // share of the DAC's drop that the loop passes at VCTL
-    parameter real    DAC_DIRECT = 1.552,   // the model's dac_direct
+    parameter real    DAC_DIRECT = 1.552, // the model's dac_direct
     parameter real    LOWPASS_FAST_HZ = 1.402e4,  // the model's lowpass_fast_hz
     parameter real    PREFILTER_HZ = 3.1e5  // the model's prefilter_hz
 ) (
@@ -46,8 +46,9 @@ module pisvga_trim_unit #(
 
     // OFFSET AS A DAC SHIFT
     // In test mode a static offset adds to the output as the DAC's own shift does, so the
-    // offset moves the code-0 output and the mid code lands exactly on OFFSET. The weights are
-    // settled moves at VOUT, and the model takes the drops on R_T that give them.
+    // offset moves the code-0 output. The weights are settled moves at VOUT, and the model takes
+    // the drops on R_T that give them, so with DAC_SHARE the model's own share at VCTL the mid
+    // code lands exactly on OFFSET.
     pisvga_model #(
         .dac_zero_v((OFFSET - WEIGHT4) / DAC_SHARE),
         .dac_bit0_v(WEIGHT0 / DAC_SHARE),
