@@ -430,7 +430,7 @@ def main(argv=None):
         vctl = read_table(os.path.join(folder, "trim_vctl.txt"), 1)[0][0]
         points = {int(code): out for code, out in read_table(os.path.join(folder, "trim_points.txt"), 2)}
         _, weights = trim_bench.points_to_weights(points)
-        density, prefilter_sigma, impedance = trim_bench.read_noise(folder)
+        _, prefilter_sigma, impedance = trim_bench.read_noise(folder)
 
         # TRIAL STEP ON THE TRANSISTORS
         first = first_decision(root)
