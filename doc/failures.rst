@@ -643,12 +643,14 @@ Trial code not settled at the first vote
   its 16 decisions (0.82 step at VOUT), 2.4 us after the code change.
 - Cause: SETTLE (48 clocks) was sized for the prefilter, on a loop time constant of 0.145 us
   from the model at maximum gain. On the macro at the 35 dB setting the DAC's current first
-  pulls x3 through R_T, so VOUT starts 1.5 steps the wrong way, and the loop then settles with
+  pulls x3 through R_T, so VOUT first moves about 1.5 times the trial's size the wrong way, and
+  the loop then settles with
   0.32 to 0.74 us. The search bench ran the model at maximum gain with the tt loop at every
   corner and saw none of it.
 - Fix: the search bench takes the model's settling from the macro's 8-code step and the
   prefilter's corner at each corner's 35 dB setting (rows settle_model and trial_settle), and
   SETTLE is 128 clocks (Trim path plan, "Trial settling"). The review's case of a trim gain
   below 35 dB raised the plan's first 112 clocks to 128.
-- Figure: the search bench at ss_cold on commit b6ad8cf reads 1 step, with 0.019 step left at
-  the comparator's input on the macro and 0.019 on the model.
+- Figure: the search bench at ss_cold on commit b6ad8cf (gain_cell, ofc_pair, buffer and
+  comparator extracted) reads 1 step, with 0.019 step left at the comparator's input on the
+  macro and 0.019 on the model.
