@@ -654,3 +654,19 @@ Trial code not settled at the first vote
 - Figure: the search bench at ss_cold on commit b6ad8cf (gain_cell, ofc_pair, buffer and
   comparator extracted) reads 1 step, with 0.019 step left at the comparator's input on the
   macro and 0.019 on the model.
+
+Trim seed at its time-out
+-------------------------
+
+- Failed: clean-clone CI of commit 86cfb88 on the landing host ended with SIGNOFF FAIL for the
+  macro (failed: spec, exit 2 after 5,202 s). The part of that run's output on record names no
+  row, so the cause below is read from the figures of an earlier run, not from the failed one.
+- Cause: in the clean-clone CI run of 10eecda on this machine, the trim bench's 30 seeds took
+  641 to 795 s each against the bench's 15-minute time-out: 95 to 144 s for the code points,
+  53 to 77 s for the threshold, 449 to 573 s for the search at trtol 1 and 14 to 24 s for the
+  trimmed offsets (phases timed by their logs). The seeds share the host's cores with each
+  other, and a host 13 % slower puts the slowest seed past 900 s, where signoff fails the run.
+  Every other bench stayed under half of its time-out (search 382 s and model 286 s of 30
+  minutes, flow 169 s of 10).
+- Fix: the trim bench's time-out is signoff's full 30 minutes, room for a host at half the
+  speed. Nothing in the bench or the design changed.
