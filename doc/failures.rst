@@ -660,13 +660,13 @@ Trim seed at its time-out
 
 - Failed: clean-clone CI of commit 86cfb88 on the landing host ended with SIGNOFF FAIL for the
   macro (failed: spec, exit 2 after 5,202 s). The part of that run's output on record names no
-  row, so the cause below is read from the figures of an earlier run, not from the failed one.
-- Cause: in the clean-clone CI run of 10eecda on this machine, the trim bench's 30 seeds took
-  641 to 795 s each against the bench's 15-minute time-out: 95 to 144 s for the code points,
-  53 to 77 s for the threshold, 449 to 573 s for the search at trtol 1 and 14 to 24 s for the
-  trimmed offsets (phases timed by their logs). The seeds share the host's cores with each
-  other, and a host 13 % slower puts the slowest seed past 900 s, where signoff fails the run.
-  Every other bench stayed under half of its time-out (search 382 s and model 286 s of 30
-  minutes, flow 169 s of 10).
-- Fix: the trim bench's time-out is signoff's full 30 minutes, room for a host at half the
-  speed. Nothing in the bench or the design changed.
+  row, so the cause below is read from this machine's runs, not from the failed one.
+- Cause: the trim bench's seeds ran close to the bench's 15-minute time-out, past which signoff
+  fails the run. In the clean-clone CI run of 10eecda they took 641 to 795 s each; in that of
+  3984d5c, with the time-out at 30 minutes, 758 to 1,027 s (points 123 to 179 s, threshold 58
+  to 97 s, search at trtol 1 534 to 743 s, trimmed offsets 17 to 27 s, timed by their logs),
+  and 7 of the 30 went past 900 s. The seeds share the host's cores, so their time follows the
+  host's load and speed. Every other bench stayed under a third of its time-out in both runs
+  (search 382 and 346 s, model 286 and 315 s, of 30 minutes).
+- Fix: the trim bench's time-out is 45 minutes, room for a host at half the speed of the
+  3984d5c run. Nothing in the bench or the design changed.
