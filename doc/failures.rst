@@ -670,3 +670,5 @@ Trim seed at its time-out
   (search 382 and 346 s, model 286 and 315 s, of 30 minutes).
 - Fix: the trim bench's time-out is 45 minutes, room for a host at half the speed of the
   3984d5c run. Nothing in the bench or the design changed.
+- Figure: clean-clone CI of 9bb86ea was green, its seeds 800 to 976 s, 10 of 30 past 900 s,
+  and every value the same as in the run of 3984d5c.

@@ -213,11 +213,15 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The last clean-clone CI run (`.ci/run` on commit 10eecda, 26 December 2026, empty HOME, no
+The last clean-clone CI run (`.ci/run` on commit 9bb86ea, 26 December 2026, empty HOME, no
 PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
 (SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell, ofc_pair, buffer and comparator, exit 0)
-and took 4,940 s of wall time and 562 CPU-minutes of user time. It was not run in a pair with an
-older commit, so it shows no change by itself against the 398 CPU-minutes of bdaa723's run. The
+and took 6,031 s of wall time and 678 CPU-minutes of user time. Its figures equal those of the
+table above in every row. The run of 3984d5c just before it on the same machine, whose benches
+differ only in the trim bench's time-out, took 5,880 s and 658 CPU-minutes; the run of 10eecda,
+with the same benches a day earlier, took 4,940 s and 562 CPU-minutes, so the host's own speed
+moved these times by a sixth. The trim bench's seeds took 800 to 976 s each in the 9bb86ea
+run, against its time-out of 45 minutes (Design failures, "Trim seed at its time-out"). The
 one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
 after the other on one machine: 1,283 s of user time on b5e7dca and 1,341 s on b6ad8cf, 4.5 %
 more, because the comparator is idle while a trial settles. The search bench also runs the
