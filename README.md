@@ -220,7 +220,7 @@ and took 6,031 s of wall time and 678 CPU-minutes of user time. Its figures equa
 table above in every row. The run of 3984d5c just before it on the same machine, whose benches
 differ only in the trim bench's time-out, took 5,880 s and 658 CPU-minutes; the run of 10eecda,
 with the same benches a day earlier, took 4,940 s and 562 CPU-minutes, so the host's own speed
-moved these times by a sixth. The trim bench's seeds took 800 to 976 s each in the 9bb86ea
+moved these times by about a fifth. The trim bench's seeds took 800 to 976 s each in the 9bb86ea
 run, against its time-out of 45 minutes (Design failures, "Trim seed at its time-out"). The
 one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
 after the other on one machine: 1,283 s of user time on b5e7dca and 1,341 s on b6ad8cf, 4.5 %
