@@ -225,6 +225,7 @@ VIA = 190          # via1 and via2
 CLEAR = 700        # device edge to its first track
 GAP = {"nmos": 300, "pmos": 300, "rppd": 800, "rsil": 800}
 ROW_GAP = 1500
+REACH = 20000      # the kit's latch-up rules: every part of a diffusion within 20 um of a tie
 TIE = {"nmos": "VSS", "pmos": "VDD", "resistor": "VSS"}
 TAP = {"nmos": "ptap1", "pmos": "ntap1", "resistor": "ptap1"}
 RESISTORS = {"rppd", "rsil"}
@@ -298,6 +299,7 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
     flat = []
     x = x0
     previous = None
+    diffusion_top = None
     gates = {table[name][5] for name, _ in units if not name.startswith("~")}
     for unit in units:
         cell, device, (drain, gate, source) = unit_cell(layout, table, unit)
@@ -327,6 +329,9 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
         place = pya.Trans(pya.Vector(x - bbox.left, y0 - bbox.bottom if lying else y0)) * rotation
         top.insert(pya.CellInstArray(cell.cell_index(), place))
         metal = [polygon.bbox().transformed(place) for polygon in boxes(layout, cell, "metal1")]
+        tops = [polygon.bbox().transformed(place).top for polygon in boxes(layout, cell, "activ")]
+        if tops:
+            diffusion_top = max(tops + [diffusion_top or tops[0]])
         if lying:
             flat += [drain, source]
             metal.sort(key=lambda box: box.left)
@@ -376,8 +381,18 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
     for x in range(x0 + 500, x1 - 300, 2000):
         if all(abs(x - other) > 600 for other in strapped):
             square(layout, top, "via1", x, tap_y, VIA)
+    # Fingers too long for the tap below to reach their far ends get a second tap above the
+    # row's top tracks, on a rail track of its own.
+    high_track = high + PITCH * max(len(above) - 1, 0)
+    second_tap = []
+    if diffusion_top is not None and diffusion_top - (tap_y + 500) > REACH:
+        second_tap = [high_track + PITCH + PITCH // 2]
+        top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(x0, second_tap[0] - 500))))
+        for x in range(x0 + 500, x1 - 300, 2000):
+            square(layout, top, "via1", x, second_tap[0], VIA)
     if kind == "pmos":
         well_top = max(box.top for side, layer, box, _ in pins if layer == "poly") + 400
+        well_top = max([well_top] + [y + 800 for y in second_tap])
         rect(layout, top, "nwell", pya.Box(x0 - 600, tap_y - 800, x1 + 600, well_top))
 
     # PIN STRAPS
@@ -413,9 +428,9 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
         left, right = spans.get((side, net), (box.center().x, box.center().x))
         spans[(side, net)] = (min(left, box.center().x), max(right, box.center().x))
     spans[("bottom", tie)] = (x0, x1)
-    extent = pya.Box(x0, tap_y - 1000, x1, high + PITCH * max(len(above) - 1, 0) + 500)
+    extent = pya.Box(x0, tap_y - 1000, x1, max([high_track + 500] + [y + 1000 for y in second_tap]))
     routed = [(net, tracks[(side, net)], *spans[(side, net)]) for side, net in tracks]
-    return routed + [(tie, y, x0, x1) for y in shields], extent
+    return routed + [(tie, y, x0, x1) for y in shields + second_tap], extent
 
 
 # CAPACITOR

@@ -151,7 +151,10 @@ The device sizes stand in a table at the top of the script, so a resized cell is
   The output trunks come first in the channel, which keeps the output tracks short.
 - A net that stays on one track (tail, srcp, srcn and the arms' inner nodes) has no trunk.
 - Dummies have gate, source and drain on the rail, so LVS drops them.
-- Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS.
+- Each row has its own tap, ptap1 for NMOS and resistors and ntap1 (1 um wide) for PMOS, on
+  the lowest track. The kit's latch-up rule allows no part of a diffusion farther than 20 um
+  from a tie, so a row whose fingers reach farther than that from its tap gets a second tap on
+  a rail track above its top tracks. Only the buffer's follower row, with 20 um fingers, has one.
 - Ports are labelled on the Metal3 trunks. A port that a block leaves unused (the buffer's NCI)
   gets a short labelled trunk of its own.
 - The buffer's two sinks fill four NMOS rows, each holding a quarter of each sink in units of
