@@ -672,3 +672,20 @@ Trim seed at its time-out
   3984d5c run. Nothing in the bench or the design changed.
 - Figure: clean-clone CI of 9bb86ea was green, its seeds 800 to 976 s, 10 of 30 past 900 s,
   and every value the same as in the run of 3984d5c.
+
+Buffer followers beyond the substrate tie's reach
+-------------------------------------------------
+
+- Failed: in the buffer's follower row (20 um fingers) the top 3 um of every finger, dummies
+  included, lay farther than the kit's latch-up rule (LU.b) allows from a substrate tie: the
+  farthest part of N+Activ was 23.0 um from one against 20 um, found in a run of the kit's
+  rules from a clean checkout of 7bd61a4. signoff's DRC passed the cell, because the kit's
+  KLayout deck flags an N+Activ shape only when no part of it lies within 20 um of a tie.
+- Cause: each row had one tap, on the lowest track under its devices, and the followers'
+  fingers plus the tracks below them are taller than the rule's reach.
+- Fix: a row whose diffusion reaches farther than 20 um from its own tap gets a second tap on
+  a rail track above its top tracks. Only the follower row needs one; the cell grows by 1.4 um.
+- Figure: farthest N+Activ from a substrate tie, measured by hand with a KLayout script (not
+  kept) on each drawn cell's GDS of 96e4891: buffer 13.5 um, comparator 15.8, gain_cell 12.1,
+  ofc_pair 8.6. signoff run of the buffer on 96e4891: DRC clean, LVS match, extracted gain
+  −1.36 dB at tt and −1.50 dB at ss_hot, as before.

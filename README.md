@@ -185,15 +185,16 @@ routing), and the remaining 22 to 23 fF the cell's wiring. The quads are now 51.
 Each drawn cell has its own configuration, simulated on the extracted netlist at all five
 corners. The benches take bias, the quad gate voltages and the comparator's input level from the
 schematics of bias, gain_ctrl and buffer. The table below comes from `signoff run` of each cell's
-configuration (gain_cell and ofc_pair on commit d3ff52f, buffer and comparator on commit
-84c17d0, 25 December 2026), with the rows simulated on the extracted cells.
+configuration (gain_cell and ofc_pair on commit d3ff52f and comparator on commit 84c17d0, 25
+December 2026; buffer on commit 96e4891, 26 December 2026), with the rows simulated on the
+extracted cells.
 
 | cell | size (um) | DRC | LVS | row | tt | worst corner |
 |---|---|---|---|---|---|---|
 | gain_cell | 102.7 × 83.1 | clean | match | gain at 40 MHz ≥ 19.4 dB | 21.23 | 20.16 (ss_hot) |
 | gain_cell | | | | pole into the next cell ≥ 100 MHz | 121.6 | 120.7 (ss_hot) |
 | ofc_pair | 45.2 × 25.1 | clean | match | gm at 1 kHz ≥ 212 uS | 419 | 353 (ss_hot) |
-| buffer | 71.8 × 92.5 | clean | match | gain at 40 MHz into 1 pF ≥ −1.7 dB | −1.36 | −1.50 (ss_hot) |
+| buffer | 71.8 × 93.9 | clean | match | gain at 40 MHz into 1 pF ≥ −1.7 dB | −1.36 | −1.50 (ss_hot) |
 | comparator | 79.7 × 160.8 | clean | match | right decisions a tenth of a step either side of the threshold = 2 | 2 | 2 at every corner |
 
 ## Use
