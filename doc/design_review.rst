@@ -542,8 +542,8 @@ review concerns CI's time and is covered here. The other findings of that review
        search"). ngspice cuts the truncation-error tolerance to 1 in it because of its
        XSPICE devices; ``set xtrtol=7`` restored the analog decks' 7 for a time, until a
        reference run showed that at 7 the comparator's marginal decisions were the
-       simulator's, so the deck runs at 1 again with a digital logic clock, and with the
-       analog clock where Icarus's time runs back or ngspice stops. The run ends
+       simulator's, so the deck runs at 1 again with a digital logic clock, with the analog
+       clock where Icarus's time runs back, and at reltol 1e-4 where ngspice stops. The run ends
        when the search is done, the threshold transients are shorter and take larger steps,
        and the trim decks' operating points use source stepping. The main bench's clock runs
        only while the logic acts, and the hd3 bench searches its amplitude on short passes

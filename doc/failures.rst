@@ -689,3 +689,20 @@ Buffer followers beyond the substrate tie's reach
   kept) on each drawn cell's GDS of 96e4891: buffer 13.5 um, comparator 15.8, gain_cell 12.1,
   ofc_pair 8.6. signoff run of the buffer on 96e4891: DRC clean, LVS match, extracted gain
   −1.36 dB at tt and −1.50 dB at ss_hot, as before.
+
+Trim search stopped at the idle reset
+-------------------------------------
+
+- Failed: in clean-clone CI of 1158daa the trim bench's seed 6 at tt gave no value. ngspice
+  stopped its search ("Timestep too small", cause unrecorded) at 29.061 us with the digital
+  clock and at 21.063 us with the analog one, in each case 160 ns after a trial code was set,
+  while the comparator's idle reset flipped its output latch. Both runs were at reltol 1e-3.
+  The other 29 seeds finished with the digital clock.
+- Cause: numerical, and not found in full. The same deck with the buffer extracted from
+  7bd61a4, whose wiring differs by the new tap's rail track (under 0.5 fF a net), ran through,
+  and so did the same flip in a diagnostic copy whose logic did not read the comparator.
+- Fix: where ngspice stops, the trim command runs the search again with the same clock at
+  reltol 1e-4, the other decks' tolerance; the analog clock stays for Icarus's time running back.
+- Figure: seed 6's deck from that run, run by hand with ngspice: at reltol 1e-4 it ran through
+  with the digital clock in 549 s and with the analog one in 707 s, both to code 19, which the
+  run at 1e-3 with 7bd61a4's buffer also found (400 s, analog clock).

@@ -190,7 +190,8 @@ class SearchRetries(unittest.TestCase):
 
         def fake_run_deck(folder, name, text):
             clock = "digital" if "d_source" in text else "analog"
-            calls.append(re.search(r"set xtrtol=(\d+)", text).group(1) + " " + clock)
+            reltol = re.search(r"\.options reltol=(\S+)", text).group(1)
+            calls.append(re.search(r"set xtrtol=(\d+)", text).group(1) + " " + clock + " " + reltol)
             log = logs[len(calls) - 1]
             with open(os.path.join(folder, name + ".log"), "w") as handle:
                 handle.write(log)
@@ -210,21 +211,31 @@ class SearchRetries(unittest.TestCase):
 
     def test_a_clean_run_takes_the_digital_clock(self):
         result, calls, kept = self.run_with([""])
-        self.assertEqual(result, "digital")
-        self.assertEqual(calls, ["1 digital"])
+        self.assertEqual(result, ("digital", 1e-3))
+        self.assertEqual(calls, ["1 digital 0.001"])
 
-    def test_a_stopped_run_is_run_again_with_the_analog_clock(self):
-        result, calls, kept = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1.98e-05\n", ""])
-        self.assertEqual(result, "analog")
-        self.assertEqual(calls, ["1 digital", "1 analog"])
-        self.assertIn("trim_search_digital.log", kept)
+    def test_a_stopped_run_is_run_again_at_the_finer_tolerance(self):
+        stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.9061e-05, timestep = 3.125e-20: cause unrecorded.\n"
+        result, calls, kept = self.run_with([stopped, ""])
+        self.assertEqual(result, ("digital", 1e-4))
+        self.assertEqual(calls, ["1 digital 0.001", "1 digital 0.0001"])
+        self.assertIn("trim_search_digital_0.001.log", kept)
 
     def test_time_run_back_is_run_again_with_the_analog_clock(self):
         reversed_time = " Reference value :  7.4e-06Error: time reversal (7.4035e-06->7.40212e-06) in Icarus Shim VPI!\n"
         result, calls, kept = self.run_with([reversed_time, ""])
-        self.assertEqual(result, "analog")
-        self.assertEqual(calls, ["1 digital", "1 analog"])
-        self.assertIn("trim_search_digital.log", kept)
+        self.assertEqual(result, ("analog", 1e-3))
+        self.assertEqual(calls, ["1 digital 0.001", "1 analog 0.001"])
+        self.assertIn("trim_search_digital_0.001.log", kept)
+
+    def test_a_stop_then_time_run_back_ends_with_the_analog_clock_at_the_finer_tolerance(self):
+        stopped = "Timestep too small\n"
+        reversed_time = "XSPICE time is behind vtime:\n"
+        result, calls, kept = self.run_with([stopped, reversed_time, ""])
+        self.assertEqual(result, ("analog", 1e-4))
+        self.assertEqual(calls, ["1 digital 0.001", "1 digital 0.0001", "1 analog 0.0001"])
+        self.assertIn("trim_search_digital_0.001.log", kept)
+        self.assertIn("trim_search_digital_0.0001.log", kept)
 
     def test_time_run_back_with_the_analog_clock_fails(self):
         reversed_time = "XSPICE time is behind vtime:\n"
@@ -235,10 +246,16 @@ class SearchRetries(unittest.TestCase):
         with self.assertRaises(MeasureError):
             self.run_with(["Error: measure done_at failed\n", ""])
 
-    def test_the_analog_clock_stopping_fails(self):
+    def test_stopping_at_the_finer_tolerance_fails(self):
         stopped = "Timestep too small\n"
         with self.assertRaises(MeasureError):
             self.run_with([stopped, stopped])
+
+    def test_the_analog_clock_stopping_at_both_tolerances_fails(self):
+        reversed_time = "XSPICE time is behind vtime:\n"
+        stopped = "Timestep too small\n"
+        with self.assertRaises(MeasureError):
+            self.run_with([reversed_time, stopped, stopped])
 
 
 # SEARCH TIMING

@@ -27,7 +27,8 @@ DONE_LATE = 5e-9
 DONE_MARGIN = 95e-9         # the run ends this long after done, and the pins are read 20 ns before
 NOISE_WINDOW = (3.85e-6, 4.85e-6)  # the last microsecond of START, with the comparator idle
 XTRTOL = 1                  # the search deck's truncation-error tolerance (see its ACCURACY)
-CLOCKS = ("digital", "analog")  # the search deck's clock, analog where the digital run failed
+RELTOL = 1e-3               # the search deck's relative tolerance (see its ACCURACY)
+FINE_RELTOL = 1e-4          # every other deck's, for a search run again where ngspice stopped
 REVERSAL_MARKS = ("time reversal", "XSPICE time is behind")
 
 
@@ -298,7 +299,7 @@ def clock_lines(root, folder, clock, end):
     the analog steps are short after that breakpoint. It sets no breakpoints of its own, which
     took 22 % off the search's time on seed 2 at tt. Icarus cannot go back in time, so an
     edge taken in a step that ngspice then rejects reverses its time; the trim command runs
-    the deck again with the analog clock where the log shows that or ngspice stopped.
+    the deck again with the analog clock where the log shows that.
     analog: the main bench's pulse through a bridge (benches/clock.inc), whose four
     breakpoints a period hold the analog steps on the logic's edges."""
     if clock == "digital":
@@ -310,7 +311,7 @@ def clock_lines(root, folder, clock, end):
     raise MeasureError(f"unknown search clock '{clock}'")
 
 
-def search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock="digital"):
+def search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock="digital", reltol=RELTOL):
     return deck_head("pisvga trim search from reset", root, header, netlist) + f"""
 {logic_lines(root, folder)}
 {clock_lines(root, folder, clock, end)}
@@ -332,15 +333,16 @@ inoise_p 0 voutp dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 inoise_n 0 voutn dc 0 trrandom(2 {NOISE_STEP} 0 {{sigma}} 0)
 
 * ACCURACY
-* ngspice's default relative tolerance here, against 1e-4 in every other deck: this deck
-* judges a code against 15 mV, and its run sets CI's time (about a third less with it). Steps
-* up to 25 ns between the clock edges.
+* ngspice's default relative tolerance of 1e-3 in a first run, against 1e-4 in every other
+* deck: this deck judges a code against 15 mV, and its run sets CI's time (about a third less
+* with it). Where ngspice stops at 1e-3, the trim command runs the deck again at 1e-4. Steps up
+* to 25 ns between the clock edges.
 * The truncation-error tolerance stays at 1, which ngspice sets for any deck with XSPICE
 * devices, against 7 in the analog decks. At 7 the latch's regeneration is integrated loosely
 * enough to turn the decisions on inputs a few millivolts from the threshold: on seed 2 at tt a
 * burst at 2 mV below it read 3 of 16 high, where trtol 1, or reltol 1e-4 at either trtol, read
 * 0 of 16 with either clock (Design failures, "CI time of the trim search").
-.options reltol=1e-3
+.options reltol={reltol:g}
 
 * The run ends once the pins hold the searched code. Its offset comes from an operating
 * point in the trimmed-offset deck, free of the injected noise.
@@ -440,29 +442,33 @@ def measure_threshold(folder, root, header, netlist, vdd, vctl, mid_output, impe
 
 
 def run_search(folder, root, header, netlist, vdd, vctl, sigma, end):
-    """Run the search deck with the digital clock and, where Icarus's time ran back or ngspice
-    stopped, again with the analog clock. Return the clock of the run that finished. The log
-    of a digital run that was not taken is kept beside the analog one."""
+    """Run the search deck with the digital clock at RELTOL. Where ngspice stopped, run it again
+    at FINE_RELTOL with the same clock, and where Icarus's time ran back, again with the analog
+    clock at the same tolerance. Return the clock and tolerance of the run that finished. The
+    log of each run that was not taken is kept beside the last one."""
     log_path = os.path.join(folder, "trim_search.log")
-    for clock in CLOCKS:
+    clock, reltol = "digital", RELTOL
+    while True:
         error = None
         try:
-            run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock))
+            run_deck(folder, "trim_search", search_deck(root, folder, header, netlist, vdd, vctl, sigma, end, clock, reltol))
         except MeasureError as caught:
             error = caught
         with open(log_path, errors="replace") as handle:
             text = handle.read()
         reversed_time = any(mark in text for mark in REVERSAL_MARKS)
         if error is None and not reversed_time:
-            return clock
-        if clock == CLOCKS[-1]:
-            if reversed_time:
-                raise MeasureError(f"trim_search: Icarus's time ran back with the {clock} clock")
+            return clock, reltol
+        if reversed_time and clock == "analog":
+            raise MeasureError(f"trim_search: Icarus's time ran back with the {clock} clock")
+        if reversed_time:
+            following = ("analog", reltol)
+        elif "Timestep too small" in text and reltol != FINE_RELTOL:
+            following = (clock, FINE_RELTOL)
+        else:
             raise error
-        if not reversed_time and "Timestep too small" not in text:
-            raise error
-        os.replace(log_path, os.path.join(folder, f"trim_search_{clock}.log"))
-    raise MeasureError("trim_search: no clock left")
+        os.replace(log_path, os.path.join(folder, f"trim_search_{clock}_{reltol:g}.log"))
+        clock, reltol = following
 
 
 def check_done(done_at, expected):
@@ -514,7 +520,7 @@ def main():
         # LOGIC SEARCH ON THE MACRO
         sigma = injected_sigma(density, impedance, NOISE_STEP)
         expected_done = done_time(logic_timing(root))
-        clock = run_search(folder, root, header, netlist, vdd, vctl, sigma, expected_done + DONE_MARGIN)
+        clock, reltol = run_search(folder, root, header, netlist, vdd, vctl, sigma, expected_done + DONE_MARGIN)
         done_at, noise_mean, noise_rms, *levels = read_table(os.path.join(folder, "trim_search.txt"), 8)[0]
         check_done(done_at, expected_done)
         searched = decode_bits(levels, vdd)
@@ -547,6 +553,7 @@ def main():
         "prefilter_noise_mv": prefilter_sigma * 1e3,
         "noise_rms_mv": noise_ac * 1e3,
         "search_digital_clock": int(clock == "digital"),
+        "search_reltol": reltol,
         "vctl_35db": vctl,
     }
     for name, value in figures.items():
