@@ -89,7 +89,7 @@ The trim logic ``pisvga_trim`` drives SHORT, FAST, CLKC and D4..D0 on the chip.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 10eecda (26 December 2026). gain_cell,
+The figures come from the clean-clone CI run of commit c173f0d (26 December 2026). gain_cell,
 ofc_pair, buffer and comparator are simulated from their extracted layouts, every other block from
 its schematic with the kit's junction areas and estimated wire loads. Min and max are over the
 five corners (tt, ss and ff at 1.08 or 1.32 V and −40 or 85 °C) or over the 30 mismatch
@@ -214,10 +214,10 @@ seeds at tt, where the row says so.
      - missed at ss_cold, ss_hot, ff_hot
    * - model against transistors, gain at 40 MHz (dB)
      - 0.255
-     - no figure
-     - 1.65
+     - 1.05
+     - 1.64
      - ≤ 1.5
-     - model, missed at tt (no finite fit) and ff_hot
+     - model, missed at ff_hot
    * - VCM (V)
      - 0.74
      - 0.777
@@ -294,9 +294,9 @@ Model
 ``model/pisvga_model.sv`` is a real-number model for the chip's simulations, with the macro's
 pins as ports and real values for the analog ones. Its gain law is fitted at each corner to
 block simulations of the cells and gain_ctrl. In the CI run above it agrees with the extracted
-macro within 0.26 dB at ss_hot and 0.43 dB at ss_cold, but only within 1.45 dB at ff_cold and
-1.65 dB at ff_hot near the minimum gain, and at tt the fit ended in a non-finite output (13 VCTL
-points; the model's notes hold the 121-point records). The fitted parameters reproduce the gain,
+macro within 0.26 dB at ss_hot, 0.43 dB at ss_cold and 1.05 dB at tt, but only within 1.45 dB
+at ff_cold and 1.64 dB at ff_hot near the minimum gain (13 VCTL points; the model's notes hold
+the 121-point records). The fitted parameters reproduce the gain,
 not the internal VQS − VQC. In test mode the model's trial step follows the macro's only with
 the settling that the search bench gives it at each corner.
 

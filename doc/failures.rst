@@ -705,4 +705,5 @@ Trim search stopped at the idle reset
   reltol 1e-4, the other decks' tolerance; the analog clock stays for Icarus's time running back.
 - Figure: seed 6's deck from that run, run by hand with ngspice: at reltol 1e-4 it ran through
   with the digital clock in 549 s and with the analog one in 707 s, both to code 19, which the
-  run at 1e-3 with 7bd61a4's buffer also found (400 s, analog clock).
+  run at 1e-3 with 7bd61a4's buffer also found (400 s, analog clock). In clean-clone CI of
+  c173f0d seed 6 ran again at 1e-4 and ended on its ideal code, 19, in 866 s in all.

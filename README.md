@@ -41,7 +41,7 @@ IREF -> bias (constant-gm core, IREF cascode mirror, VCM replica) -> NBG, NBI, N
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 10eecda (26 December 2026), with
+The figures below come from the clean-clone CI run of commit c173f0d (26 December 2026), with
 gain_cell, ofc_pair, buffer and comparator extracted from their layouts and every other block
 schematic, with the kit's junction areas and estimated wire loads. signoff prints "on the
 schematic" for every row because five blocks are still schematic. Corners are
@@ -73,13 +73,13 @@ ff_hot (1.32 V, 85 °C).
 | cell_cm_error_seeds, 30 seeds at tt (mV, own row) | ≤ 15 | 1.56 to 10.9 | | met |
 | passband_rise (dB, own row) | ≤ 2 | 1.87 | 1.63 (ss_cold) to 1.90 (ff_hot) | met (2.05 to 2.42 dB at three crossings, pending) |
 | cell_pole (MHz, own row) | ≥ 100 | 115 | 114 (ss_hot) to 125 (ff_cold) | met |
-| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.595 | 0.416 (ff_hot) to 0.858 (ss_cold) | met |
+| bias_startup, 100 ns ramp (us, own row) | ≤ 100 | 0.594 | 0.416 (ff_hot) to 0.856 (ss_cold) | met |
 | bias_startup_slow, 1 ms ramp (us, own row) | ≤ 1100 | 979 | 977 (ff_cold) to 983 (ss_hot) | met |
 | gain_max_seeds, 30 seeds at tt (dB, own row) | ≥ 55 | 60.2 to 61.2 | | met |
 | gain_min_seeds (dB, own row) | ≤ −5 | −45.0 to −8.03 | | met |
 | gain_range_seeds (dB, own row) | ≥ 60 | 69.2 to 105 | | met |
 | hd3 (dBc, stretch) | ≤ −40 | −42.3 | −42.6 (ff_cold) to −30.3 (ff_hot) | missed at ss_cold, ss_hot and ff_hot, gates nothing |
-| model_agreement (dB, model against transistors) | ≤ 1.5 | no figure (the fit ended in a non-finite output) | 0.255 (ss_hot) to 1.65 (ff_hot) | missed at tt and ff_hot, pending |
+| model_agreement (dB, model against transistors) | ≤ 1.5 | 1.05 | 0.255 (ss_hot) to 1.64 (ff_hot) | missed at ff_hot, pending |
 | search_model (steps, model and RTL) | ≤ 1 | 1 | 1 at every corner | met |
 | trial_settle, 8-code trial left at the first decision (steps, own row) | ≤ 0.1 | 0.0009 | below 0.0001 (ff_cold, ff_hot) to 0.019 (ss_cold) | met |
 | settle_model, the macro's remainder less the model's (steps, own row) | ≤ 0.05 | below 0.0001 | below 0.0001 (ff_cold) to 0.0005 (ss_cold) | met |
@@ -88,8 +88,15 @@ ff_hot (1.32 V, 85 °C).
 | flow_violations (tt) | 0 | 0 | | met |
 | flow_slack_slow, flow_slack_fast (ns) | ≥ 0 | 0.2918, 0.1235 | | met |
 
-Against the clean-clone CI run of commit bdaa723, every figure of the analog rows is unchanged.
-With SETTLE at 128 clocks (Trim path plan, "Trial settling") these moved:
+Against the clean-clone CI run of commit 10eecda, two rows moved with the buffer's second
+substrate tap, which changes its extracted wiring by under 0.5 fF a net: bias_startup (0.595 us
+at tt and 0.858 us at ss_cold in that run) and model_agreement, whose fit at tt ended in a
+non-finite output there and at ff_hot gave 1.65 dB. Every other figure in the table is the same
+at its rounding. In this run seed 6's trim search stopped at reltol 1e-3 and ran again at 1e-4
+(Design failures, "Trim search stopped at the idle reset"); it ended on its ideal code, 19.
+
+Against the clean-clone CI run of commit bdaa723, SETTLE at 128 clocks (Trim path plan, "Trial
+settling") moved these:
 
 - The trim search's largest offset is 5.76 mV (5.57 mV before), on seed 22. Its comparator
   threshold lies 3.37 mV below zero, more than a step, and the ideal search with that threshold
@@ -217,16 +224,17 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The last clean-clone CI run (`.ci/run` on commit 9bb86ea, 26 December 2026, empty HOME, no
+The last clean-clone CI run (`.ci/run` on commit c173f0d, 26 December 2026, empty HOME, no
 PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
 (SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell, ofc_pair, buffer and comparator, exit 0)
-and took 6,031 s of wall time and 678 CPU-minutes of user time. Its figures equal those of the
-table above in every row. The run of 3984d5c just before it on the same machine, whose benches
-differ only in the trim bench's time-out, took 5,880 s and 658 CPU-minutes; the run of 10eecda,
-with the same benches a day earlier, took 4,940 s and 562 CPU-minutes, so the host's own speed
-moved these times by about a fifth. The trim bench's seeds took 800 to 976 s each in the 9bb86ea
-run, against its time-out of 45 minutes (Design failures, "Trim seed at its time-out"). The
-one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
+and took 3,053 s of wall time and 341 CPU-minutes of user time. Its trim seeds took 375 to 424 s
+each, and seed 6, run twice (Design failures, "Trim search stopped at the idle reset"), 866 s,
+against the bench's time-out of 45 minutes. The run of 1158daa just before it on the same
+machine, whose seed 6 stopped with both clocks and had no run at the finer tolerance, took
+3,088 s and 352 CPU-minutes and failed on that seed. The run of 9bb86ea in an earlier session
+took 6,031 s and 678 CPU-minutes, with seeds of 800 to 976 s; it is no pair with these, and the
+host's speed alone can move such times by two times (Design failures, "Trim seed at its
+time-out"). The one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
 after the other on one machine: 1,283 s of user time on b5e7dca and 1,341 s on b6ad8cf, 4.5 %
 more, because the comparator is idle while a trial settles. The search bench also runs the
 8-code trial step on the macro at each corner. The pending row ci_time keeps the halving of the
