@@ -676,11 +676,11 @@ Trim seed at its time-out
 Buffer followers beyond the substrate tie's reach
 -------------------------------------------------
 
-- Failed: in the buffer's follower row (20 um fingers) the top 3 um of every finger, dummies
-  included, lay farther than the kit's latch-up rule (LU.b) allows from a substrate tie: the
-  farthest part of N+Activ was 23.0 um from one against 20 um, found in a run of the kit's
-  rules from a clean checkout of 7bd61a4. signoff's DRC passed the cell, because the kit's
-  KLayout deck flags an N+Activ shape only when no part of it lies within 20 um of a tie.
+- Failed: in the buffer's follower row (20 um fingers) of 7bd61a4 the top 3 um of every
+  finger, dummies included, lay farther than the kit's latch-up rule (LU.b) allows from a
+  substrate tie: the farthest part of N+Activ was 23.0 um from one, against 20 um. signoff's
+  DRC passed the cell, because the kit's KLayout deck flags an N+Activ shape only when no part
+  of it lies within 20 um of a tie.
 - Cause: each row had one tap, on the lowest track under its devices, and the followers'
   fingers plus the tracks below them are taller than the rule's reach.
 - Fix: a row whose diffusion reaches farther than 20 um from its own tap gets a second tap on
@@ -700,7 +700,8 @@ Trim search stopped at the idle reset
   The other 29 seeds finished with the digital clock.
 - Cause: numerical, and not found in full. The same deck with the buffer extracted from
   7bd61a4, whose wiring differs by the new tap's rail track (under 0.5 fF a net), ran through,
-  and so did the same flip in a diagnostic copy whose logic did not read the comparator.
+  and a diagnostic copy whose logic did not read the comparator passed that bit's idle reset
+  in steps of 25 to 50 ps.
 - Fix: where ngspice stops, the trim command runs the search again with the same clock at
   reltol 1e-4, the other decks' tolerance; the analog clock stays for Icarus's time running back.
 - Figure: seed 6's deck from that run, run by hand with ngspice: at reltol 1e-4 it ran through
