@@ -686,9 +686,9 @@ Buffer followers beyond the substrate tie's reach
 - Fix: a row whose diffusion reaches farther than 20 um from its own tap gets a second tap on
   a rail track above its top tracks. Only the follower row needs one; the cell grows by 1.4 um.
 - Figure: farthest N+Activ from a substrate tie, measured by hand with a KLayout script (not
-  kept) on each drawn cell's GDS of 96e4891: buffer 13.5 um, comparator 15.8, gain_cell 12.1,
-  ofc_pair 8.6. signoff run of the buffer on 96e4891: DRC clean, LVS match, extracted gain
-  −1.36 dB at tt and −1.50 dB at ss_hot, as before.
+  kept) on each drawn cell's GDS of 96e4891: buffer 13.5 um (23.0 on 7bd61a4's), comparator
+  15.8, gain_cell 12.1, ofc_pair 8.6. signoff run of the buffer on 96e4891: DRC clean, LVS
+  match, extracted gain −1.36 dB at tt and −1.50 dB at ss_hot, as before.
 
 Trim search stopped at the idle reset
 -------------------------------------
