@@ -299,7 +299,7 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
     flat = []
     x = x0
     previous = None
-    diffusion_top = None
+    diffusion_tops = []
     gates = {table[name][5] for name, _ in units if not name.startswith("~")}
     for unit in units:
         cell, device, (drain, gate, source) = unit_cell(layout, table, unit)
@@ -329,9 +329,7 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
         place = pya.Trans(pya.Vector(x - bbox.left, y0 - bbox.bottom if lying else y0)) * rotation
         top.insert(pya.CellInstArray(cell.cell_index(), place))
         metal = [polygon.bbox().transformed(place) for polygon in boxes(layout, cell, "metal1")]
-        tops = [polygon.bbox().transformed(place).top for polygon in boxes(layout, cell, "activ")]
-        if tops:
-            diffusion_top = max(tops + [diffusion_top or tops[0]])
+        diffusion_tops += [polygon.bbox().transformed(place).top for polygon in boxes(layout, cell, "activ")]
         if lying:
             flat += [drain, source]
             metal.sort(key=lambda box: box.left)
@@ -374,22 +372,24 @@ def draw_row(layout, top, table, kind, units, sources, origin, ports, top_floor=
     tracks[("bottom", tie)] -= PITCH // 2
 
     # TAP
-    tap_y = tracks[("bottom", tie)]
+    # A tap spans the row on its track, with vias to the track clear of the tie's own straps.
     tap = pcell(layout, TAP[kind], {"w": um((x1 - x0) / 1000), "l": "1u"})
-    top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(x0, tap_y - 500))))
-    strapped = [box.center().x for side, _, box, net in pins if (side, net) == ("bottom", tie)]
-    for x in range(x0 + 500, x1 - 300, 2000):
-        if all(abs(x - other) > 600 for other in strapped):
-            square(layout, top, "via1", x, tap_y, VIA)
+
+    def place_tap(y, strapped=()):
+        top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(x0, y - 500))))
+        for x in range(x0 + 500, x1 - 300, 2000):
+            if all(abs(x - other) > 600 for other in strapped):
+                square(layout, top, "via1", x, y, VIA)
+
+    tap_y = tracks[("bottom", tie)]
+    place_tap(tap_y, [box.center().x for side, _, box, net in pins if (side, net) == ("bottom", tie)])
     # Fingers too long for the tap below to reach their far ends get a second tap above the
     # row's top tracks, on a rail track of its own.
     high_track = high + PITCH * max(len(above) - 1, 0)
     second_tap = []
-    if diffusion_top is not None and diffusion_top - (tap_y + 500) > REACH:
+    if diffusion_tops and max(diffusion_tops) - (tap_y + 500) > REACH:
         second_tap = [high_track + PITCH + PITCH // 2]
-        top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Point(x0, second_tap[0] - 500))))
-        for x in range(x0 + 500, x1 - 300, 2000):
-            square(layout, top, "via1", x, second_tap[0], VIA)
+        place_tap(second_tap[0])
     if kind == "pmos":
         well_top = max(box.top for side, layer, box, _ in pins if layer == "poly") + 400
         well_top = max([well_top] + [y + 800 for y in second_tap])
