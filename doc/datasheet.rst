@@ -233,7 +233,7 @@ seeds at tt, where the row says so.
 
 The rows that are missed stand in the project's pending list with their attempts in the
 design failure log: the stack margin at ss_hot and ff_hot (47 mV against 50 mV), the model's
-agreement at tt and ff_hot, and the stretch row HD3.
+agreement at ff_hot, and the stretch row HD3.
 
 The curves below come from the same run, drawn by ``make plots``.
 
