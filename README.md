@@ -224,17 +224,18 @@ model-step` (Real-number model), and `make trim-records` (Trim search records). 
 installs matplotlib into a venv under `build/` and redraws the datasheet's curves from the last
 `signoff run` of the macro. The datasheet is `doc/datasheet.rst`.
 
-The last clean-clone CI run (`.ci/run` on commit c173f0d, 26 December 2026, empty HOME, no
+The last clean-clone CI run (`.ci/run` on commit 56b75fa, 26 December 2026, empty HOME, no
 PDK_ROOT or FLOW_HOME set, nothing beside it on this project's 8-core machine) was green
 (SIGNOFF OPEN for the macro, SIGNOFF PASS for gain_cell, ofc_pair, buffer and comparator, exit 0)
-and took 3,053 s of wall time and 341 CPU-minutes of user time. Its trim seeds took 375 to 424 s
-each, and seed 6, run twice (Design failures, "Trim search stopped at the idle reset"), 866 s,
-against the bench's time-out of 45 minutes. The run of 1158daa just before it on the same
-machine, whose seed 6 stopped with both clocks and had no run at the finer tolerance, took
-3,088 s and 352 CPU-minutes and failed on that seed. The run of 9bb86ea in an earlier session
-took 6,031 s and 678 CPU-minutes, with seeds of 800 to 976 s; it is no pair with these, and the
-host's speed alone can move such times by two times (Design failures, "Trim seed at its
-time-out"). The one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
+and took 4,038 s of wall time and 442 CPU-minutes of user time. Its trim seeds took 546 to 653 s
+each, and seed 6, run twice (Design failures, "Trim search stopped at the idle reset"), 1,249 s,
+against the bench's time-out of 45 minutes. The run of c173f0d just before it on the same
+machine, with the same benches and every value the same, took 3,053 s and 341 CPU-minutes, its
+seeds 375 to 424 s and seed 6 866 s, so the host's own speed moved these times by about a third
+between two runs. The run of 1158daa before that, whose seed 6 stopped with both clocks and had
+no run at the finer tolerance, took 3,088 s and 352 CPU-minutes and failed on that seed. The run
+of 9bb86ea in an earlier session took 6,031 s and 678 CPU-minutes, with seeds of 800 to 976 s
+(Design failures, "Trim seed at its time-out"). The one paired measurement of the longer SETTLE is the trim bench on seeds 1 and 2 at tt, run one
 after the other on one machine: 1,283 s of user time on b5e7dca and 1,341 s on b6ad8cf, 4.5 %
 more, because the comparator is idle while a trial settles. The search bench also runs the
 8-code trial step on the macro at each corner. The pending row ci_time keeps the halving of the
